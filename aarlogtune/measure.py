@@ -1,0 +1,240 @@
+"""Measurements on simulated waveforms and spectra."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from fractions import Fraction
+
+import numpy as np
+
+HALF_POWER_DB = -10.0 * math.log10(2.0)
+FULL_SCALE_PEAK = 2e-6
+
+
+class MeasurementError(ValueError):
+    """A measurement that cannot be made from the data given."""
+
+
+def _real_axis(values, what):
+    axis = np.asarray(values)
+    if np.iscomplexobj(axis):
+        axis = axis.real
+    axis = axis.astype(float)
+    if axis.ndim != 1 or len(axis) < 2:
+        raise MeasurementError(f"{what} needs at least two points")
+    if not np.all(np.isfinite(axis)):
+        raise MeasurementError(f"{what} holds values that are not finite")
+    if np.any(np.diff(axis) <= 0):
+        raise MeasurementError(f"{what} must rise strictly")
+    return axis
+
+
+# Band-pass centre and Q
+
+@dataclass(frozen=True)
+class BandPass:
+    f0: float
+    q: float
+    low: float
+    high: float
+    peak_db: float
+
+
+def bandpass(frequency, response):
+    """Centre frequency and Q of a band-pass from its AC response.
+
+    response is complex or a magnitude. The -3 dB points are found on both sides of
+    the peak by interpolation in log frequency and dB, f0 is their geometric mean and
+    Q is f0 over their distance.
+    """
+    frequency = _real_axis(frequency, "the frequency sweep")
+    magnitude = np.abs(np.asarray(response))
+    if magnitude.shape != frequency.shape:
+        raise MeasurementError("the response and the frequency sweep differ in length")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0.0):
+        raise MeasurementError("the response holds zero or non-finite values")
+
+    level = 20.0 * np.log10(magnitude)
+    logf = np.log10(frequency)
+    top = int(np.argmax(level))
+    peak = level[top]
+    if 0 < top < len(level) - 1:
+        # Parabola through the three points about the maximum
+        x = logf[top - 1:top + 2]
+        y = level[top - 1:top + 2]
+        a, b, c = np.polyfit(x, y, 2)
+        if a < 0:
+            peak = max(peak, c - b * b / (4.0 * a))
+    target = peak + HALF_POWER_DB
+
+    below = np.nonzero(level[:top] < target)[0]
+    if len(below) == 0:
+        raise MeasurementError(f"the lower -3 dB point lies below the sweep, "
+                               f"which starts at {frequency[0]:.6g} Hz")
+    i = below[-1]
+    low = 10.0 ** np.interp(target, level[i:i + 2], logf[i:i + 2])
+
+    above = np.nonzero(level[top:] < target)[0]
+    if len(above) == 0:
+        raise MeasurementError(f"the upper -3 dB point lies above the sweep, "
+                               f"which ends at {frequency[-1]:.6g} Hz")
+    j = top + above[0]
+    high = 10.0 ** np.interp(target, level[j - 1:j + 1][::-1], logf[j - 1:j + 1][::-1])
+
+    f0 = math.sqrt(low * high)
+    return BandPass(f0=f0, q=f0 / (high - low), low=low, high=high, peak_db=float(peak))
+
+
+# Two-tone intermodulation
+
+@dataclass(frozen=True)
+class Product:
+    frequency: float
+    multiples: tuple[int, int]
+    amplitude: float
+
+
+@dataclass(frozen=True)
+class Intermodulation:
+    percent: float
+    tone_amplitudes: tuple[float, float]
+    products: tuple[Product, ...]
+    window: tuple[float, float]
+
+
+def _base_frequency(tones):
+    first, second = (Fraction(str(tone)) for tone in tones)
+    if first <= 0 or second <= 0 or first == second:
+        raise MeasurementError(f"the tones {tones} must be two different positive frequencies")
+    base = abs(second - first)
+    if (first / base).denominator != 1 or (second / base).denominator != 1:
+        raise MeasurementError(f"the tones {tones} are not whole multiples of their difference")
+    return float(base)
+
+
+def intermodulation(time, signal, tones=(40e3, 44e3), settle=0.0, band=(4e3, None),
+                    orders=(2, 5), harmonics=True, samples_per_period=512):
+    """Two-tone intermodulation in percent.
+
+    The record after settle is cut to the largest whole number of periods of the
+    tones' difference frequency that fits before its end, resampled uniformly, and
+    each product is read from its own DFT bin. Every product m1 f1 + m2 f2 with
+    |m1| + |m2| in orders that falls in band (upper end None for no limit) counts,
+    the harmonics of each tone too unless harmonics is False. The result is the rms
+    sum of the products over the rms sum of the two tones.
+    """
+    time = _real_axis(time, "the time axis")
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != time.shape:
+        raise MeasurementError("the signal and the time axis differ in length")
+    base = _base_frequency(tones)
+    period = 1.0 / base
+
+    periods = math.floor((time[-1] - max(settle, time[0])) / period * (1.0 + 1e-9))
+    if periods < 1:
+        raise MeasurementError(f"no whole {base:.6g} Hz period between {settle:.6g} s "
+                               f"and the end of the record at {time[-1]:.6g} s")
+    start = time[-1] - periods * period
+    count = periods * samples_per_period
+    grid = start + np.arange(count) * (periods * period / count)
+    spectrum = np.fft.rfft(np.interp(grid, time, signal)) * (2.0 / count)
+    resolution = base / periods
+
+    def amplitude(frequency):
+        index = int(round(frequency / resolution))
+        if index >= len(spectrum) - 1:
+            raise MeasurementError(f"{frequency:.6g} Hz is above the resampled band; "
+                                   f"raise samples_per_period")
+        return float(abs(spectrum[index]))
+
+    first, second = tones
+    tone_amplitudes = (amplitude(first), amplitude(second))
+    lowest, highest = band
+    products = {}
+    for order in range(orders[0], orders[1] + 1):
+        for m1 in range(-order, order + 1):
+            for sign in (-1, 1):
+                m2 = sign * (order - abs(m1))
+                if not harmonics and (m1 == 0 or m2 == 0):
+                    continue
+                pair = (m1, m2) if m1 * first + m2 * second > 0 else (-m1, -m2)
+                frequency = pair[0] * first + pair[1] * second
+                key = round(frequency / resolution)
+                if key == 0 or key in products or frequency in (first, second):
+                    continue
+                if frequency < lowest or (highest is not None and frequency > highest):
+                    continue
+                products[key] = Product(frequency, pair, amplitude(frequency))
+
+    found = tuple(sorted(products.values(), key=lambda product: product.frequency))
+    distortion = math.sqrt(sum(product.amplitude ** 2 for product in found))
+    tones_rms = math.hypot(*tone_amplitudes)
+    if tones_rms == 0.0:
+        raise MeasurementError("neither tone is present in the signal")
+    return Intermodulation(percent=100.0 * distortion / tones_rms,
+                           tone_amplitudes=tone_amplitudes, products=found,
+                           window=(float(start), float(time[-1])))
+
+
+# Noise and dynamic range
+
+def integrated_noise(frequency, density, band=(10e3, 100e3)):
+    """rms noise from a spectral density (unit/sqrt(Hz)) over band.
+
+    The power density is integrated by the trapezoid rule, with the band's ends
+    interpolated between sweep points.
+    """
+    frequency = _real_axis(frequency, "the frequency sweep")
+    density = np.abs(np.asarray(density))
+    if density.shape != frequency.shape:
+        raise MeasurementError("the noise density and the frequency sweep differ in length")
+    if not np.all(np.isfinite(density)):
+        raise MeasurementError("the noise density holds values that are not finite")
+    low, high = band
+    if not low < high:
+        raise MeasurementError(f"the band {band} is empty")
+    if low < frequency[0] * (1.0 - 1e-9) or high > frequency[-1] * (1.0 + 1e-9):
+        raise MeasurementError(f"the band {low:.6g} to {high:.6g} Hz is not inside the sweep "
+                               f"from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    power = density ** 2
+    inside = (frequency > low) & (frequency < high)
+    f = np.concatenate(([low], frequency[inside], [high]))
+    p = np.concatenate(([np.interp(low, frequency, power)], power[inside],
+                        [np.interp(high, frequency, power)]))
+    return math.sqrt(float(np.sum((p[1:] + p[:-1]) * np.diff(f)) / 2.0))
+
+
+def dynamic_range_db(noise_rms, full_scale_peak=FULL_SCALE_PEAK):
+    """Full-scale sine rms over the integrated noise, in dB."""
+    if not noise_rms > 0.0 or not math.isfinite(noise_rms):
+        raise MeasurementError(f"the integrated noise {noise_rms!r} is not a positive number")
+    return 20.0 * math.log10(full_scale_peak / math.sqrt(2.0) / noise_rms)
+
+
+# Sampling at clock edges
+
+def sample_at_edges(time, signal, clock, threshold, edge="rising"):
+    """Times of the clock's threshold crossings and the signal's values there.
+
+    edge is "rising" or "falling". Both the crossing time and the value are
+    interpolated linearly between simulation points.
+    """
+    if edge not in ("rising", "falling"):
+        raise MeasurementError(f"edge must be 'rising' or 'falling', not {edge!r}")
+    time = _real_axis(time, "the time axis")
+    signal = np.asarray(signal, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if signal.shape != time.shape or clock.shape != time.shape:
+        raise MeasurementError("the signal, the clock and the time axis differ in length")
+
+    above = clock >= threshold
+    if edge == "rising":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before = clock[index]
+    after = clock[index + 1]
+    fraction = (threshold - before) / (after - before)
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    return crossings, np.interp(crossings, time, signal)

@@ -1,0 +1,31 @@
+"""Band-pass Q and low-pass lag at the code nearest 42 kHz."""
+
+import numpy as np
+
+import topbench as tb
+from aarlogtune import bandpass, log, print_figure
+
+
+def lowpass_lag(freq, lowpass, f0):
+    """Delay of the low-pass output beyond its ideal -90 degrees at f0."""
+    phase = np.unwrap(np.angle(lowpass))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    at_f0 = np.interp(np.log(f0), np.log(freq), phase)
+    return (-at_f0 - np.pi / 2) / (2 * np.pi * f0)
+
+
+def main():
+    vdd = tb.corner().vdd
+    code = tb.code_nearest_target(vdd)
+    frequency, response, lowpass = tb.ac_response("ac", vdd, code)
+    result = bandpass(frequency, response)
+    lag = lowpass_lag(frequency, lowpass, result.f0)
+    log(f"code {code}: f0 {result.f0 / 1e3:.3f} kHz, Q {result.q:.4f}, low-pass lag {lag * 1e9:.1f} ns")
+    print_figure("q", result.q)
+    print_figure("f0_khz", result.f0 / 1e3)
+    print_figure("code", code)
+    print_figure("lp_lag_ns", lag * 1e9)
+
+
+if __name__ == "__main__":
+    main()

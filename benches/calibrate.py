@@ -1,0 +1,85 @@
+"""Start-up calibration of the whole circuit on transistors, then AC of the filter at the final code."""
+
+import numpy as np
+
+import topbench as tb
+from aarlogtune import SimulationError, bandpass, log, print_figure
+
+CLOCK_HZ = 252e3
+RAMP_US = 10
+RESET_US = 120
+STOP_US = 1000
+OUTPUTS = ["code5", "code4", "code3", "code2", "code1", "code0", "trial", "tone_p", "tone_n", "cal_en", "done"]
+
+
+def logic(vdd):
+    """tune_sar in d_cosim, its clock and reset from the bench through 1 kohm with 10 ns edges."""
+    vvp = tb.ROOT / "build" / "rtl" / "tune_sar_cosim.vvp"
+    if not vvp.is_file():
+        raise SimulationError(f"{vvp} is missing: build the RTL with make first")
+    period = 1 / CLOCK_HZ
+    digital = " ".join(f"{name}_d" for name in OUTPUTS)
+    driven = " ".join(f"{name}_drive" for name in OUTPUTS)
+    lines = [
+        f"Vclk clk_source 0 PULSE(0 {vdd} 1u 10n 10n {period / 2 - 10e-9} {period})",
+        "Rclk clk_source clk 1k",
+        "Cclk clk 0 10f",
+        f"Vrst rst_source 0 PWL(0 0 {RESET_US}u 0 {RESET_US + 0.01}u {vdd})",
+        "Rrst rst_source rst_n 1k",
+        "Crst rst_n 0 10f",
+        "Ccmpload cmp 0 5f",
+        "Ain [clk rst_n cmp] [clk_d rst_n_d cmp_d] to_logic",
+        f"Asar [clk_d rst_n_d cmp_d] [{digital}] tune_sar",
+        f"Aout [{digital}] [{driven}] to_analog",
+        f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)",
+        f'.model tune_sar d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=500p)',
+        f".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10n t_fall=10n)",
+    ]
+    # register outputs into the top through 1 kohm
+    lines += [f"R{name} {name}_drive {name} 1k" for name in OUTPUTS if name != "done"]
+    return "\n".join(lines)
+
+
+def main():
+    vdd = tb.corner().vdd
+    saves = " ".join(f"v({name}_drive)" for name in OUTPUTS)
+    body = "\n".join([
+        tb.supply(vdd, ramp_us=RAMP_US),
+        tb.bias_source(ramp_us=RAMP_US),
+        tb.input_source("DC 0"),
+        tb.output_load(vdd),
+        logic(vdd),
+        tb.TOP_INSTANCE,
+        f".save i(Vdd) {saves} v(xtop.vlpp) v(xtop.vlpn) v(cmp) v(iin)",
+        f".tran 20n {STOP_US}u 0 100n",
+    ])
+    plot = tb.run("calibrate", body, 3000).plot("tran")
+    time = plot.scale
+    done = plot["v(done_drive)"].real
+    rising = np.nonzero((time > RESET_US * 1e-6) & (done > vdd / 2))[0]
+    if len(rising) == 0:
+        raise SimulationError(f"done never rose by {STOP_US} us")
+    t_done = time[rising[0]]
+    done_us = (t_done - RESET_US * 1e-6) * 1e6
+    if t_done + 70e-6 > time[-1]:
+        raise SimulationError(f"done rose at {t_done * 1e6:.1f} us, too late for the power window")
+
+    final = time >= time[-1] - 1e-6
+    code = sum(int(np.mean(plot[f"v(code{bit}_drive)"].real[final]) > vdd / 2) << bit for bit in range(6))
+
+    window = (time >= t_done + 20e-6) & (time <= t_done + 70e-6)
+    supply_power = -vdd * plot["i(vdd)"].real
+    power_uw = np.trapezoid(supply_power[window], time[window]) / (time[window][-1] - time[window][0]) * 1e6
+
+    frequency, response, _ = tb.ac_response("final", vdd, code)
+    result = bandpass(frequency, response)
+    log(f"code {code}, done {done_us:.1f} us after reset release, f0 {result.f0 / 1e3:.3f} kHz, "
+        f"Q {result.q:.4f}, power {power_uw:.2f} uW")
+    print_figure("f0_khz", result.f0 / 1e3)
+    print_figure("done_us", done_us)
+    print_figure("power_uw", power_uw)
+    print_figure("code", code)
+
+
+if __name__ == "__main__":
+    main()

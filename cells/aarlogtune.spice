@@ -1,0 +1,37 @@
+* aarlogtune analog top (filter_core, tune_dac and comparator come from the deck)
+
+.subckt aarlogtune iin ibp ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en cmp vdd vss
+
+* logic inputs
+Xbc0 code0_b code0 vdd vss sg13g2_buf_1
+Xbc1 code1_b code1 vdd vss sg13g2_buf_1
+Xbc2 code2_b code2 vdd vss sg13g2_buf_1
+Xbc3 code3_b code3 vdd vss sg13g2_buf_1
+Xbc4 code4_b code4 vdd vss sg13g2_buf_1
+Xbc5 code5_b code5 vdd vss sg13g2_buf_1
+Xbtrial trial_b trial vdd vss sg13g2_buf_1
+Xbtonep tone_p_b tone_p vdd vss sg13g2_buf_1
+Xbtonen tone_n_b tone_n vdd vss sg13g2_buf_1
+Xbcal cal_en_b cal_en vdd vss sg13g2_buf_1
+
+* blocks
+Xcore iin ibp vlpp vlpn itun iref vdd vss filter_core
+Xdac ibias code0_b code1_b code2_b code3_b code4_b code5_b trial_b tone_p_b tone_n_b cal_en_b
++ itun iref iin icmp vdd vss tune_dac
+Xcmp vlpp vlpn cmp_out icmp cal_en_b vdd vss comparator
+
+* comparator out to the synchroniser
+Xbcmp cmp cmp_out vdd vss sg13g2_buf_1
+
+* wire estimates: logic lines about 100 um, I_tun and I_ref runs about 200 um, LP pair into the comparator
+Cwtrial trial_b vss 5f
+Cwtonep tone_p_b vss 5f
+Cwtonen tone_n_b vss 5f
+Cwcal cal_en_b vss 8f
+Cwitun itun vss 20f
+Cwiref iref vss 20f
+Cwicmp icmp vss 10f
+Cwlpp vlpp vss 10f
+Cwlpn vlpn vss 10f
+Cwcmp cmp_out vss 3f
+.ends aarlogtune

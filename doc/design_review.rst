@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and reviewed a second time once the first cut was
+being built. Each row below is a fault that was shown with a concrete case, what we did about it, and
+the test or run that now covers it. "Open" means the covering run exists but does not pass yet, and
+the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trial half unit had the wrong sign. Trials at code + 1/2 made the search return the
+       largest code below the ideal one, so an ideal code of 25.45 at slow_cold ended at 24
+       (f0 about 3% low).
+     - high
+     - The DAC's half unit is on in the held code and off while ``trial`` is high, so the search
+       rounds to nearest.
+     - ``tests/test_logic.py`` (ideal code 25.45 ends at 25, and both sides of every bit
+       boundary); calibrate at every corner.
+   * - R2
+     - The DAC range sat exactly on the locked limits (80.00 nA and 320.03 nA), and a plain diode
+       at ``ibias`` loses 40 nA into the bench's 10 Mohm.
+     - high
+     - I_tun = 72 nA + 4.35 nA x (code + h), held range 74 to 348 nA, and ``ibias`` is received at
+       a held low-impedance node.
+     - dac bench at every corner (tuning_range_low, tuning_range_high).
+   * - R3
+     - With every integrator-1 term charging, the common mode settled at 506 and 376 nA instead of
+       200 nA, so noise gain rose and the comparator decided at the wrong common mode.
+     - high
+     - The -x1 term is a constant I_tun sink on each x1 node and the CMFB sink has weight 2 on both
+       integrators, so every branch rests at I_ref.
+     - startup bench prints every branch's rest current; noise bench; comparator benches at 40 mV.
+   * - R4
+     - A GD self-damping cell would carry I_tun I_in/I_node, up to 32.6 uA at code 63, far out of
+       weak inversion.
+     - high
+     - The self term is a plain sink (R3). The remaining GD cells' output devices and mirrors are
+       sized for IC <= 0.3 at their own largest current.
+     - imd bench at every corner; headroom bench with full-scale tones.
+   * - R5
+     - Headroom and stability at DC inputs never move integrator 1 or the band-pass expander, and
+       never reach the low-pass peak.
+     - medium
+     - Headroom is taken over settled 2 uA peak tones at 42 and 30 kHz; the splitter loop at
+       I_in = 0 and +-2 uA.
+     - headroom and stability benches at every corner.
+   * - R6
+     - Only the comparator's offset was budgeted, yet every DC error at the low-pass output widens
+       the dead band and pulls f0 low.
+     - high
+     - Devices whose mismatch reaches the low-pass output have at least 160 um2, the tone is
+       +-1.5 uA with matched sources, R_LP = 200 kohm. The model carries each seed's offset.
+     - Open: the model bench (f0_calibrated_mismatch) is not built yet; comparator_offset runs.
+   * - R7
+     - Gating the comparator's bias after done left its inverter input floating, which in silicon
+       drifts to mid-supply and draws tens of microamps.
+     - medium
+     - The comparator takes ``en``; when it is low the bias gates go to the rails and the inverter
+       input is clamped.
+     - comparator bench prints the supply current with en low over a 1 ms transient
+       (comparator_idle_current row); calibrate's power after done.
+   * - R8
+     - A comparator that just meets 100 ns at a 5 mV step lags the 87 mV/us calibration ramp by
+       107 to 152 ns, +1.4 to +2.0% of f0.
+     - medium
+     - The ramp delay is budgeted at 50 ns and checked on its own.
+     - comparator bench, comparator_ramp_delay row.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The GD offset budget used rest currents. With the tone on, the branches average about
+       0.58 uA, so the offset sigma is nearer 40 nA and the dead band alone can take 3.6% of f0.
+     - high
+     - Not built yet. The model must take each seed's low-pass offset from a transistor run with
+       the calibration tone on, and the offset trim is planned from the start.
+     - Pending: model bench (f0_calibrated_mismatch).
+   * - S2
+     - A sensor signal present during calibration adds to the test tone at ``iin``. A 0.5 uA signal
+       in quadrature moves the low-pass zero crossing by 17 degrees, and done still rises.
+     - high
+     - Open. The datasheet states the interface condition (input quiet until done); the input
+       isolation switch is not built.
+     - Pending: calibrate with a signal applied.
+   * - S3
+     - The mirror poles on the tone's path delay the low-pass output by far more than the 30 ns
+       budget, which pushes f0 high.
+     - medium
+     - The ac bench measures the low-pass lag at the calibrated code on transistors.
+     - ac bench, lowpass_lag row.
+   * - S4
+     - The IMD definition counted 10 to 100 kHz only and dropped the 4 kHz difference product,
+       which is the beat the envelope detector recovers.
+     - medium
+     - IMD counts every product of orders 2 to 5 from 4 kHz upwards.
+     - ``tests/test_measure.py`` (a 4 kHz product that a 10 to 100 kHz band would miss); imd
+       bench.
