@@ -10,7 +10,7 @@ RTL   := rtl/tune_sar.sv
 COSIM := rtl/tune_sar_cosim.sv
 BENCH := rtl/tune_sar_tb.sv
 
-.PHONY: all rtl logic test clean
+.PHONY: all setup rtl logic pytest calibrate test clean
 
 all: rtl
 
@@ -32,8 +32,23 @@ $(BUILD):
 logic: $(BUILD)/tune_sar_tb.vvp
 	$(VVP) -n $<
 
-test: rtl
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PDK_ROOT ?= /opt/pdk
+
+setup:
+	tools/setup.sh
+
+pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
+
+# The calibration at the typical corner on transistors
+calibrate: setup rtl
+	signoff sim signoff/aarlogtune.toml calibrate --corner typical
+
+# What CI runs: the tests, then every sign-off configuration whole, then the open items
+test: pytest
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -2,14 +2,15 @@
 
 from .measure import (FULL_SCALE_PEAK, BandPass, Intermodulation, MeasurementError, Product,
                       bandpass, dynamic_range_db, integrated_noise, intermodulation,
-                      sample_at_edges)
+                      lowpass_lag, sample_at_edges)
 from .rawfile import Plot, RawFile, RawFileError, read_raw
 from .runner import (PROJECT_ROOT, Corner, SimulationError, log, print_figure, run_deck)
 from .search import CodeSearch, nearest_code
 
 __all__ = [
     "FULL_SCALE_PEAK", "BandPass", "Intermodulation", "MeasurementError", "Product",
-    "bandpass", "dynamic_range_db", "integrated_noise", "intermodulation", "sample_at_edges",
+    "bandpass", "dynamic_range_db", "integrated_noise", "intermodulation", "lowpass_lag",
+    "sample_at_edges",
     "Plot", "RawFile", "RawFileError", "read_raw",
     "PROJECT_ROOT", "Corner", "SimulationError", "log", "print_figure", "run_deck",
     "CodeSearch", "nearest_code",

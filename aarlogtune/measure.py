@@ -238,3 +238,28 @@ def sample_at_edges(time, signal, clock, threshold, edge="rising"):
     fraction = (threshold - before) / (after - before)
     crossings = time[index] + fraction * (time[index + 1] - time[index])
     return crossings, np.interp(crossings, time, signal)
+
+
+# Low-pass lag
+
+def lowpass_lag(frequency, response, f0):
+    """Delay of a low-pass output beyond its ideal -90 degrees at f0, in seconds.
+
+    The phase is unwrapped from the first point of the sweep, which must lie well
+    below f0 where the low-pass phase is near zero, and read at f0 by
+    interpolation in log frequency. A positive result is a lag.
+    """
+    frequency = _real_axis(frequency, "the frequency sweep")
+    response = np.asarray(response)
+    if response.shape != frequency.shape:
+        raise MeasurementError("the response and the frequency sweep differ in length")
+    if not frequency[0] < f0 < frequency[-1]:
+        raise MeasurementError(f"f0 {f0:.6g} Hz is outside the sweep from {frequency[0]:.6g} "
+                               f"to {frequency[-1]:.6g} Hz")
+    phase = np.unwrap(np.angle(response))
+    phase -= 2.0 * np.pi * np.round(phase[0] / (2.0 * np.pi))
+    if abs(phase[0]) > np.pi / 4:
+        raise MeasurementError(f"the low-pass phase is {np.degrees(phase[0]):.1f} degrees at the "
+                               f"start of the sweep, not near zero: check its sign")
+    at_f0 = float(np.interp(np.log(f0), np.log(frequency), phase))
+    return (-at_f0 - np.pi / 2.0) / (2.0 * np.pi * f0)

@@ -1,17 +1,7 @@
 """Band-pass Q and low-pass lag at the code nearest 42 kHz."""
 
-import numpy as np
-
 import topbench as tb
-from aarlogtune import bandpass, log, print_figure
-
-
-def lowpass_lag(freq, lowpass, f0):
-    """Delay of the low-pass output beyond its ideal -90 degrees at f0."""
-    phase = np.unwrap(np.angle(lowpass))
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
-    at_f0 = np.interp(np.log(f0), np.log(freq), phase)
-    return (-at_f0 - np.pi / 2) / (2 * np.pi * f0)
+from aarlogtune import bandpass, log, lowpass_lag, print_figure
 
 
 def main():
