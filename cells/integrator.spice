@@ -1,0 +1,96 @@
+* Log-domain integrator, one differential input pair
+
+* FVF that holds a log source node
+.subckt fvf vg s pbias nbias vdd vss
+XMT d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, matched to every output device on s
+XMF d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ tuning or reference current copy
+XML vdd d g vss sg13_lv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift near 0.55 V at every corner, so the tune device stays saturated
+XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
+XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
+XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt, moderate inversion at the largest sum of currents
+XCD d vss cap_cmim w=25.8u l=25.8u $ 1 pF, dominant pole of the follower loop
+* wire estimates
+Cwd d vss 5f
+Cwg g vss 5f
+Cws s vss 10f
+.ends
+
+* FVF with a smaller level shift, for the compressors whose drains sit at iin
+.subckt fvf_low vg s pbias nbias vdd vss
+XMT d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, matched to every output device on s
+XMF d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ tuning or reference current copy
+XML vdd d g vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift near 0.4 V, brings the tune device V_DS near the compressors'
+XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
+XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
+XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt, moderate inversion at the largest sum of currents
+XCD d vss cap_cmim w=25.8u l=25.8u $ 1 pF, dominant pole of the follower loop
+* wire estimates
+Cwd d vss 5f
+Cwg g vss 5f
+Cws s vss 10f
+.ends
+
+* single GD charging term with its own tune device
+.subckt gd_term vin vc itun nbias vdd vss
+Xhold vc s itun nbias vdd vss fvf
+XMO q vin s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ output device, IC 0.25 at 7 uA
+XMD q q vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror input
+XMC vc q vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror output
+* wire estimates
+Cwq q vss 10f
+.ends
+
+.subckt integrator ap an vcp vcn itun vref nbias vdd vss
+
+* positive side
+Xholdp vcp sp itun nbias vdd vss fvf
+XMAP qp ap sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
+XMRP qp vref sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
+XMDP qp qp vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror input
+XMCP vcp qp vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror output
+XCP0 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP1 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP2 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP3 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP4 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP5 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP6 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP7 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP8 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP9 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP10 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP11 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP12 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP13 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP14 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCP15 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+
+* negative side
+Xholdn vcn sn itun nbias vdd vss fvf
+XMAN qn an sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
+XMRN qn vref sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
+XMDN qn qn vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror input
+XMCN vcn qn vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror output
+XCN0 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN1 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN2 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN3 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN4 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN5 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN6 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN7 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN8 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN9 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN10 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN11 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN12 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN13 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN14 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+XCN15 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
+
+* wire estimates
+Cwqp qp vss 10f
+Cwqn qn vss 10f
+Cwvcp vcp vss 60f
+Cwvcn vcn vss 60f
+.ends
