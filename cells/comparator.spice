@@ -4,7 +4,7 @@
 
 * bias from the tune_dac sink, 1 uA
 XMb ibias ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; bias diode, VSG near 0.45 V
-XMt tail ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; tail 4 uA
+XMt tail ibias vdd vdd sg13_lv_pmos w=24u l=2u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u ; tail 6 uA, only while calibrating, for the ramp delay at slow_cold
 
 * input pair and mirror load
 XM1 a inp tail vdd sg13_lv_pmos w=4u l=1.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 6 um2, offset against input capacitance on 200 kohm
@@ -13,8 +13,8 @@ XM3 a a vss vss sg13_lv_nmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u 
 XM4 o1 a vss vss sg13_lv_nmos w=3u l=6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; matched to XM3
 
 * second stage
-XM5 o2 o1 vss vss sg13_lv_nmos w=1.3u l=1u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u ; 4 uA with o1 = a, set for zero systematic offset; short for a light o1
-XM6 o2 ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; 4 uA
+XM5 o2 o1 vss vss sg13_lv_nmos w=1.3u l=1u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u ; short for a light o1, W set for zero offset at typical
+XM6 o2 ibias vdd vdd sg13_lv_pmos w=24u l=2u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u ; 6 uA
 
 * output inverter
 XMon out o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -3,188 +3,344 @@
 .subckt tune_dac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en
 + itun iref itest icmp vdd vss
 
-* ibias held near 4 Ut by a flipped voltage follower, so the 10 Mohm of the source loses about 1%
-XMin ibias g vss vss sg13_lv_nmos w=80u l=8u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u ; master, I_T = 4/3 ibias in 40 fingers of 2 um
-XMfc g vb ibias vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; follower, J_c density; sets ibias = vb - VGS
+* ibias is held by a flipped voltage follower at one nMOS V_GS (0.19 to 0.32 V over the corners), so the g mirrors
+* run past their knee and the cascodes' drain-dependent V_GS (about 15 mV per volt) no longer matters. The 10 Mohm
+* of the source takes 2 to 3.2%, which the DAC's LSB makes up.
+XMina ibias g ins vss sg13_lv_nmos w=6u l=10u ng=12 ad=1.14p as=1.29p pd=10.56u ps=12.16u ; master, 1.2 uA in 12 fingers of two 0.5/10 in series, dense so V_GS clears ibias at ff, 85 C
+XMinb ins g vss vss sg13_lv_nmos w=6u l=10u ng=12 ad=1.14p as=1.29p pd=10.56u ps=12.16u
+XMfc g vb ibias vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; follower at J_c = 40 nA/sq; every nMOS cascode on g shares its L and density
 XMst1 ibias ibias g vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; start-up diode, reverse biased in operation
 XMst2 ibias ibias vb vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; start-up diode for the cascode bias
 
-* follower current Ib = I_T/4 through the pMOS line pd
-XMnb nb g vss vss sg13_lv_nmos w=20u l=8u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; 10 fingers, I_T/4
-XMnbc pd vb nb vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; cascode, J_c
-XMpd pd1 pd vdd vdd sg13_lv_pmos w=20u l=8u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; pMOS line diode, large for the tone match
-XMpdc pd vbp pd1 vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; cascode, J_cp density
-XMpb pb1 pd vdd vdd sg13_lv_pmos w=20u l=8u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; Ib into the follower
-XMpbc g vbp pb1 vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; cascode, J_cp
+* follower current Ib = 200 nA, so the master takes 1.2 uA
+XMnbc pd vb nb1 vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; cascode, J_c
+XMnba nb1 g nbs vss sg13_lv_nmos w=1u l=10u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; 2 fingers
+XMnbb nbs g vss vss sg13_lv_nmos w=1u l=10u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
+XMpd pd1 pd vdd vdd sg13_lv_pmos w=8u l=8u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; pMOS line diode, 4 fingers of 2/8 at 50 nA
+XMpdc pd vbp pd1 vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; cascode, J_cp = 33 nA/um
+XMpb pb1 pd vdd vdd sg13_lv_pmos w=8u l=8u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; Ib into the follower
+XMpbc g vbp pb1 vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; cascode, J_cp
 
-* cascode bias, diodes at 20 times the cascode density so that V_DS is about 4 Ut
-XMpv pv1 pd vdd vdd sg13_lv_pmos w=20u l=8u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; Ib into vb
-XMpvc vb vbp pv1 vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; cascode, J_cp
-XMvb vb vb vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 20 J_c
-XMnv nv g vss vss sg13_lv_nmos w=20u l=8u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; 10 fingers, I_T/4
-XMnvc vbp vb nv vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; cascode, J_c
-XMvbp vbp vbp vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 20 J_cp
+* cascode bias: vb is a level diode plus a follower replica, so ibias and every nMOS slave sit at V_GS of the level diode
+XMpv pv1 pd vdd vdd sg13_lv_pmos w=8u l=8u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; Ib into vb
+XMpvc vb vbp pv1 vdd sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; cascode, J_cp
+XMvb vb vb vl vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; follower replica
+XMvl vl vl vss vss sg13_lv_nmos w=2u l=10u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; level diode, 2 fingers of 1/10, half the master's density
+XMnvc vbp vb nv1 vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; cascode, J_c
+XMnva nv1 g nvs vss sg13_lv_nmos w=1u l=10u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; 2 fingers
+XMnvb nvs g vss vss sg13_lv_nmos w=1u l=10u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
+XMvbp vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; 20 J_cp
 
 * loop compensation, pMOS gate held in inversion
 XMcg vdd g vdd vdd sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; about 1.5 pF
 
 * I_ref 200 nA
-XMir ir1 g vss vss sg13_lv_nmos w=12u l=8u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; 6 fingers
-XMirc iref vb ir1 vss sg13_lv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; cascode, J_c
+XMirc iref vb ir1 vss sg13_lv_nmos w=20u l=4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; cascode, J_c
+XMira ir1 g irs vss sg13_lv_nmos w=1u l=10u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; 2 fingers
+XMirb irs g vss vss sg13_lv_nmos w=1u l=10u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u
 
 * comparator bias 1 uA, gated by cal_en
-XMcm cm1 g vss vss sg13_lv_nmos w=60u l=8u ng=30 ad=11.4p as=12p pd=71.4u ps=76u ; 30 fingers
-XMcmc cm2 vb cm1 vss sg13_lv_nmos w=30u l=1u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u ; cascode, J_c
-XMcms icmp cal_en cm2 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; enable, long for low leakage
+XMcmc cm2 vb cm1 vss sg13_lv_nmos w=100u l=4u ng=10 ad=19p as=22p pd=103.8u ps=124.4u ; cascode, J_c
+XMcma cm1 g cms vss sg13_lv_nmos w=5u l=10u ng=10 ad=0.95p as=1.1p pd=8.8u ps=10.4u ; 10 fingers
+XMcmb cms g vss vss sg13_lv_nmos w=5u l=10u ng=10 ad=0.95p as=1.1p pd=8.8u ps=10.4u
+XMcms icmp cal_en cm2 vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; enable, narrow and long so it leaks about 2 nA at ff, 85 C
 
-* test tone: both sources stay on while cal_en is high and are steered into iin or dumped; with cal_en low they stop and the dump side holds their drains away from iin
-XMtn tn1 g vss vss sg13_lv_nmos w=90u l=8u ng=45 ad=17.4p as=17.4p pd=109.4u ps=109.4u ; 45 fingers
-XMtne tn2 cal_en tn1 vss sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; enable, a few mV when on
-XMtnc tn vb tn2 vss sg13_lv_nmos w=45u l=1u ng=5 ad=9.9p as=9.9p pd=56.2u ps=56.2u ; cascode, J_c
+* test tone: both sources stay on while cal_en is high and are steered into iin or dumped. The enable
+* switches sit above the cascodes, so they do not add to the sources' V_DS, and the dump side holds the
+* steering nodes away from iin while cal_en is low.
+XMtnc tn2 vb tn1 vss sg13_lv_nmos w=150u l=4u ng=15 ad=30p as=30p pd=166u ps=166u ; cascode, J_c
+XMtna tn1 g tns vss sg13_lv_nmos w=7.5u l=10u ng=15 ad=1.5p as=1.5p pd=14u ps=14u ; 15 fingers, 1.5 uA
+XMtnb tns g vss vss sg13_lv_nmos w=7.5u l=10u ng=15 ad=1.5p as=1.5p pd=14u ps=14u
+XMtne tn cal_en tn2 vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; enable
 XMtnin itest nin tn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; steer into iin
 XMtndump vdd tone_nb tn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; steer to vdd
-XMtp tp1 pd vdd vdd sg13_lv_pmos w=90u l=8u ng=45 ad=17.4p as=17.4p pd=109.4u ps=109.4u ; 45 fingers
-XMtpe tp2 cal_enb tp1 vdd sg13_lv_pmos w=40u l=0.5u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u ; enable, a few mV when on
-XMtpc tp vbp tp2 vdd sg13_lv_pmos w=45u l=1u ng=5 ad=9.9p as=9.9p pd=56.2u ps=56.2u ; cascode, J_cp
+XMtp tp1 pd vdd vdd sg13_lv_pmos w=60u l=8u ng=30 ad=11.4p as=12p pd=71.4u ps=76u ; 30 fingers of the pMOS line, 1.5 uA
+XMtpc tp2 vbp tp1 vdd sg13_lv_pmos w=45u l=1u ng=5 ad=9.9p as=9.9p pd=56.2u ps=56.2u ; cascode, J_cp
+XMtpe tp cal_enb tp2 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; enable
 XMtpin itest pinb tp vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; steer into iin
 XMtpdump vss tone_p tp vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; steer to vss
 
-* DAC reference: 100 nA into 23 diode units, LSB = ibias/230
-XMur nu1 pd vdd vdd sg13_lv_pmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; 3 fingers
-XMurc nu vbp nu1 vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; cascode, J_cp
-XMr0 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; unit, 25 um2 for 2% match
-XMr1 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr2 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr3 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr4 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr5 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr6 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr7 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr8 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr9 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr10 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr11 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr12 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr13 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr14 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr15 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr16 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr17 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr18 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr19 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr20 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr21 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMr22 nu nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+* DAC reference: 100 nA out of 22.5 pMOS units, LSB = 4.44 nA, 2% above 4.35 nA to make up for the ibias loss.
+* A unit is two 0.5/10 in series, so its V_SG stays above 0.26 V at ff, 85 C, and the reference is cascoded like
+* its slaves.
+XMdrc pu vb dr1 vss sg13_lv_nmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; cascode, J_c
+XMdra dr1 g drs vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1 finger, 100 nA
+XMdrb drs g vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrc pu vbpu pr vdd sg13_lv_pmos w=11.5u l=1u ng=1 ad=3.91p as=3.91p pd=23.68u ps=23.68u ; cascode, J_cu = 8.7 nA/um
+XMr_0a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; unit, 10 um2 at IC near 0.7
+XMr_0b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_1a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_1b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_2a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_2b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_3a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_3b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_4a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_4b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_5a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_5b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_6a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_6b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_7a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_7b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_8a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_8b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_9a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_9b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_10a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_10b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_11a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_11b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_12a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_12b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_13a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_13b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_14a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_14b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_15a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_15b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_16a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_16b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_17a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_17b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_18a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_18b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_19a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_19b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_20a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_20b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_21a mr pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr_21b pr pu mr vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrh0 rh1 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; half unit
+XMrh1 rh2 pu rh1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrh2 rh3 pu rh2 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrh3 pr pu rh3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* DAC cascode bias, one unit VGS plus one cascode VGS, so every unit sits at V_DS = VGS like the reference
-XMuv nv2 pd vdd vdd sg13_lv_pmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; 3 fingers
-XMuvc vbu vbp nv2 vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; cascode, J_cp
-XMvc vbu vbu vm vss sg13_lv_nmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; bit cascode density
-XMvu vm vm vss vss sg13_lv_nmos w=57.5u l=10u ng=23 ad=11.3p as=11.3p pd=69.04u ps=69.04u ; 23 unit fingers
+* unit cascode bias: a dense diode puts every unit, reference too, at V_SD near 4 Ut
+XMdvc vbpu vb dv1 vss sg13_lv_nmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; cascode, J_c
+XMdva dv1 g dvs vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 1 finger, 100 nA
+XMdvb dvs g vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMvbu vbpu vbpu vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 23 J_cu
 
 * bit 0
-XMu0_0 d0 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; unit
-XMc0 c0 vbu d0 vss sg13_lv_nmos w=0.26u l=2u ng=1 ad=0.0884p as=0.0884p pd=1.2u ps=1.2u ; cascode, J_c
-XMs0on itun code0 c0 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into itun
-XMs0off vdd code0b c0 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vdd
+XMu0_0a mu0 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; unit
+XMu0_0b d0 pu mu0 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMc0 c0 vbpu d0 vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; cascode, J_cu
+XMs0on sa code0b c0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into the output mirror
+XMs0off vss code0 c0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vss
 
 * bit 1
-XMu1_0 d1 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; unit
-XMu1_1 d1 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMc1 c1 vbu d1 vss sg13_lv_nmos w=0.52u l=2u ng=1 ad=0.1768p as=0.1768p pd=1.72u ps=1.72u ; cascode, J_c
-XMs1on itun code1 c1 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into itun
-XMs1off vdd code1b c1 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vdd
+XMu1_0a mu1 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; unit
+XMu1_0b d1 pu mu1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu1_1a mu1 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu1_1b d1 pu mu1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMc1 c1 vbpu d1 vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cascode, J_cu
+XMs1on sa code1b c1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into the output mirror
+XMs1off vss code1 c1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vss
 
 * bit 2
-XMu2_0 d2 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; unit
-XMu2_1 d2 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu2_2 d2 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu2_3 d2 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMc2 c2 vbu d2 vss sg13_lv_nmos w=1.04u l=2u ng=1 ad=0.3536p as=0.3536p pd=2.76u ps=2.76u ; cascode, J_c
-XMs2on itun code2 c2 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into itun
-XMs2off vdd code2b c2 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vdd
+XMu2_0a mu2 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; unit
+XMu2_0b d2 pu mu2 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu2_1a mu2 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu2_1b d2 pu mu2 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu2_2a mu2 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu2_2b d2 pu mu2 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu2_3a mu2 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu2_3b d2 pu mu2 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMc2 c2 vbpu d2 vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; cascode, J_cu
+XMs2on sa code2b c2 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into the output mirror
+XMs2off vss code2 c2 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vss
 
 * bit 3
-XMu3_0 d3 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; unit
-XMu3_1 d3 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu3_2 d3 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu3_3 d3 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu3_4 d3 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu3_5 d3 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu3_6 d3 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu3_7 d3 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMc3 c3 vbu d3 vss sg13_lv_nmos w=2.09u l=2u ng=1 ad=0.7106p as=0.7106p pd=4.86u ps=4.86u ; cascode, J_c
-XMs3on itun code3 c3 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into itun
-XMs3off vdd code3b c3 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vdd
+XMu3_0a mu3 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; unit
+XMu3_0b d3 pu mu3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_1a mu3 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_1b d3 pu mu3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_2a mu3 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_2b d3 pu mu3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_3a mu3 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_3b d3 pu mu3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_4a mu3 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_4b d3 pu mu3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_5a mu3 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_5b d3 pu mu3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_6a mu3 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_6b d3 pu mu3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_7a mu3 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu3_7b d3 pu mu3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMc3 c3 vbpu d3 vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cascode, J_cu
+XMs3on sa code3b c3 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into the output mirror
+XMs3off vss code3 c3 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vss
 
 * bit 4
-XMu4_0 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; unit
-XMu4_1 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_2 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_3 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_4 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_5 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_6 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_7 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_8 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_9 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_10 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_11 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_12 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_13 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_14 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu4_15 d4 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMc4 c4 vbu d4 vss sg13_lv_nmos w=4.18u l=2u ng=1 ad=1.421p as=1.421p pd=9.04u ps=9.04u ; cascode, J_c
-XMs4on itun code4 c4 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into itun
-XMs4off vdd code4b c4 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vdd
+XMu4_0a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; unit
+XMu4_0b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_1a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_1b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_2a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_2b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_3a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_3b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_4a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_4b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_5a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_5b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_6a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_6b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_7a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_7b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_8a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_8b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_9a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_9b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_10a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_10b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_11a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_11b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_12a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_12b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_13a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_13b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_14a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_14b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_15a mu4 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu4_15b d4 pu mu4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMc4 c4 vbpu d4 vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; cascode, J_cu
+XMs4on sa code4b c4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into the output mirror
+XMs4off vss code4 c4 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vss
 
 * bit 5
-XMu5_0 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; unit
-XMu5_1 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_2 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_3 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_4 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_5 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_6 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_7 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_8 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_9 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_10 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_11 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_12 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_13 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_14 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_15 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_16 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_17 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_18 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_19 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_20 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_21 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_22 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_23 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_24 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_25 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_26 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_27 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_28 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_29 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_30 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMu5_31 d5 nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMc5 c5 vbu d5 vss sg13_lv_nmos w=8.35u l=2u ng=1 ad=2.839p as=2.839p pd=17.38u ps=17.38u ; cascode, J_c
-XMs5on itun code5 c5 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into itun
-XMs5off vdd code5b c5 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vdd
+XMu5_0a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; unit
+XMu5_0b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_1a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_1b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_2a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_2b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_3a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_3b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_4a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_4b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_5a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_5b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_6a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_6b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_7a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_7b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_8a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_8b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_9a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_9b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_10a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_10b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_11a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_11b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_12a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_12b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_13a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_13b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_14a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_14b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_15a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_15b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_16a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_16b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_17a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_17b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_18a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_18b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_19a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_19b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_20a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_20b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_21a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_21b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_22a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_22b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_23a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_23b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_24a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_24b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_25a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_25b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_26a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_26b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_27a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_27b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_28a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_28b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_29a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_29b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_30a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_30b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_31a mu5 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMu5_31b d5 pu mu5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMc5 c5 vbpu d5 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; cascode, J_cu
+XMs5on sa code5b c5 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into the output mirror
+XMs5off vss code5 c5 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vss
 
 * half unit, held in itun while trial is low
-XMuh1 dh nu hm vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; two units in series
-XMuh2 hm nu vss vss sg13_lv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMch ch vbu dh vss sg13_lv_nmos w=0.26u l=4u ng=1 ad=0.0884p as=0.0884p pd=1.2u ps=1.2u ; cascode, J_c
-XMshon itun trialb ch vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into itun
-XMshoff vdd trial ch vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vdd
+XMuh0 h1 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; two units in series
+XMuh1 h2 pu h1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMuh2 h3 pu h2 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMuh3 dh pu h3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMch ch vbpu dh vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; cascode, J_cu
+XMshon sa trial ch vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer into the output mirror
+XMshoff vss trialb ch vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; steer to vss
 
-* 72 nA base
-XMub db nu vss vss sg13_lv_nmos w=41.38u l=10u ng=17 ad=8.227p as=8.227p pd=50.57u ps=50.57u ; 16.55 units in 17 fingers
-XMcb itun vbu db vss sg13_lv_nmos w=4.32u l=2u ng=1 ad=1.469p as=1.469p pd=9.32u ps=9.32u ; cascode, J_c
+* base, 16.25 units (72.2 nA)
+XMub_0a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; unit
+XMub_0b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_1a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_1b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_2a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_2b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_3a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_3b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_4a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_4b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_5a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_5b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_6a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_6b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_7a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_7b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_8a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_8b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_9a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_9b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_10a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_10b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_11a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_11b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_12a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_12b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_13a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_13b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_14a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_14b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_15a mub pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMub_15b db pu mub vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMubq0 bq1 pu vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; quarter unit, four units in series
+XMubq1 bq2 pu bq1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMubq2 bq3 pu bq2 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMubq3 bq4 pu bq3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMubq4 bq5 pu bq4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMubq5 bq6 pu bq5 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMubq6 bq7 pu bq6 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMubq7 db pu bq7 vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMcb sa vbpu db vdd sg13_lv_pmos w=8.12u l=1u ng=1 ad=2.761p as=2.761p pd=16.92u ps=16.92u ; cascode, J_cu
+
+* output mirror, 1:1 low-voltage cascode. The diode XMod2 lifts the input node so that XMoc2 holds the output
+* cascode's drain at sum, like the input cascode's, and both sides keep equal V_DS whatever the region.
+XMod2 sa sa sum vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; replica level, above 4 Ut at 74 nA and ff, 85 C
+XMocd sum vbn ox vss sg13_lv_nmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; input cascode
+XMo1 ox sum vss vss sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 10 um2, a gain error only, which calibration removes
+XMoc2 itun sa oz vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; matched to XMod2
+XMoco oz vbn oy vss sg13_lv_nmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; matched to XMocd
+XMo2 oy sum vss vss sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matched to XMo1
+XMpn pn1 pd vdd vdd sg13_lv_pmos w=4u l=8u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 fingers, 100 nA
+XMpnc vbn vbp pn1 vdd sg13_lv_pmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; cascode, J_cp
+XMvbn vbn vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; dense, about 0.1 V above the cascodes' V_GS
 
 * logic
 XMic0n code0b code0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -221,8 +377,11 @@ Cwg g vss 20f
 Cwvb vb vss 30f
 Cwvbp vbp vss 20f
 Cwpd pd vss 20f
-Cwnu nu vss 40f
-Cwvbu vbu vss 30f
+Cwpu pu vss 60f
+Cwvbpu vbpu vss 40f
+Cwsa sa vss 30f
+Cwsum sum vss 5f
+Cwvbn vbn vss 10f
 Cwtn tn vss 5f
 Cwtp tp vss 5f
 Cwnin nin vss 2f
