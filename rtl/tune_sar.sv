@@ -126,7 +126,9 @@ module tune_sar (
             tone_n <= !done && !finishing && (step_next == MINUS_1 || step_next == MINUS_2);
         end
 
+    // The comparator and the tone sources stay off while reset is held, so the
+    // comparator does not sit at zero input, where it chatters on its own kickback.
     assign trial  = !done;
-    assign cal_en = !done;
+    assign cal_en = rst_sync_n && !done;
 
 endmodule

@@ -142,7 +142,7 @@ module tune_sar_tb;
         bit released;
         released = rst_n;
         #(1.0);
-        if (!checking || !released) begin
+        if (!checking || !released || !rst_n) begin
             tone_step    = -1;
             start_clocks = 0;
         end else if (done) begin
@@ -172,7 +172,7 @@ module tune_sar_tb;
         #(0.1);
         if (tone_p !== 1'b0 || tone_n !== 1'b0)
             complain("tone not off in reset");
-        if (done !== 1'b0 || code !== 6'b100000 || trial !== 1'b1 || cal_en !== 1'b1)
+        if (done !== 1'b0 || code !== 6'b100000 || trial !== 1'b1 || cal_en !== 1'b0)
             complain($sformatf("reset state shows code %b trial %b cal_en %b done %b",
                                code, trial, cal_en, done));
     endtask

@@ -43,7 +43,7 @@ def test_tone_period_and_shape(waves):
 def test_reset_state(waves):
     release = edges(waves, "rst_n")[0]
     held = (waves.scale > 1e-6) & (waves.scale < release)
-    high = {"code5": True, "trial": True, "cal_en": True}
+    high = {"code5": True, "trial": True}
     for name in ("code5", "code4", "code3", "code2", "code1", "code0", "trial", "tone_p",
                  "tone_n", "cal_en", "done"):
         level = waves[f"v({name})"][held]
