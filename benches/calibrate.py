@@ -9,6 +9,8 @@ CLOCK_HZ = 252e3
 RAMP_US = 10
 RESET_US = 120
 STOP_US = 1000
+# a sensor signal that keeps running through the calibration, as when the monitor is reset in service
+SENSOR = "SIN(0 0.5u 42k)"
 OUTPUTS = ["code5", "code4", "code3", "code2", "code1", "code0", "trial", "tone_p", "tone_n", "cal_en", "done"]
 
 
@@ -46,7 +48,7 @@ def main():
     body = "\n".join([
         tb.supply(vdd, ramp_us=RAMP_US),
         tb.bias_source(ramp_us=RAMP_US),
-        tb.input_source("DC 0"),
+        tb.input_source(SENSOR),
         tb.output_load(vdd),
         logic(vdd),
         tb.TOP_INSTANCE,

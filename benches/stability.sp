@@ -1,5 +1,6 @@
-filter_core loop stability, splitter loop and common-mode feedback
+filter_core loop stability, splitter loops and common-mode feedback
 .include ../cells/filter_core.spice
+.include ../cells/tune_dac.spice
 .option method=gear reltol=1e-4
 .param vdd=1.2
 
@@ -7,16 +8,26 @@ filter_core loop stability, splitter loop and common-mode feedback
 Vdd vdd 0 dc {vdd}
 Vmid mid 0 dc {vdd/2}
 
-* tuning and reference currents, sunk through 10 Mohm || 2 pF
-Itun itun 0 dc 200n
-Rtun itun 0 10meg
-Ctun itun 0 2p
-Iref iref 0 dc 200n pulse(200n 210n 50u 1u 1u 200u 400u)
-Rref iref 0 10meg
-Cref iref 0 2p
+* bias reference into the DAC, a Norton source of 1 uA behind 10 Mohm || 2 pF
+Ibias 0 ibias dc 1u
+Rbias ibias 0 10meg
+Cbias ibias 0 2p
+
+* DAC at code 31, its logic inputs held through 1 kohm
+Rc0 code0 vdd 1k
+Rc1 code1 vdd 1k
+Rc2 code2 vdd 1k
+Rc3 code3 vdd 1k
+Rc4 code4 vdd 1k
+Rc5 code5 0 1k
+Rtrial trial 0 1k
+Rtonep tone_p 0 1k
+Rtonen tone_n 0 1k
+Rcal cal_en 0 1k
+Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun iref iin vdd vdd 0 tune_dac
 
 * input, Norton source of 10 Mohm || 2 pF
-Iin 0 iin dc 0 ac 1
+Iin 0 iin dc 0 sin(0 0 42k 0 0 0)
 Rin iin 0 10meg
 Cin iin 0 2p
 
@@ -24,41 +35,95 @@ Cin iin 0 2p
 XRL ibp mid 0 rppd w=1u l=47.5u b=3
 CL ibp mid 1p
 
-Xdut iin ibp vlpp vlpn itun iref vdd 0 filter_core
+* Both splitter loops are opened at the ORA outputs. Each injection pair is 0 V and 0 A at DC,
+* so the operating point is that of the closed core, and only one pair is driven per AC run.
+Xdut iin ibp vlpp vlpn itun iref vdd 0 orap vinp oran vinn filter_core_open
+Vinjp orap vinp dc 0 ac 0
+Iinjp 0 vinp dc 0 ac 0
+Vinjn oran vinn dc 0 ac 0
+Iinjn 0 vinn dc 0 ac 0
+
+* common-mode steps into both low-pass capacitor nodes
+Icmp 0 xdut.x2p pwl(0 0 1 0)
+Icmn 0 xdut.x2n pwl(0 0 1 0)
 
 .control
 set num_threads=1
 
-* splitter loop: the compressor current follows i_in as T/(1+T) (unity current feedback
-* at iin), so T = H/(1-H) with H the response of vinp normalised at 10 Hz
+* Splitter loops by Middlebrook's double injection at the ORA output: T_v = -v(y)/v(x) with the
+* voltage source driven, T_i = -i_y/i_x with the current source driven, and
+* T = (T_v T_i - 1)/(T_v + T_i + 2), exact for a single loop whatever the impedances at the break.
 foreach level 0 2u -2u
   alter iin dc = $level
-  ac dec 50 10 100meg
-  let h = v(xdut.vinp) / v(xdut.vinp)[0]
-  let t = h / (1 - h + 1e-15)
-  let tm = abs(t)
-  meas ac fu when tm=1 fall=1
-  meas ac tph find vp(t) at=fu
-  let pm = 180 + tph * 180 / pi
-  echo "* splitter loop at i_in = $level"
+  foreach side p n
+    alter vinj$side ac = 1
+    ac dec 40 1k 1g
+    let tv = -v(ora$side)/v(vin$side)
+    set vplot = $curplot
+    alter vinj$side ac = 0
+    alter iinj$side ac = 1
+    ac dec 40 1k 1g
+    alter iinj$side ac = 0
+    let ti = -i(vinj$side)/(i(vinj$side) + 1)
+    let t = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+    let tm = abs(t)
+    meas ac fu when tm=1 fall=1
+    let tph = cph(t)
+    meas ac phu find tph at=fu
+    let pm = 180 + phu * 180 / pi
+    echo "* splitter loop $side at i_in = $level, unity gain at $&fu Hz"
+    echo "phase_margin_deg = $&pm"
+  end
+end
+alter iin dc = 0
+
+* Common-mode feedback: 5 nA steps into both low-pass capacitors, at rest and at the x2 and x1
+* extremes of a settled 2 uA tone at 42 kHz (9 and 9.25 periods). The tone run without the step is
+* subtracted, and the overshoot of the common-mode voltage gives zeta and so the phase margin of
+* the equivalent second-order loop. A response without overshoot is reported at zeta = 1.
+foreach point 0 214.286u 220.238u
+  if $point = 0
+    alter @iin[sin] = [ 0 0 42k 0 0 0 ]
+    let time = 20u
+  else
+    alter @iin[sin] = [ 0 2u 42k 0 0 0 ]
+    let time = $point
+  end
+  set tstep = $&time
+  let time = $tstep + 10n
+  set trise = $&time
+  let time = $tstep - 2u
+  set tfrom = $&time
+  let time = $tstep - 1u
+  set tbase = $&time
+  let time = $tstep + 8u
+  set tlate = $&time
+  let time = $tstep + 10u
+  set tstop = $&time
+
+  alter @icmp[pwl] = [ 0 0 1 0 ]
+  alter @icmn[pwl] = [ 0 0 1 0 ]
+  tran 20n $tstop $tfrom 100n
+  let cm = v(xdut.x2p) + v(xdut.x2n)
+  linearize cm
+  set refplot = $curplot
+  alter @icmp[pwl] = [ 0 0 $tstep 0 $trise 5n ]
+  alter @icmn[pwl] = [ 0 0 $tstep 0 $trise 5n ]
+  tran 20n $tstop $tfrom 100n
+  let cm = v(xdut.x2p) + v(xdut.x2n)
+  linearize cm
+  let d = cm - {$refplot}.cm
+  meas tran base avg d from=$tfrom to=$tbase
+  meas tran final avg d from=$tlate to=$tstop
+  meas tran peak max d from=$tstep to=$tstop
+  let over = (peak - final) / (final - base)
+  let over = over + (over lt 1e-6) * (1e-6 - over)
+  let lnm = ln(over)
+  let zeta = -lnm / sqrt(pi^2 + lnm^2)
+  let zeta = zeta - (zeta gt 1) * (zeta - 1)
+  let pm = atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2)) * 180 / pi
+  echo "* common-mode feedback, step at $tstep s, overshoot $&over, zeta $&zeta"
   echo "phase_margin_deg = $&pm"
 end
-
-* common-mode feedback at rest: a 5% step of I_ref moves the common mode of every
-* branch, and the overshoot of the low-pass branch sum gives the damping
-alter iin dc = 0
-tran 0.1u 150u
-let cm = v(vlpp) + v(vlpn)
-meas tran before avg cm from=40u to=50u
-meas tran after avg cm from=130u to=150u
-meas tran peak max cm from=50u to=150u
-let over = (peak - after) / (after - before)
-let over = over + (over lt 1e-6) * (1e-6 - over)
-let lnm = ln(over)
-let zeta = -lnm / sqrt(pi^2 + lnm^2)
-let zeta = zeta - (zeta gt 1) * (zeta - 1)
-let pm = atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2)) * 180 / pi
-echo "* common-mode feedback at rest, overshoot $&over"
-echo "phase_margin_deg = $&pm"
 .endc
 .end

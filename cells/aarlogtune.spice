@@ -1,4 +1,5 @@
 * aarlogtune analog top (filter_core, tune_dac and comparator come from the deck)
+.include input_switch.spice
 
 .subckt aarlogtune iin ibp ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en cmp vdd vss
 
@@ -14,10 +15,11 @@ Xbtonep tone_p_b tone_p vdd vss sg13g2_buf_1
 Xbtonen tone_n_b tone_n vdd vss sg13g2_buf_1
 Xbcal cal_en_b cal_en vdd vss sg13g2_buf_1
 
-* blocks
-Xcore iin ibp vlpp vlpn itun iref vdd vss filter_core
+* blocks; the sensor is cut off and parked while the test tone runs
+Xswitch iin iin_core cal_en_b vdd vss input_switch
+Xcore iin_core ibp vlpp vlpn itun iref vdd vss filter_core
 Xdac ibias code0_b code1_b code2_b code3_b code4_b code5_b trial_b tone_p_b tone_n_b cal_en_b
-+ itun iref iin icmp vdd vss tune_dac
++ itun iref iin_core icmp vdd vss tune_dac
 Xcmp vlpp vlpn cmp_out icmp cal_en_b vdd vss comparator
 
 * comparator out to the synchroniser

@@ -4,8 +4,14 @@
 .include cmfb.spice
 .include expander.spice
 
-* iin rests one pMOS V_SG above vss, 0.56 V at typical
+* The two splitter loops close through the ports orap and oran of filter_core_open, which the
+* stability bench drives on their own. Here each is tied to its compressor gate.
 .subckt filter_core iin ibp vlpp vlpn itun iref vdd vss
+Xopen iin ibp vlpp vlpn itun iref vdd vss vinp vinp vinn vinn filter_core_open
+.ends
+
+* iin rests one pMOS V_SG above vss, 0.56 V at typical
+.subckt filter_core_open iin ibp vlpp vlpn itun iref vdd vss orap vinp oran vinn
 
 * current inputs
 XMPR iref iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ receives I_ref from the DAC
@@ -24,7 +30,7 @@ XMVK2 vref nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XCVD dtop vss cap_cmim w=25.8u l=25.8u $ 1 pF, dominant pole of the V_ref loop
 
 * splitter and band-pass integrator
-Xsplit iin vinp vinn iref vref nbias ncas vdd vss splitter
+Xsplit iin orap vinp oran vinn iref vref nbias ncas vdd vss splitter
 Xbp vinp vinn x1p x1n itun vref nbias vdd vss integrator
 Xfbp x2n x1p itun nbias vdd vss gd_term
 Xfbn x2p x1n itun nbias vdd vss gd_term

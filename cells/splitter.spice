@@ -1,6 +1,6 @@
 * Class-AB input splitter and compressors
 
-.subckt splitter iin vinp vinn iref vref nbias ncas vdd vss
+.subckt splitter iin orap vinp oran vinn iref vref nbias ncas vdd vss
 
 * compressors
 Xhold vref s iref nbias vdd vss fvf_low
@@ -15,7 +15,8 @@ XMGI iin qa vdd vdd sg13_lv_pmos w=80u l=1u ng=1 ad=27.2p as=27.2p pd=160.7u ps=
 XMGN nin qa vdd vdd sg13_lv_pmos w=80u l=1u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ I_inn into the second compressor
 
 * input ORA, iin held one pMOS V_SG above vss
-XMIG vinp vss iin iin sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ common gate, sets the input impedance and level
+* Its output orap is a port of its own so that the stability bench can open the loop there.
+XMIG orap vss iin iin sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ common gate, sets the input impedance and level
 XMIB1 iin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
 XMIB2 iin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
 XMIB3 iin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
@@ -26,15 +27,15 @@ XMIK2 ik nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XMIK3 ik nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ORA bias, 1 uA in five units
 XMIK4 ik nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ORA bias, 1 uA in five units
 XMIK5 ik nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ORA bias, 1 uA in five units
-XMIT1 vinp ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XMIT2 vinp ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XMIT3 vinp ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XMIT4 vinp ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XMIT5 vinp ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XCIC vinp vss cap_cmim w=115.5u l=115.5u $ 20 pF, phase margin of the input loop at full-scale
+XMIT1 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XMIT2 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XMIT3 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XMIT4 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XMIT5 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XCIC orap vss cap_cmim w=115.5u l=115.5u $ 20 pF, phase margin of the input loop at full-scale
 
 * ORA of the second compressor
-XMNG vinn vss nin nin sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ common gate
+XMNG oran vss nin nin sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ common gate
 XMNB1 nin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
 XMNB2 nin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
 XMNB3 nin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
@@ -45,12 +46,12 @@ XMNK2 nk nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XMNK3 nk nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ORA bias, 1 uA in five units
 XMNK4 nk nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ORA bias, 1 uA in five units
 XMNK5 nk nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ORA bias, 1 uA in five units
-XMNT1 vinn ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XMNT2 vinn ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XMNT3 vinn ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XMNT4 vinn ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XMNT5 vinn ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XCNC vinn vss cap_cmim w=36.5u l=36.5u $ 2 pF against 0.3 pF on nin
+XMNT1 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XMNT2 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XMNT3 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XMNT4 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XMNT5 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
+XCNC oran vss cap_cmim w=36.5u l=36.5u $ 2 pF against 0.3 pF on nin
 
 * wire estimates
 Cwiin iin vss 20f
