@@ -1,4 +1,4 @@
-"""Band-pass Q and low-pass lag at the code nearest 42 kHz."""
+"""Band-pass Q at the code nearest 42 kHz, and the lag of the comparator input as the calibration sees it."""
 
 import topbench as tb
 from aarlogtune import bandpass, log, lowpass_lag, print_figure
@@ -7,9 +7,10 @@ from aarlogtune import bandpass, log, lowpass_lag, print_figure
 def main():
     vdd = tb.corner().vdd
     code = tb.code_nearest_target(vdd)
-    frequency, response, lowpass = tb.ac_response("ac", vdd, code)
+    frequency, response, _ = tb.ac_response("ac", vdd, code)
     result = bandpass(frequency, response)
-    lag = lowpass_lag(frequency, lowpass, result.f0)
+    frequency, response, lowpass = tb.calibration_response("lag", vdd, code)
+    lag = lowpass_lag(frequency, lowpass, bandpass(frequency, response).f0)
     log(f"code {code}: f0 {result.f0 / 1e3:.3f} kHz, Q {result.q:.4f}, low-pass lag {lag * 1e9:.1f} ns")
     print_figure("q", result.q)
     print_figure("f0_khz", result.f0 / 1e3)

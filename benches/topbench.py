@@ -74,6 +74,34 @@ def ac_response(name, vdd, code, trial=0):
     return plot.scale, plot["i(vsense)"], plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]
 
 
+def calibration_response(name, vdd, code):
+    """Band-pass current and the comparator's input as the calibration sees them.
+
+    The blocks are placed one by one so that the AC current enters the core's input node behind
+    the opened input switch, where the test tone enters, with the comparator enabled as its load.
+    """
+    levels = {f"code{bit}": (code >> bit) & 1 for bit in range(CODE_BITS)}
+    levels.update(trial=0, tone_p=0, tone_n=0, cal_en=1)
+    body = "\n".join([
+        supply(vdd),
+        bias_source(),
+        "Iac 0 core DC 0 AC 1",
+        input_source("DC 0"),
+        output_load(vdd),
+        *(f"V{name} {name} 0 {vdd * level}" for name, level in levels.items()),
+        "Xswitch iin core cal_en vdd 0 input_switch",
+        "Xcore core ibp vlpp vlpn itun iref vdd 0 filter_core",
+        "Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun iref core icmp"
+        " vdd 0 tune_dac",
+        "Xcomparator vlpp vlpn cmp icmp cal_en vdd 0 comparator",
+        "Ccmpload cmp 0 5f",
+        ".save i(Vsense) v(vlpp) v(vlpn)",
+        ".ac dec 60 2k 1Meg",
+    ])
+    plot = run(name, body, 600).plot("ac")
+    return plot.scale, plot["i(vsense)"], plot["v(vlpp)"] - plot["v(vlpn)"]
+
+
 def f0_at(vdd, code):
     frequency, response, _ = ac_response(f"code{code:02d}", vdd, code)
     result = bandpass(frequency, response)

@@ -4,12 +4,64 @@
 Xhold vref s iref nbias vdd vss fvf
 XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
-XMDP qp qp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ mirror input, IC 0.1 at 2 uA
-XMCP outp qp vdd vdd sg13_lv_pmos w=80u l=1u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ mirror output
-XMDN qn qn vdd vdd sg13_lv_pmos w=80u l=1u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ mirror input, IC 0.1 at 2 uA
-XMCN outn qn vdd vdd sg13_lv_pmos w=80u l=1u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ mirror output
+XMDP qp qp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror input, IC 0.1 at 2 uA
+XMCP outp qp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror output
+XMDN qn qn vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror input, IC 0.1 at 2 uA
+XMCN outn qn vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror output
 
 * wire estimates
 Cwqp qp vss 10f
 Cwqn qn vss 10f
+.ends
+
+* Band-pass expander with taps for the comparator. One eighth of each branch joins the low-pass
+* branch of the same side in R_LP, so the comparator input leads the low-pass output by atan(1/8)
+* at f0 and takes back the detection lag of the splitter, the mirrors, R_LP and the comparator.
+* Every mirror device is the same 5/0.5 unit, because the kit's currents do not scale with width.
+.subckt expander_tap vp vn vref outp outn tapp tapn iref nbias vdd vss
+Xhold vref s iref nbias vdd vss fvf
+XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
+XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
+
+* positive branch mirror, eight units in, eight out, one to the tap
+XMDP0 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ mirror input unit, IC 0.1 at 2 uA in eight
+XMDP1 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDP2 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDP3 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDP4 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDP5 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDP6 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDP7 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCP0 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ output unit
+XMCP1 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCP2 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCP3 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCP4 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCP5 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCP6 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCP7 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTP tapp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, one unit
+
+* negative branch mirror, eight units in, eight out, one to the tap
+XMDN0 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ mirror input unit, IC 0.1 at 2 uA in eight
+XMDN1 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDN2 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDN3 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDN4 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDN5 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDN6 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMDN7 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCN0 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ output unit
+XMCN1 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCN2 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCN3 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCN4 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCN5 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCN6 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMCN7 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTN tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, one unit
+
+* wire estimates
+Cwqp qp vss 15f
+Cwqn qn vss 15f
 .ends

@@ -49,7 +49,7 @@ Xlp x1p x1n x2p x2n itun vref nbias vdd vss integrator
 Xcm x1p x1n x2p x2n vref itun nbias vdd vss cmfb
 
 * band-pass output
-Xebp x1p x1n vref ibp bpn iref nbias vdd vss expander
+Xebp x1p x1n vref ibp bpn vlpp vlpn iref nbias vdd vss expander_tap
 XMOD bpm bpm vss vss sg13_lv_nmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ I_outn mirror input
 XMOK bpn bpn bpm vss sg13_lv_nmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ cascode diode
 XMOS bpk bpm vss vss sg13_lv_nmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ I_outn sink

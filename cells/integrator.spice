@@ -8,7 +8,7 @@ XML vdd d g vss sg13_lv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.6
 XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt, moderate inversion at the largest sum of currents
-XCD d vss cap_cmim w=25.8u l=25.8u $ 1 pF, dominant pole of the follower loop
+XCD d vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, dominant pole of the follower loop, kept small for the GD cells speed
 * wire estimates
 Cwd d vss 5f
 Cwg g vss 5f
@@ -23,7 +23,7 @@ XML vdd d g vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.6
 XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt, moderate inversion at the largest sum of currents
-XCD d vss cap_cmim w=25.8u l=25.8u $ 1 pF, dominant pole of the follower loop
+XCD d vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, dominant pole of the follower loop, kept small for the GD cells speed
 * wire estimates
 Cwd d vss 5f
 Cwg g vss 5f
@@ -34,8 +34,8 @@ Cws s vss 10f
 .subckt gd_term vin vc itun nbias vdd vss
 Xhold vc s itun nbias vdd vss fvf
 XMO q vin s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ output device, IC 0.25 at 7 uA
-XMD q q vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror input
-XMC vc q vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror output
+XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
+XMC vc q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
 * wire estimates
 Cwq q vss 10f
 .ends
@@ -46,8 +46,8 @@ Cwq q vss 10f
 Xholdp vcp sp itun nbias vdd vss fvf
 XMAP qp ap sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
 XMRP qp vref sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
-XMDP qp qp vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror input
-XMCP vcp qp vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror output
+XMDP qp qp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
+XMCP vcp qp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
 XCP0 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 XCP1 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 XCP2 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
@@ -69,8 +69,8 @@ XCP15 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 Xholdn vcn sn itun nbias vdd vss fvf
 XMAN qn an sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
 XMRN qn vref sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
-XMDN qn qn vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror input
-XMCN vcn qn vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror output
+XMDN qn qn vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
+XMCN vcn qn vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
 XCN0 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 XCN1 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 XCN2 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit

@@ -32,7 +32,8 @@ XMIT2 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XMIT3 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
 XMIT4 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
 XMIT5 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XCIC orap vss cap_cmim w=115.5u l=115.5u $ 20 pF, phase margin of the input loop at full-scale
+XRIC orap zp vss rppd w=0.5u l=98u $ 50 kohm, a zero near 3 MHz for phase margin at full-scale
+XCIC zp vss cap_cmim w=25.8u l=25.8u $ 1 pF, sets the loop bandwidth near 2 MHz at rest
 
 * ORA of the second compressor
 XMNG oran vss nin nin sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ common gate
@@ -51,7 +52,7 @@ XMNT2 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XMNT3 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
 XMNT4 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
 XMNT5 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the bias V_DS at the diode's
-XCNC oran vss cap_cmim w=36.5u l=36.5u $ 2 pF against 0.3 pF on nin
+XCNC oran vss cap_cmim w=11.5u l=11.5u $ 0.2 pF against 0.3 pF on nin
 
 * wire estimates
 Cwiin iin vss 20f
