@@ -10,7 +10,7 @@ RTL   := rtl/tune_sar.sv
 COSIM := rtl/tune_sar_cosim.sv
 BENCH := rtl/tune_sar_tb.sv
 
-.PHONY: all setup rtl logic pytest calibrate test clean
+.PHONY: all setup rtl logic pytest calibrate plots test clean
 
 all: rtl
 
@@ -44,6 +44,10 @@ pytest: setup rtl
 # The calibration at the typical corner on transistors
 calibrate: setup rtl
 	signoff sim signoff/aarlogtune.toml calibrate --corner typical
+
+# Datasheet plots from the typical calibration run
+plots: calibrate
+	$(PYTHON) tools/plots.py build/signoff/aarlogtune.sim.calibrate/spec/calibrate/typical
 
 # What CI runs: the tests, then every sign-off configuration whole, then the open items
 test: pytest

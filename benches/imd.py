@@ -11,7 +11,7 @@ BEAT_PERIODS = 2
 
 def main():
     vdd = tb.corner().vdd
-    code = tb.code_nearest_target(vdd)
+    code = tb.code_search(vdd).code
     stop_us = SETTLE_US + BEAT_PERIODS * 1e6 / (TONES[1] - TONES[0])
     body = "\n".join([
         tb.supply(vdd),

@@ -6,7 +6,7 @@ from aarlogtune import dynamic_range_db, integrated_noise, log, print_figure
 
 def main():
     vdd = tb.corner().vdd
-    code = tb.code_nearest_target(vdd)
+    code = tb.code_search(vdd).code
     body = "\n".join([
         tb.supply(vdd),
         tb.bias_source(),

@@ -68,7 +68,7 @@ def ac_response(name, vdd, code, trial=0):
         held_logic(vdd, code, trial=trial),
         TOP_INSTANCE,
         ".save i(Vsense) v(xtop.vlpp) v(xtop.vlpn)",
-        ".ac dec 60 2k 1Meg",
+        ".ac dec 40 100 1Meg",
     ])
     plot = run(name, body, 600).plot("ac")
     return plot.scale, plot["i(vsense)"], plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]
@@ -96,7 +96,7 @@ def calibration_response(name, vdd, code):
         "Xcomparator vlpp vlpn cmp icmp cal_en vdd 0 comparator",
         "Ccmpload cmp 0 5f",
         ".save i(Vsense) v(vlpp) v(vlpn)",
-        ".ac dec 60 2k 1Meg",
+        ".ac dec 40 100 1Meg",
     ])
     plot = run(name, body, 600).plot("ac")
     return plot.scale, plot["i(vsense)"], plot["v(vlpp)"] - plot["v(vlpn)"]
@@ -109,9 +109,9 @@ def f0_at(vdd, code):
     return result.f0
 
 
-def code_nearest_target(vdd):
-    """The held code whose f0 lies nearest 42 kHz, by a binary search of AC runs."""
-    return nearest_code(lambda code: f0_at(vdd, code), target=F_TARGET, bits=CODE_BITS).code
+def code_search(vdd):
+    """The binary search of AC runs for the held code whose f0 lies nearest 42 kHz."""
+    return nearest_code(lambda code: f0_at(vdd, code), target=F_TARGET, bits=CODE_BITS)
 
 
 def corner():

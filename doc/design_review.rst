@@ -100,15 +100,18 @@ Second review
      - A sensor signal present during calibration adds to the test tone at ``iin``. A 0.5 uA signal
        in quadrature moves the low-pass zero crossing by 17 degrees, and done still rises.
      - high
-     - Open. The datasheet states the interface condition (input quiet until done); the input
-       isolation switch is not built.
-     - Pending: calibrate with a signal applied.
+     - An input switch in the top cell parks the sensor on vss while ``cal_en`` is high, so the
+       tone alone reaches the splitter.
+     - calibrate bench, which runs with a 0.5 uA, 42 kHz sensor signal applied from the start.
    * - S3
      - The mirror poles on the tone's path delay the low-pass output by far more than the 30 ns
        budget, which pushes f0 high.
-     - medium
-     - The ac bench measures the low-pass lag at the calibrated code on transistors.
-     - ac bench, lowpass_lag row.
+     - high
+     - Held. The first whole circuit lagged 2.2 us and calibrated 24% high. The splitter and mirrors
+       were made faster, and one eighth of the band-pass state is added to the comparator input,
+       a fixed phase lead of 7.1 degrees that takes back the rest.
+     - ac bench, lowpass_lag row (AC into the core's input node behind the open switch);
+       calibrate at every corner.
    * - S4
      - The IMD definition counted 10 to 100 kHz only and dropped the 4 kHz difference product,
        which is the beat the envelope detector recovers.

@@ -55,3 +55,49 @@ with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator and 
 `signoff run` judges every row of the specification from the project's own benches. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, which CI prints, with the reason for each item.
+
+## How the calibration works
+
+After reset the search holds the comparator and the tone off. Once reset is released, `tune_sar`
+divides the 252 kHz clock by six into the tone 0, +, +, 0, -, - (23.81 us a period), which the DAC
+steers into the core's input as +-1.5 uA. The tone has no third harmonic, and its fundamental is
+1.65 uA. The low-pass output lags the input by 90 degrees at f0 for any Q, so with f0 at 42 kHz it
+rises through zero at the start of the second + state and falls through zero at the start of the
+second - state. The comparator is sampled at those two edges. A low sample at the + edge or a high
+one at the - edge is a vote for "f0 too low", so a comparator offset adds one vote each way and
+cancels.
+
+Each bit, MSB first, is set on trial for five tone periods. The first period settles and the other
+four give eight votes, and the bit is kept on five or more. While `trial` is high the DAC leaves out
+its half unit, so the search rounds to the nearest code. After six bits the tone and `cal_en` fall,
+the code is held and `done` rises, 182 clocks (722 us) after reset release.
+
+The comparator input is not the bare low-pass output. The splitter, the mirrors, R_LP and the
+comparator delay the detected zero crossing by several hundred nanoseconds, and the search reads
+any delay as a low f0 (0.013% of f0 per ns). One eighth of each band-pass branch is therefore added
+to the low-pass branch of the same side in R_LP. The band-pass state leads the low-pass state by
+exactly 90 degrees at every frequency, so the comparator input leads the low-pass output by
+atan(1/8) = 7.1 degrees, which takes the delay back out.
+
+While `cal_en` is high, an input switch parks the sensor on vss, so a signal from a running machine
+does not mistune the filter. A 100 kohm resistor in series with the switch hides the source's
+capacitance from the splitter loop.
+
+## Interface
+
+| Pin | Direction | Description |
+|---|---|---|
+| iin | in | Signal current from the sensor, full-scale 2 uA peak; source up to 10 Mohm and 2 pF |
+| ibp | out | Band-pass output current into a load at about vdd/2 (50 kohm and 1 pF in the benches) |
+| ibias | in | 1 uA reference current |
+| code0..code5, trial, tone_p, tone_n, cal_en | in | From `tune_sar`, full-swing CMOS |
+| cmp | out | Comparator decision to `tune_sar`, low when `cal_en` is low |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+| Logic port of tune_sar | Description |
+|---|---|
+| clk | 252 kHz clock |
+| rst_n | Asynchronous reset, active low; restarts the search with the tone off |
+| cmp | Comparator decision, synchronised inside |
+| code[5:0], trial, tone_p, tone_n, cal_en | To the analog top |
+| done | High once the code is held |
