@@ -3,7 +3,7 @@
 import numpy as np
 
 import topbench as tb
-from aarlogtune import SimulationError, bandpass, log, print_figure
+from aarlogtune import MeasurementError, SimulationError, bandpass, log, print_figure
 
 CLOCK_HZ = 252e3
 RAMP_US = 10
@@ -73,14 +73,20 @@ def main():
     supply_power = -vdd * plot["i(vdd)"].real
     power_uw = np.trapezoid(supply_power[window], time[window]) / (time[window][-1] - time[window][0]) * 1e6
 
-    frequency, response, _ = tb.ac_response("final", vdd, code)
-    result = bandpass(frequency, response)
-    log(f"code {code}, done {done_us:.1f} us after reset release, f0 {result.f0 / 1e3:.3f} kHz, "
-        f"Q {result.q:.4f}, power {power_uw:.2f} uW")
-    print_figure("f0_khz", result.f0 / 1e3)
+    log(f"code {code}, done {done_us:.1f} us after reset release, power {power_uw:.2f} uW")
     print_figure("done_us", done_us)
     print_figure("power_uw", power_uw)
     print_figure("code", code)
+
+    # A filter with no band-pass at this code gives no f0: the row then reads as not measured.
+    frequency, response, _ = tb.ac_response("final", vdd, code)
+    try:
+        result = bandpass(frequency, response)
+    except MeasurementError as error:
+        log(f"no f0 at code {code}: {error}")
+        return
+    log(f"f0 {result.f0 / 1e3:.3f} kHz, Q {result.q:.4f}")
+    print_figure("f0_khz", result.f0 / 1e3)
 
 
 if __name__ == "__main__":

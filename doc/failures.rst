@@ -37,6 +37,31 @@ Source capacitance in the splitter loop
    pole. A 100 kohm rppd in series with the input switch hides it above about 800 kHz. It costs 1%
    of the signal from a 10 Mohm source and adds no noise worth counting.
 
+Q 24% low at slow_cold (open)
+   At code 31, slow_cold, Q read 0.756. The operating point shows why: the FVF tune devices sit at
+   0.66 V of V_DS, set by the shunt and level-shift gates, while the GD output devices sit at 0.27 V,
+   so with the log devices' V_DS dependence every GD term carries about 0.76 of I_tun. The x1 self
+   sink is a plain I_tun copy that does not share the error, and Q follows the ratio. At typical the
+   two V_DS nearly agree (0.45 and 0.41 V). A self sink that copies a replica GD term gave Q = 1.016
+   at slow_cold and 1.011 at typical in scratch AC runs, but the AC bench's operating point at
+   slow_cold, code 44, then fell into a dead state with every branch near zero, so the change was
+   not taken. It waits for a V_ref generator with a defined start-up.
+
+No band-pass at fast_hot (open)
+   At ff, 85 C the 40/1 stacked-diode nMOS mirrors of the CMFB sinks and the band-pass output sit at
+   7 to 12 mV of V_GS, deep in triode, and their outputs carry 2 to 3.6 times their inputs. The sinks
+   then act as leaks on both integrators and x1 is flat from 2 to 80 kHz. The V_ref generator also
+   moves the wrong way: 0.215 V at fast_hot, where the log unit's V_GS is below zero, and at
+   slow_cold its pMOS source has 3 mV of V_DS and V_ref falls to 0.395 V. 8/4 mirror units matched
+   the currents but gave Q = 1.43, and 4/4 units gave 1.51, both in scratch runs with an ideal
+   0.40 V V_ref. Both fixes are open.
+
+Slewing at the tone's edges
+   A transient with the three-level tone held at code 32 showed the input node swinging from 0.35 to
+   0.77 V and vinn reaching 0.69 V at each 1.5 uA step with 10 ns edges, while the splitter loop,
+   near 2 MHz, catches up. The edges are four microseconds ahead of the sampling edges and settle by
+   then, but they cost simulation time (about 46 steps per microsecond). Not fixed yet.
+
 Tuning DAC
 ----------
 

@@ -108,35 +108,16 @@ def test_header_cut_before_data(raw_path, tmp_path):
         read_raw(damaged)
 
 
-def test_garbled_point_count(raw_path, tmp_path):
-    content = raw_path.read_bytes()
-    damaged = tmp_path / "garbled.raw"
-    damaged.write_bytes(content.replace(b"No. Points: 41", b"No. Points: 4x", 1))
-    with pytest.raises(RawFileError, match="garbled.raw: plot 1: 'no. points' is not a count"):
-        read_raw(damaged)
-
-
-def test_wrong_point_count(raw_path, tmp_path):
-    content = raw_path.read_bytes()
-    damaged = tmp_path / "count.raw"
-    damaged.write_bytes(content.replace(b"No. Points: 41", b"No. Points: 40", 1))
-    with pytest.raises(RawFileError, match="count.raw: plot 1: .*(garbled|wrong point count)"):
-        read_raw(damaged)
-
-
-def test_garbled_variable_list(raw_path, tmp_path):
-    content = raw_path.read_bytes()
-    damaged = tmp_path / "variables.raw"
-    damaged.write_bytes(content.replace(b"\t1\tv(in)", b"\t7\tv(in)", 1))
-    with pytest.raises(RawFileError, match="variables.raw: plot 1: variable 1 is garbled"):
-        read_raw(damaged)
-
-
-def test_binary_noise_in_the_header(raw_path, tmp_path):
-    content = raw_path.read_bytes()
-    damaged = tmp_path / "noise.raw"
-    damaged.write_bytes(content.replace(b"Flags:", b"\xff\xfe\x00gs:", 1))
-    with pytest.raises(RawFileError, match="noise.raw: plot 1: header line .* not text"):
+@pytest.mark.parametrize("name, old, new, message", [
+    ("garbled", b"No. Points: 41", b"No. Points: 4x", "plot 1: 'no. points' is not a count"),
+    ("count", b"No. Points: 41", b"No. Points: 40", "plot 1: .*(garbled|wrong point count)"),
+    ("variables", b"\t1\tv(in)", b"\t7\tv(in)", "plot 1: variable 1 is garbled"),
+    ("noise", b"Flags:", b"\xff\xfe\x00gs:", "plot 1: header line .* not text"),
+])
+def test_damaged_header(raw_path, tmp_path, name, old, new, message):
+    damaged = tmp_path / f"{name}.raw"
+    damaged.write_bytes(raw_path.read_bytes().replace(old, new, 1))
+    with pytest.raises(RawFileError, match=f"{name}.raw: {message}"):
         read_raw(damaged)
 
 
