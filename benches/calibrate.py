@@ -8,7 +8,7 @@ from aarlogtune import MeasurementError, SimulationError, bandpass, log, print_f
 CLOCK_HZ = 252e3
 RAMP_US = 10
 RESET_US = 120
-STOP_US = 1000
+STOP_US = 930
 # a sensor signal that keeps running through the calibration, as when the monitor is reset in service
 SENSOR = "SIN(0 0.5u 42k)"
 OUTPUTS = ["code5", "code4", "code3", "code2", "code1", "code0", "trial", "tone_p", "tone_n", "cal_en", "done"]
@@ -53,9 +53,11 @@ def main():
         logic(vdd),
         tb.TOP_INSTANCE,
         f".save i(Vdd) {saves} v(xtop.vlpp) v(xtop.vlpn) v(cmp) v(iin)",
+        # a looser reltol for this long run only: the decisions sit tens of mV from the comparator's trip
+        ".option reltol=1e-3",
         f".tran 20n {STOP_US}u 0 100n",
     ])
-    plot = tb.run("calibrate", body, 3000).plot("tran")
+    plot = tb.run("calibrate", body, 6000).plot("tran")
     time = plot.scale
     done = plot["v(done_drive)"].real
     rising = np.nonzero((time > RESET_US * 1e-6) & (done > vdd / 2))[0]

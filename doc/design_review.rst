@@ -41,6 +41,9 @@ First review
      - The -x1 term is a constant I_tun sink on each x1 node and the CMFB sink has weight 2 on both
        integrators, so every branch rests at I_ref.
      - startup bench prints every branch's rest current; noise bench; comparator benches at 40 mV.
+       At typical the x1 branches rest at 221 and 222 nA, but x2 and the splitter show 174/227 and
+       167/223 nA, because the bench's 10 Mohm source draws about 56 nA from the input node at
+       0.56 V and the low-pass carries that DC.
    * - R4
      - A GD self-damping cell would carry I_tun I_in/I_node, up to 32.6 uA at code 63, far out of
        weak inversion.
@@ -54,7 +57,9 @@ First review
      - medium
      - Headroom is taken over settled 2 uA peak tones at 42 and 30 kHz; the splitter loop at
        I_in = 0 and +-2 uA.
-     - headroom and stability benches at every corner.
+     - headroom and stability benches at every corner. Open: the splitter loops lose their margin at
+       +-2 uA since the compensation was cut for speed (S3), and the follower bias sinks sit below
+       4 Ut.
    * - R6
      - Only the comparator's offset was budgeted, yet every DC error at the low-pass output widens
        the dead band and pulls f0 low.
