@@ -62,6 +62,18 @@ Slewing at the tone's edges
    near 2 MHz, catches up. The edges are four microseconds ahead of the sampling edges and settle by
    then, but they cost simulation time (about 46 steps per microsecond). Not fixed yet.
 
+Calibration high at slow_cold (open)
+   In the CI run the search at slow_cold ended at code 56 with f0 = 52.4 kHz, while the AC search
+   puts the nearest code at 41. Q is 0.749 there and the comparator input leads by 115 ns, and a lead
+   would pull the result low, not high, so the cause lies elsewhere. It has not been traced yet.
+
+Lopsided comparator input during calibration (open)
+   The typical calibration run shows vlpp - vlpn swinging from about -1000 to +500 mV under the
+   +-1.5 uA tone, where a clean low-pass response of 1.65 uA into 200 kohm would give +-330 mV. The
+   zero crossings still land where the calibration wants them (f0 41.98 kHz), but one R_LP branch
+   carries up to about 5 uA, which points at the splitter's slewing on the tone's edges. Not traced
+   yet.
+
 Tuning DAC
 ----------
 

@@ -38,6 +38,56 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 | aarlogtune | cells/aarlogtune.spice | Analog top, with kit buffers on every logic input |
 | tune_sar | rtl/tune_sar.sv | Tone divider and the search |
 
+## Results
+
+Every figure below comes from the schematic: the transistor netlists in cells/ with their junction
+areas and estimated wire loads, simulated by `signoff run signoff/aarlogtune.toml` as `.ci/run`
+ran it on a clean clone of commit ecb47f1. The core is not drawn yet, so no figure comes from an
+extracted layout, and no model exists yet. A dash means that no figure was measured, and the reason
+stands in `signoff/pending`.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 41.98 (code 32) | | | met |
+| f0 after calibration (kHz) | 40.32 to 43.68 | 41.98 | 52.43 (code 56) | - (code 0, no band-pass) | open |
+| done after reset release (us) | at most 800 | 718.3 | 718.3 | 718.3 | met |
+| power after done, 1.2 V, 27 C (uW) | at most 60 | 28.7 | | | met |
+| Q | 0.85 to 1.15 | 1.021 | 0.749 | - | open |
+| two-tone IMD (%) | at most 1 | 1.10 | 0.86 | - | open |
+| dynamic range, 10 to 100 kHz (dB) | at least 58 | 63.3 | 66.6 | - | open |
+| comparator delay, 10 mV step (ns) | at most 100 | 32.5 / 31.6 | 38.5 / 25.8 | 29.2 / 38.6 | met |
+| comparator offset, sigma of 30 samples (mV) | at most 2 | 1.65 | | | met |
+| I_tun at code 0 (nA) | at most 80 | 72.8 | 72.0 | 75.6 | met |
+| I_tun at code 63 (nA) | at least 320 | 345.8 | 342.0 | 358.0 | met |
+| headroom, least margin (mV) | at least 0 | -12.8 | -19.2 | -118.0 | open |
+| loop phase margin, least (deg) | at least 45 | -26.4 | -24.0 | -16.4 | open |
+| start-up settling (us) | at most 100 | 31.8 | 32.9 | 25.9 | met |
+| comparator ramp delay at 87 mV/us (ns), project row | at most 50 | 33.6 / 32.4 | 49.4 / 21.3 | 17.0 / 45.1 | met |
+| comparator supply with en low (nA), project row | at most 80 | 0.82 | 0.03 | 25.5 | met |
+| low-pass lag at f0 (ns), project row | -80 to 30 | -45.7 | -115.0 | - | open |
+
+The comparator rows give the rising and then the falling output. The calibrate run applies a
+0.5 uA, 42 kHz sensor signal at `iin` from the start, which the input switch keeps away from the
+splitter while the tone runs. Before calibration, at the search's first code (32), f0 is 41.98 kHz
+at typical and 35.85 kHz at slow_cold (ac bench, same run), so the calibration has about 15% to
+take out. The rows of the model, the logic bench and the flow have no bench yet.
+
+![Calibration at typical](doc/plots/calibration.png)
+
+![Filter at the calibrated code](doc/plots/response.png)
+
+Both plots are drawn by `tools/plots.py` from the raw files of the typical calibrate run above.
+
+## CPU time
+
+The calibrate bench at typical took 1470 s of ngspice analysis time (24.5 minutes) in the run
+above, while the other benches shared the machine's 8 cores. The whole CI run took 7795 s of CPU
+(7747 s user, 48 s system), 130 CPU-minutes, and 29 minutes 52 seconds of wall time on 8 cores,
+measured with `/usr/bin/time -v` around `.ci/run`. That is already more than the plan's 110
+CPU-minutes, which counted the model, logic and flow benches that do not exist yet. The three
+calibrations are the longest runs and set the wall time. A 2-core machine will need about three
+times as long.
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine of this project's kind (Debian with the EDA tools
@@ -101,3 +151,16 @@ capacitance from the splitter loop.
 | cmp | Comparator decision, synchronised inside |
 | code[5:0], trial, tone_p, tone_n, cal_en | To the analog top |
 | done | High once the code is held |
+
+## Files
+
+| Folder | What it holds |
+|---|---|
+| cells/ | One SPICE subcircuit a block, with the reason for each size beside the device |
+| rtl/ | `tune_sar`, its d_cosim wrapper and its self-checking testbench |
+| benches/ | ngspice decks (comparator, comparator_offset, dac, headroom, stability, startup) and command benches (calibrate, ac, imd, noise) |
+| aarlogtune/ | Raw-file reader, measurements (f0 and Q, IMD, integrated noise, low-pass lag, sampling at clock edges), the code search and the ngspice runner of the command benches |
+| tests/ | pytest tests of the measurements, the raw-file reader, the runner and the logic; inputs the project writes are in tests/cases/ |
+| signoff/ | The sign-off configuration, its copy of the locked limits and the list of open items |
+| doc/ | The design review, the design failures met so far and the datasheet plots |
+| tools/ | Set-up script and the plot generator |
