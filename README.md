@@ -32,7 +32,7 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 | cmfb | cells/cmfb.spice | Cross-coupled common-mode feedback shared by both integrators |
 | expander | cells/expander.spice | Band-pass output to ibp, low-pass output into the 200 kohm R_LP pair |
 | filter_core | cells/filter_core.spice | The above, V_ref and the I_tun fan-out |
-| tune_dac | cells/tune_dac.spice | I_tun = 72.2 nA + 4.44 nA x (code + h) of the received bias, which loses 2 to 3% into a 10 Mohm source; I_ref, the test tone and the comparator bias |
+| tune_dac | cells/tune_dac.spice | I_tun = 72.2 nA + 4.44 nA x (code + h) for a full 1 uA bias, of which a 10 Mohm source loses 2 to 3%; I_ref, the test tone and the comparator bias |
 | comparator | cells/comparator.spice | pMOS-input pair, common-source stage and inverter, clamped off after done |
 | input_switch | cells/input_switch.spice | Parks the sensor on vss while the test tone runs |
 | aarlogtune | cells/aarlogtune.spice | Analog top, with kit buffers on every logic input |
