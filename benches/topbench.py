@@ -58,14 +58,14 @@ def run(name, body, timeout):
     return run_deck(name, f"aarlogtune {name}", body, timeout, includes=[TOP])
 
 
-def ac_response(name, vdd, code, trial=0):
+def ac_response(name, vdd, code):
     """Band-pass current and low-pass voltage against frequency at a held code."""
     body = "\n".join([
         supply(vdd),
         bias_source(),
         input_source("DC 0", ac=1),
         output_load(vdd),
-        held_logic(vdd, code, trial=trial),
+        held_logic(vdd, code),
         TOP_INSTANCE,
         ".save i(Vsense) v(xtop.vlpp) v(xtop.vlpn)",
         ".ac dec 40 100 1Meg",
@@ -80,21 +80,18 @@ def calibration_response(name, vdd, code):
     The blocks are placed one by one so that the AC current enters the core's input node behind
     the opened input switch, where the test tone enters, with the comparator enabled as its load.
     """
-    levels = {f"code{bit}": (code >> bit) & 1 for bit in range(CODE_BITS)}
-    levels.update(trial=0, tone_p=0, tone_n=0, cal_en=1)
     body = "\n".join([
         supply(vdd),
         bias_source(),
         "Iac 0 core DC 0 AC 1",
         input_source("DC 0"),
         output_load(vdd),
-        *(f"V{name} {name} 0 {vdd * level}" for name, level in levels.items()),
+        held_logic(vdd, code, cal_en=1),
         "Xswitch iin core cal_en vdd 0 input_switch",
         "Xcore core ibp vlpp vlpn itun iref vdd 0 filter_core",
         "Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun iref core icmp"
         " vdd 0 tune_dac",
         "Xcomparator vlpp vlpn cmp icmp cal_en vdd 0 comparator",
-        "Ccmpload cmp 0 5f",
         ".save i(Vsense) v(vlpp) v(vlpn)",
         ".ac dec 40 100 1Meg",
     ])
