@@ -10,7 +10,7 @@ RTL   := rtl/tune_sar.sv
 COSIM := rtl/tune_sar_cosim.sv
 BENCH := rtl/tune_sar_tb.sv
 
-.PHONY: all setup rtl logic pytest calibrate plots test clean
+.PHONY: all setup rtl logic pytest calibrate plots test crossed clean
 
 all: rtl
 
@@ -48,6 +48,18 @@ calibrate: setup rtl
 # Datasheet plots from the typical calibration run
 plots: calibrate
 	$(PYTHON) tools/plots.py build/signoff/aarlogtune.sim.calibrate/spec/calibrate/typical
+
+# Crossed corners, outside CI: each block's shortest bench, and one calibration whose code lies far
+# from the search's start. A bench that fails to run leaves its cells empty in the table.
+CROSSED_CORNERS   := fast_hot_low,typical_passives_fast,typical_passives_slow,slow_cold_passives_fast,fast_hot_passives_slow
+CROSSED_BENCHES   := comparator dac startup stability headroom ac
+CROSSED_CALIBRATE ?= fast_hot_passives_slow
+
+crossed: setup rtl
+	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out build/crossed/blocks
+	-signoff sim corners/crossed.toml calibrate --corner $(CROSSED_CALIBRATE) --out build/crossed/calibrate
+	$(PYTHON) tools/crossed.py build/crossed/blocks build/crossed/calibrate > build/crossed/table.rst
+	mv build/crossed/table.rst doc/crossed_corners.rst
 
 # What CI runs: the tests, then every sign-off configuration whole, then the open items
 test: pytest

@@ -224,20 +224,10 @@ def sample_at_edges(time, signal, clock, threshold, edge="rising"):
         raise MeasurementError(f"edge must be 'rising' or 'falling', not {edge!r}")
     time = _real_axis(time, "the time axis")
     signal = np.asarray(signal, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    if signal.shape != time.shape or clock.shape != time.shape:
+    if signal.shape != time.shape:
         raise MeasurementError("the signal, the clock and the time axis differ in length")
-
-    above = clock >= threshold
-    if edge == "rising":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    before = clock[index]
-    after = clock[index + 1]
-    fraction = (threshold - before) / (after - before)
-    crossings = time[index] + fraction * (time[index + 1] - time[index])
-    return crossings, np.interp(crossings, time, signal)
+    edges = crossings(time, clock, threshold, edge)
+    return edges, np.interp(edges, time, signal)
 
 
 # Low-pass lag
@@ -263,3 +253,132 @@ def lowpass_lag(frequency, response, f0):
                                f"start of the sweep, not near zero: check its sign")
     at_f0 = float(np.interp(np.log(f0), np.log(frequency), phase))
     return (-at_f0 - np.pi / 2.0) / (2.0 * np.pi * f0)
+
+
+# Decisions of the calibration
+
+TONE_LEVELS = (1.0, 1.0, 0.0, -1.0, -1.0, 0.0)
+
+
+def crossings(time, signal, threshold, direction):
+    """Times at which a signal crosses a threshold upwards ("rising") or downwards ("falling")."""
+    if direction not in ("rising", "falling"):
+        raise MeasurementError(f"direction must be 'rising' or 'falling', not {direction!r}")
+    time = _real_axis(time, "the time axis")
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != time.shape:
+        raise MeasurementError("the signal, the clock and the time axis differ in length")
+    above = signal >= threshold
+    if direction == "rising":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before = signal[index]
+    after = signal[index + 1]
+    fraction = (threshold - before) / (after - before)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edges_after(edges, starts):
+    """For each start, the first edge that follows it strictly; a start with none fails."""
+    edges = np.asarray(edges, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    index = np.searchsorted(edges, starts, side="right")
+    if np.any(index >= len(edges)):
+        raise MeasurementError("a tone state starts after the last clock edge")
+    return edges[index]
+
+
+def edge_errors(times, edges, window):
+    """Time of the nearest of `times` to each edge, less the edge, within +-window.
+
+    An edge with no crossing of the comparator inside its window fails, since a stuck
+    or late comparator must not read as a small error.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = []
+    for edge in np.asarray(edges, dtype=float):
+        near = times[np.abs(times - edge) <= window]
+        if len(near) == 0:
+            raise MeasurementError(f"no comparator edge within {window * 1e6:.2f} us of the "
+                                   f"sampling edge at {edge * 1e6:.3f} us")
+        errors.append(near[np.argmin(np.abs(near - edge))] - edge)
+    return np.array(errors)
+
+
+@dataclass(frozen=True)
+class Decision:
+    rising: float
+    falling: float
+    offset_fraction: float
+    mean_error: float
+
+
+def decision(rising_errors, falling_errors, tone_frequency):
+    """Offset and mean delay of the comparator's edges against their sampling edges.
+
+    An offset V_os on an input A sin(w t) moves the rising crossing earlier and the
+    falling one later by V_os / (A w), so half the difference of the mean errors times w
+    is V_os / A, the offset as a fraction of the low-pass amplitude, positive when the
+    input sits above zero. Their mean is the delay of the detected crossing.
+    """
+    if not (len(rising_errors) and len(falling_errors)):
+        raise MeasurementError("no comparator edges to judge")
+    rising = float(np.mean(rising_errors))
+    falling = float(np.mean(falling_errors))
+    omega = 2.0 * math.pi * tone_frequency
+    return Decision(rising=rising, falling=falling,
+                    offset_fraction=omega * (falling - rising) / 2.0,
+                    mean_error=(rising + falling) / 2.0)
+
+
+def tone_crossing_shift(frequency, response, tone_frequency, levels=TONE_LEVELS, points=6000):
+    """Crossing of a filter's steady response to the tone, against the mid-pulse edges.
+
+    The tone holds each of `levels` for one clock, from t = 0; the mid-pulse edges are
+    the start of the second + and of the second - state. Its odd harmonics up to the
+    top of the sweep pass through the interpolated response, and the result is the
+    mean of the rising crossing's time after the + edge and the falling crossing's
+    after the - edge, in seconds. A positive result is a lag.
+    """
+    frequency = _real_axis(frequency, "the frequency sweep")
+    response = np.asarray(response, dtype=complex)
+    if response.shape != frequency.shape:
+        raise MeasurementError("the response and the frequency sweep differ in length")
+    if not frequency[0] < tone_frequency < frequency[-1]:
+        raise MeasurementError(f"the tone at {tone_frequency:.6g} Hz is outside the sweep")
+    clocks = len(levels)
+    levels = np.asarray(levels, dtype=float)
+    period = 1.0 / tone_frequency
+    clock = period / clocks
+
+    # Fourier series of the steps, then each harmonic through the response
+    magnitude = np.log(np.abs(response))
+    phase = np.unwrap(np.angle(response))
+    logf = np.log(frequency)
+    time = np.linspace(0.0, period, points, endpoint=False)
+    output = np.zeros_like(time)
+    harmonic = 1
+    while harmonic * tone_frequency <= frequency[-1]:
+        omega = 2.0 * math.pi * harmonic * tone_frequency
+        starts = np.arange(clocks) * clock
+        coefficient = np.sum(levels * (np.exp(-1j * omega * starts)
+                                       - np.exp(-1j * omega * (starts + clock)))) / (1j * omega * period)
+        at = math.log(harmonic * tone_frequency)
+        gain = math.exp(np.interp(at, logf, magnitude)) * np.exp(1j * np.interp(at, logf, phase))
+        output += 2.0 * np.real(coefficient * gain * np.exp(1j * omega * time))
+        harmonic += 1
+
+    wrapped_time = np.concatenate([time, time + period])
+    wrapped = np.concatenate([output, output])
+    quarter = period / 4.0
+
+    def nearest(direction, edge):
+        found = crossings(wrapped_time, wrapped, 0.0, direction)
+        found = found[np.abs(found - edge) <= quarter]
+        if len(found) == 0:
+            raise MeasurementError(f"the predicted response has no {direction} crossing near "
+                                   f"{edge * 1e6:.2f} us")
+        return found[np.argmin(np.abs(found - edge))] - edge
+
+    return (nearest("rising", clock) + nearest("falling", 4 * clock)) / 2.0

@@ -4,6 +4,7 @@ import numpy as np
 
 import topbench as tb
 from aarlogtune import MeasurementError, SimulationError, bandpass, log, print_figure
+from aarlogtune.measure import crossings, decision, edge_errors, edges_after, tone_crossing_shift
 
 CLOCK_HZ = 252e3
 RAMP_US = 10
@@ -11,6 +12,9 @@ RESET_US = 120
 STOP_US = 930
 # a sensor signal that keeps running through the calibration, as when the monitor is reset in service
 SENSOR = "SIN(0 0.5u 42k)"
+TONE_HZ = CLOCK_HZ / 6
+PERIODS_PER_BIT = 5
+MAJORITY = 5
 OUTPUTS = ["code5", "code4", "code3", "code2", "code1", "code0", "trial", "tone_p", "tone_n", "cal_en", "done"]
 
 
@@ -42,6 +46,46 @@ def logic(vdd):
     return "\n".join(lines)
 
 
+def code_at(plot, times, vdd):
+    """The code on the register outputs at each of the given times."""
+    time = plot.scale
+    return [sum(int(np.interp(at, time, plot[f"v(code{bit}_drive)"].real) > vdd / 2) << bit
+                for bit in range(6)) for at in times]
+
+
+def search_record(plot, vdd):
+    """Sampling edges, samples and trial codes of every tone period of the search.
+
+    A tone period starts with tone_p; its + sampling edge is the clock edge that
+    follows, and its - sampling edge the clock edge after tone_n rises.
+    """
+    time = plot.scale
+    threshold = vdd / 2
+    clock_edges = crossings(time, plot["v(clk)"].real, threshold, "rising")
+    plus = edges_after(clock_edges, crossings(time, plot["v(tone_p_drive)"].real, threshold, "rising"))
+    minus = edges_after(clock_edges, crossings(time, plot["v(tone_n_drive)"].real, threshold, "rising"))
+    if len(plus) != 6 * PERIODS_PER_BIT or len(minus) != len(plus):
+        raise MeasurementError(f"the tone ran {len(plus)} + and {len(minus)} - states, "
+                               f"not {6 * PERIODS_PER_BIT} of each")
+    if np.any(minus < plus) or np.any(minus[:-1] > plus[1:]):
+        raise MeasurementError("the tone's + and - states do not alternate")
+    cmp = plot["v(cmp)"].real
+    high_plus = np.interp(plus, time, cmp) > threshold
+    high_minus = np.interp(minus, time, cmp) > threshold
+    return plus, minus, high_plus, high_minus, code_at(plot, plus, vdd)
+
+
+def log_votes(high_plus, high_minus, codes):
+    """Each bit's votes for 'f0 too low', as the search counts them, into the log."""
+    for bit in reversed(range(6)):
+        periods = range((5 - bit) * PERIODS_PER_BIT + 1, (6 - bit) * PERIODS_PER_BIT)
+        votes = sum(int(not high_plus[k]) + int(high_minus[k]) for k in periods)
+        samples = " ".join(f"{'+' if high_plus[k] else '-'}{'+' if high_minus[k] else '-'}" for k in periods)
+        verdict = "kept" if votes >= MAJORITY else ("cleared on a tie" if votes == 4 else "cleared")
+        log(f"bit {bit}: trial code {codes[periods[0]]}, samples {samples}, "
+            f"{votes} of 8 votes for f0 too low, {verdict}")
+
+
 def main():
     vdd = tb.corner().vdd
     saves = " ".join(f"v({name}_drive)" for name in OUTPUTS)
@@ -52,7 +96,7 @@ def main():
         tb.output_load(vdd),
         logic(vdd),
         tb.TOP_INSTANCE,
-        f".save i(Vdd) {saves} v(xtop.vlpp) v(xtop.vlpn) v(cmp) v(iin)",
+        f".save i(Vdd) {saves} v(clk) v(xtop.vlpp) v(xtop.vlpn) v(cmp) v(iin)",
         # a looser reltol for this long run only: the decisions sit tens of mV from the comparator's trip
         ".option reltol=1e-3",
         f".tran 20n {STOP_US}u 0 100n",
@@ -79,6 +123,25 @@ def main():
     print_figure("done_us", done_us)
     print_figure("power_uw", power_uw)
     print_figure("code", code)
+
+    # The comparator's edges in the vote periods of the last trial against their sampling edges,
+    # and the crossing that the linear response at the same code and trial state predicts
+    plus, minus, high_plus, high_minus, codes = search_record(plot, vdd)
+    log_votes(high_plus, high_minus, codes)
+    last = slice(len(plus) - PERIODS_PER_BIT + 1, len(plus))
+    trial_code = codes[last.start]
+    cmp = plot["v(cmp)"].real
+    window = 1 / CLOCK_HZ
+    result = decision(edge_errors(crossings(time, cmp, vdd / 2, "rising"), plus[last], window),
+                      edge_errors(crossings(time, cmp, vdd / 2, "falling"), minus[last], window), TONE_HZ)
+    frequency, _, lowpass = tb.calibration_response("trial", vdd, trial_code, trial=1)
+    shift = tone_crossing_shift(frequency, lowpass, TONE_HZ)
+    lag = result.mean_error - shift
+    log(f"last trial at code {trial_code}: rising edges {result.rising * 1e9:.1f} ns and falling edges "
+        f"{result.falling * 1e9:.1f} ns after their sampling edges, {shift * 1e9:.1f} ns predicted by AC; "
+        f"decision offset {result.offset_fraction * 100:.2f}% of the amplitude, detection lag {lag * 1e9:.1f} ns")
+    print_figure("decision_offset_pct", result.offset_fraction * 100)
+    print_figure("detection_lag_ns", lag * 1e9)
 
     # A filter with no band-pass at this code gives no f0: the row then reads as not measured.
     frequency, response, _ = tb.ac_response("final", vdd, code)

@@ -74,7 +74,7 @@ def ac_response(name, vdd, code):
     return plot.scale, plot["i(vsense)"], plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]
 
 
-def calibration_response(name, vdd, code):
+def calibration_response(name, vdd, code, trial=0):
     """Band-pass current and the comparator's input as the calibration sees them.
 
     The blocks are placed one by one so that the AC current enters the core's input node behind
@@ -86,7 +86,7 @@ def calibration_response(name, vdd, code):
         "Iac 0 core DC 0 AC 1",
         input_source("DC 0"),
         output_load(vdd),
-        held_logic(vdd, code, cal_en=1),
+        held_logic(vdd, code, trial=trial, cal_en=1),
         "Xswitch iin core cal_en vdd 0 input_switch",
         "Xcore core ibp vlpp vlpn itun iref vdd 0 filter_core",
         "Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun iref core icmp"

@@ -1,0 +1,58 @@
+"""The crossed-corner table: worst values against limits, and bad run folders."""
+
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "tools"))
+import crossed  # noqa: E402
+
+MAX_ROW = {"name": "delay", "max": 100}
+MIN_ROW = {"name": "margin", "min": 0}
+BAND_ROW = {"name": "q", "min": 0.85, "max": 1.15}
+
+
+@pytest.mark.parametrize("found", [[20.0, 120.0], [120.0, 20.0]])
+def test_worst_of_a_max_row_is_the_largest(found):
+    assert crossed.cell(MAX_ROW, found) == "120 **missed**"
+
+
+@pytest.mark.parametrize("found", [[-3.0, 40.0], [40.0, -3.0]])
+def test_worst_of_a_min_row_is_the_smallest(found):
+    assert crossed.cell(MIN_ROW, found) == "-3 **missed**"
+
+
+@pytest.mark.parametrize("found", [[0.9, 1.12], [1.12, 0.9]])
+def test_worst_of_a_band_is_the_nearest_edge(found):
+    assert crossed.cell(BAND_ROW, found) == "1.12"
+
+
+def test_no_values_reads_as_no_figure():
+    assert crossed.cell(MAX_ROW, []) == "no figure"
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(crossed.TableError, match="does not exist"):
+        crossed.read_values([tmp_path])
+
+
+def test_garbled_value_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nq,typical,abc,,schematic\n")
+    with pytest.raises(crossed.TableError, match="not a number"):
+        crossed.read_values([tmp_path])
+
+
+def test_values_gather_by_row_and_corner(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nq,typical,1.01,,schematic\nq,typical,0.98,,schematic\n")
+    assert crossed.read_values([tmp_path]) == {("q", "typical"): [1.01, 0.98]}
+
+
+def test_every_crossed_corner_is_a_new_one():
+    locked = set(crossed.corner_names("signoff/aarlogtune.limits.toml"))
+    assert locked == {"typical", "slow_cold", "fast_hot"}
+    assert set(crossed.corner_names("corners/crossed.toml")).isdisjoint(locked)
