@@ -52,13 +52,22 @@ XMtnc tn2 vb tn1 vss sg13_lv_nmos w=150u l=4u ng=15 ad=30p as=30p pd=166u ps=166
 XMtna tn1 g tns vss sg13_lv_nmos w=7.5u l=10u ng=15 ad=1.5p as=1.5p pd=14u ps=14u ; 15 fingers, 1.5 uA
 XMtnb tns g vss vss sg13_lv_nmos w=7.5u l=10u ng=15 ad=1.5p as=1.5p pd=14u ps=14u
 XMtne tn cal_en tn2 vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; enable
-XMtnin itest nin tn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; steer into iin
+XMtnin tx nin tn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; steer into the edge filter
 XMtndump vdd tone_nb tn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; steer to vdd
 XMtp tp1 pd vdd vdd sg13_lv_pmos w=60u l=8u ng=30 ad=11.4p as=12p pd=71.4u ps=76u ; 30 fingers of the pMOS line, 1.5 uA
 XMtpc tp2 vbp tp1 vdd sg13_lv_pmos w=45u l=1u ng=5 ad=9.9p as=9.9p pd=56.2u ps=56.2u ; cascode, J_cp
 XMtpe tp cal_enb tp2 vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; enable
-XMtpin itest pinb tp vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; steer into iin
+XMtpin tx pinb tp vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; steer into the edge filter
 XMtpdump vss tone_p tp vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; steer to vss
+
+* edge filter
+* Both tone currents reach iin through one RC, so every edge, + or -, rising or falling, gets the same
+* 150 ns first-order shape and the steering's switching charge arrives spread out. The filter then
+* adds a delay to the tone and no offset. Its switch parks the capacitor away from iin after done.
+XRt tx ty vss rppd w=0.5u l=196u ; 100 kohm, 150 mV at the full tone
+XCt tx vss cap_cmim w=31.6u l=31.6u ; 1.5 pF, 150 ns with XRt
+XMtsn ty cal_en itest vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; edge filter switch, kohms against 100 kohm
+XMtsp ty cal_enb itest vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice the nMOS for a flat on-resistance
 
 * DAC reference: 100 nA out of 22.5 pMOS units, LSB = 4.44 nA, 2% above 4.35 nA to make up for the ibias loss.
 * A unit is two 0.5/10 in series, so its V_SG stays above 0.26 V at ff, 85 C, and the reference is cascoded like
@@ -384,6 +393,8 @@ Cwsum sum vss 5f
 Cwvbn vbn vss 10f
 Cwtn tn vss 5f
 Cwtp tp vss 5f
+Cwtx tx vss 5f
+Cwty ty vss 3f
 Cwnin nin vss 2f
 Cwpinb pinb vss 2f
 .ends tune_dac
