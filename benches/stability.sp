@@ -1,7 +1,8 @@
 filter_core loop stability, splitter loops and common-mode feedback
 .include ../cells/filter_core.spice
 .include ../cells/tune_dac.spice
-.option method=gear reltol=1e-4
+.include cells/input_switch.spice
+.option method=gear reltol=1e-4 trtol=1
 .param vdd=1.2
 
 * supply and bench sources
@@ -26,10 +27,11 @@ Rtonen tone_n 0 1k
 Rcal cal_en 0 1k
 Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun iref iin vdd vdd 0 tune_dac
 
-* input, Norton source of 10 Mohm || 2 pF
-Iin 0 iin dc 0 sin(0 0 42k 0 0 0)
-Rin iin 0 10meg
-Cin iin 0 2p
+* input, Norton source of 10 Mohm || 2 pF behind the closed input switch, as after done
+Iin 0 pin dc 0 sin(0 0 42k 0 0 0)
+Rin pin 0 10meg
+Cin pin 0 2p
+Xswitch pin iin 0 vdd 0 input_switch
 
 * band-pass load
 XRL ibp mid 0 rppd w=1u l=47.5u b=3
