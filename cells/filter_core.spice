@@ -20,14 +20,13 @@ XMPB ncas iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps
 XMNB nbias nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ nMOS bias diode
 XMNC ncas ncas nbias vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode bias diode
 
-* V_ref, one log V_GS above a narrow diode
-XMPV dtop iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XMVT dtop vref v1 vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ reference device, matched to the log units
-XMVB v1 v1 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ sets the log source nodes near 0.3 V
-XMVL vdd dtop vref vss sg13_lv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift and V_ref buffer
-XMVK1 vref nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
-XMVK2 vref nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
-XCVD dtop vss cap_cmim w=25.8u l=25.8u $ 1 pF, dominant pole of the V_ref loop
+* V_ref
+* A narrow diode at I_ref sits about 0.35 V (tt) above the log devices' V_GS at I_ref, so the log
+* sources rest near 0.35 V at fast_hot and 0.26 V at slow_cold, above 4 Ut with margin, while the
+* compressors keep their V_DS under the splitter's input level. It has no loop and no zero-current state.
+XMPV vref iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
+XMVD vref vref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ strong inversion, V_GS 0.28 V (ff) to 0.41 V (ss)
+XCVD vref vss cap_cmim w=25.8u l=25.8u $ 1 pF, holds V_ref against gate coupling
 
 * splitter and band-pass integrator
 Xsplit iin orap vinp oran vinn iref vref nbias ncas vdd vss splitter
@@ -36,13 +35,13 @@ Xfbp x2n x1p itun nbias vdd vss gd_term
 Xfbn x2p x1n itun nbias vdd vss gd_term
 
 * self terms of x1
-XMPS tcas itun vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_tun copy
-XMNS tself tself vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ self-term mirror input
-XMTC tcas tcas tself vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode diode
-XMSP kp tself vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ I_tun sink on x1p
-XMCP x1p tcas kp vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the sink V_DS at the input's
-XMSN kn tself vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ I_tun sink on x1n
-XMCN x1n tcas kn vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the sink V_DS at the input's
+* The sink copies a replica of one integrator side at rest, so it carries what the GD terms carry
+* at their own V_DS, at every corner and code.
+Xrep vref tself itun nbias vdd vss gd_replica
+XMNS1 tself tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sink mirror input, two units for the replica's two terms
+XMNS2 tself tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ V_GS 0.18 V at 200 nA, fast_hot
+XMSP x1p tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ self sink on x1p, no cascode room below x1 at fast_hot
+XMSN x1n tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ self sink on x1n
 
 * low-pass integrator and common-mode feedback
 Xlp x1p x1n x2p x2n itun vref nbias vdd vss integrator
@@ -50,10 +49,10 @@ Xcm x1p x1n x2p x2n vref itun nbias vdd vss cmfb
 
 * band-pass output
 Xebp x1p x1n vref ibp bpn vlpp vlpn iref nbias vdd vss expander_tap
-XMOD bpm bpm vss vss sg13_lv_nmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ I_outn mirror input
-XMOK bpn bpn bpm vss sg13_lv_nmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ cascode diode
-XMOS bpk bpm vss vss sg13_lv_nmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ I_outn sink
-XMOT ibp bpn bpk vss sg13_lv_nmos w=40u l=1u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ cascode, holds the output V_DS at the input's
+XMOD bpm bpm vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ I_outn mirror input, V_GS 0.18 V at 200 nA, fast_hot
+XMOK bpn bpn bpm vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode diode, wide to keep bpn low at slow_cold
+XMOS bpk bpm vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ I_outn sink
+XMOT ibp bpn bpk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the output V_DS at the input's
 
 * low-pass output into R_LP
 Xelp x2p x2n vref vlpp vlpn iref nbias vdd vss expander
@@ -66,12 +65,7 @@ Cwiref iref vss 150f
 Cwnbias nbias vss 100f
 Cwncas ncas vss 20f
 Cwvref vref vss 100f
-Cwdtop dtop vss 5f
-Cwv1 v1 vss 5f
 Cwtself tself vss 10f
-Cwtcas tcas vss 10f
-Cwkp kp vss 5f
-Cwkn kn vss 5f
 Cwbpn bpn vss 10f
 Cwbpm bpm vss 5f
 Cwbpk bpk vss 5f

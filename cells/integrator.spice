@@ -40,6 +40,17 @@ XMC vc q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7
 Cwq q vss 10f
 .ends
 
+* replica of one integrator side at rest, both terms at V_ref, its charge current sent to out
+.subckt gd_replica vref out itun nbias vdd vss
+Xhold vref s itun nbias vdd vss fvf
+XMA q vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the input term
+XMR q vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the common-mode source term
+XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror input
+XMC out q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror output
+* wire estimates
+Cwq q vss 10f
+.ends
+
 .subckt integrator ap an vcp vcn itun vref nbias vdd vss
 
 * positive side
