@@ -20,32 +20,35 @@ XMPB ncas iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps
 XMNB nbias nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ nMOS bias diode
 XMNC ncas ncas nbias vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode bias diode
 
-* V_ref
+* V_ref and V_b
 * A narrow diode at I_ref sits about 0.35 V (tt) above the log devices' V_GS at I_ref, so the log
 * sources rest near 0.35 V at fast_hot and 0.26 V at slow_cold, above 4 Ut with margin, while the
-* compressors keep their V_DS under the splitter's input level. It has no loop and no zero-current state.
-XMPV vref iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
+* compressors keep their V_DS under the splitter's input level. V_b, 0.25 V higher, sets the
+* tune devices' V_DS to V_b - V_c. The stack has no loop and no zero-current state.
+XMPV vb iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
+XRVB vb vref vss rppd w=0.5u l=205u b=11 $ 1.25 Mohm, tune V_DS near 0.25 V at every corner
 XMVD vref vref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ strong inversion, V_GS 0.28 V (ff) to 0.41 V (ss)
 XCVD vref vss cap_cmim w=25.8u l=25.8u $ 1 pF, holds V_ref against gate coupling
+XCVB vb vss cap_cmim w=12.9u l=12.9u $ 0.25 pF
 
 * splitter and band-pass integrator
 Xsplit iin orap vinp oran vinn iref vref nbias ncas vdd vss splitter
-Xbp vinp vinn x1p x1n itun vref nbias vdd vss integrator
-Xfbp x2n x1p itun nbias vdd vss gd_term
-Xfbn x2p x1n itun nbias vdd vss gd_term
+Xbp vinp vinn x1p x1n itun vref nbias vb vdd vss integrator
+Xfbp x2n x1p itun nbias vb vdd vss gd_term
+Xfbn x2p x1n itun nbias vb vdd vss gd_term
 
 * self terms of x1
 * The sink copies a replica of one integrator side at rest, so it carries what the GD terms carry
 * at their own V_DS, at every corner and code.
-Xrep vref tself itun nbias vdd vss gd_replica
+Xrep vref tself itun nbias vb vdd vss gd_replica
 XMNS1 tself tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sink mirror input, two units for the replica's two terms
 XMNS2 tself tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ V_GS 0.18 V at 200 nA, fast_hot
 XMSP x1p tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ self sink on x1p, no cascode room below x1 at fast_hot
 XMSN x1n tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ self sink on x1n
 
 * low-pass integrator and common-mode feedback
-Xlp x1p x1n x2p x2n itun vref nbias vdd vss integrator
-Xcm x1p x1n x2p x2n vref itun nbias vdd vss cmfb
+Xlp x1p x1n x2p x2n itun vref nbias vb vdd vss integrator
+Xcm x1p x1n x2p x2n vref itun nbias vb vdd vss cmfb
 
 * band-pass output
 Xebp x1p x1n vref ibp bpn vlpp vlpn iref nbias vdd vss expander_tap
@@ -65,6 +68,7 @@ Cwiref iref vss 150f
 Cwnbias nbias vss 100f
 Cwncas ncas vss 20f
 Cwvref vref vss 100f
+Cwvb vb vss 60f
 Cwtself tself vss 10f
 Cwbpn bpn vss 10f
 Cwbpm bpm vss 5f
