@@ -40,7 +40,7 @@ XML vdd d g vss sg13_lv_nmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.6
 XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMS s g vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ shunt, W/L 1 so that g keeps the follower bias saturated at fast_hot
-XCD d vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, dominant pole of the follower loop
+XCD d vss cap_cmim w=9.1u l=9.1u $ 0.125 pF, dominant pole of the follower loop, small for little excess phase at f0
 * wire estimates
 Cwd d vss 5f
 Cwt t vss 5f
