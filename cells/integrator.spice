@@ -30,22 +30,59 @@ Cwg g vss 5f
 Cws s vss 10f
 .ends
 
+* FVF whose tune device is cascoded from V_b, so that the tune device's V_DS moves with s as the
+* output devices' V_DS does, and not with the follower gate that carries the output currents
+.subckt fvf_cas vg s pbias nbias vb vdd vss
+XMT t vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, matched to every output device on s
+XMK d vb t vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode, tune V_DS = V_b - V_c
+XMF d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ tuning or reference current copy
+XML vdd d g vss sg13_lv_nmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift, keeps the cascode saturated at fast_hot
+XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
+XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
+XMS s g vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ shunt, W/L 1 so that g keeps the follower bias saturated at fast_hot
+XCD d vss cap_cmim w=9.1u l=9.1u $ 0.125 pF, dominant pole of the follower loop, small for little excess phase at f0
+* wire estimates
+Cwd d vss 5f
+Cwt t vss 5f
+Cwg g vss 5f
+Cws s vss 10f
+.ends
+
 * single GD charging term with its own tune device
-.subckt gd_term vin vc itun nbias vdd vss
-Xhold vc s itun nbias vdd vss fvf
-XMO q vin s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ output device, IC 0.25 at 7 uA
+.subckt gd_term vin vc itun nbias vb vdd vss
+Xhold vc s itun nbias vb vdd vss fvf_cas
+XMO o vin s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ output device, IC 0.25 at 7 uA
+XMOC q vb o vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode, output V_DS as the tune device's where the supply allows
 XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
 XMC vc q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
 * wire estimates
 Cwq q vss 10f
+Cwo o vss 5f
 .ends
 
-.subckt integrator ap an vcp vcn itun vref nbias vdd vss
+* replica of one integrator side at rest, both terms at V_ref, its charge current sent to out
+.subckt gd_replica vref out itun nbias vb vdd vss
+Xhold vref s itun nbias vb vdd vss fvf_cas
+XMA oa vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the input term
+XMAC q vb oa vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches its cascode
+XMR or vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the common-mode source term
+XMRC q vb or vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches its cascode
+XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror input
+XMC out q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror output
+* wire estimates
+Cwq q vss 10f
+Cwoa oa vss 5f
+Cwor or vss 5f
+.ends
+
+.subckt integrator ap an vcp vcn itun vref nbias vb vdd vss
 
 * positive side
-Xholdp vcp sp itun nbias vdd vss fvf
-XMAP qp ap sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
-XMRP qp vref sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
+Xholdp vcp sp itun nbias vb vdd vss fvf_cas
+XMAP oap ap sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
+XMACP qp vb oap vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode, output V_DS as the tune device's where the supply allows
+XMRP orp vref sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
+XMRCP qp vb orp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode
 XMDP qp qp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
 XMCP vcp qp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
 XCP0 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
@@ -66,9 +103,11 @@ XCP14 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 XCP15 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 
 * negative side
-Xholdn vcn sn itun nbias vdd vss fvf
-XMAN qn an sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
-XMRN qn vref sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
+Xholdn vcn sn itun nbias vb vdd vss fvf_cas
+XMAN oan an sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
+XMACN qn vb oan vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode, output V_DS as the tune device's where the supply allows
+XMRN orn vref sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
+XMRCN qn vb orn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode
 XMDN qn qn vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
 XMCN vcn qn vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
 XCN0 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
@@ -91,6 +130,10 @@ XCN15 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 * wire estimates
 Cwqp qp vss 10f
 Cwqn qn vss 10f
+Cwoap oap vss 5f
+Cwoan oan vss 5f
+Cworp orp vss 5f
+Cworn orn vss 5f
 Cwvcp vcp vss 60f
 Cwvcn vcn vss 60f
 .ends
