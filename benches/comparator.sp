@@ -1,18 +1,27 @@
-comparator bench: step and ramp delay at the low-pass common mode, idle current with en low
+comparator bench: step and ramp delay at the decision common mode, idle current with en low
 
 .include cells/comparator.spice
 
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 
-* low-pass side: expander currents into the 200 kohm R_LP pair (rppd), 40 mV at rest
-* steps of +-5 mV at 15 us and 20 us, ramps of 87 mV/us differential through zero at 30.6 us and 36.6 us
-Ip 0 inp PWL(0 175n 15u 175n 15.005u 225n 20u 225n 20.005u 175n 25u 175n 25.5u 69.5n
-+ 30u 69.5n 31.2u 330.5n 36u 330.5n 37.2u 69.5n 40u 69.5n 40.5u 175n)
-In 0 inn PWL(0 200n 25u 200n 25.5u 330.5n 30u 330.5n 31.2u 69.5n 36u 69.5n 37.2u 330.5n
-+ 40u 330.5n 40.5u 200n)
-XRp inp 0 0 rppd w=0.5u l=384u
-XRn inn 0 0 rppd w=0.5u l=384u
+* low-pass side: expander currents into the core's 200 kohm R_LP pair. With the band-pass tap each side
+* carries 331 nA when the comparator decides, so the inputs rest at 66 mV.
+* Steps of +-5 mV at 15 us and 20 us, ramps of 87 mV/us differential through zero at 30.6 us and 36.6 us.
+Ip 0 inp PWL(0 306n 15u 306n 15.005u 356n 20u 356n 20.005u 306n 25u 306n 25.5u 200.5n
++ 30u 200.5n 31.2u 461.5n 36u 461.5n 37.2u 200.5n 40u 200.5n 40.5u 306n)
+In 0 inn PWL(0 331n 25u 331n 25.5u 461.5n 30u 461.5n 31.2u 200.5n 36u 200.5n 37.2u 461.5n
++ 40u 461.5n 40.5u 331n)
+XRp inp 0 0 rppd w=1u l=58.7u b=12
+XRn inn 0 0 rppd w=1u l=58.7u b=12
+
+* drains of the low-pass expander and tap mirrors on each input, held off, for their capacitance
+XMep inp vdd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+XMtp inp vdd vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMen inn vdd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+XMtn inn vdd vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Cwp inp 0 10f
+Cwn inn 0 10f
 
 * bias sink from tune_dac (a cascoded drain, so no shunt resistance), on only while en is high
 Ib ibias 0 PWL(0 0 5u 0 5.01u 1u 45u 1u 45.01u 0)
@@ -39,18 +48,27 @@ echo "idle_current_op_na = $&iop"
 
 tran 1n 1.05m 0 20n
 let half = v(vdd)[0] / 2
+meas tran vcm avg v(inn) from=14u to=15u
+let vcm_mv = vcm * 1e3
+echo "input_common_mode_mv = $&vcm_mv"
+
+* 10 mV steps
 meas tran trise when v(out)=$&half rise=1 from=15u to=19u
 meas tran tfall when v(out)=$&half fall=1 from=20u to=24u
 let drise = (trise - 15.0025u) * 1e9
 let dfall = (tfall - 20.0025u) * 1e9
 echo "delay_ns = $&drise"
 echo "delay_ns = $&dfall"
+
+* ramps, from the zero crossing
 meas tran trr when v(out)=$&half rise=1 from=30u to=32u
 meas tran trf when v(out)=$&half fall=1 from=36u to=38u
 let rrise = (trr - 30.6u) * 1e9
 let rfall = (trf - 36.6u) * 1e9
 echo "ramp_delay_ns = $&rrise"
 echo "ramp_delay_ns = $&rfall"
+
+* supply current, enabled and idle
 meas tran ion avg i(vdda) from=10u to=14u
 let ionn = -ion * 1e9
 echo "active_current_na = $&ionn"

@@ -1,14 +1,23 @@
-comparator offset: slow differential ramp up and down about the 40 mV common mode
+comparator offset: slow differential ramp up and down about the 66 mV decision common mode
 
 .include cells/comparator.spice
 
 Vdd vdd 0 {vdd}
 
-* expander currents into the R_LP pair, differential -12 mV to +12 mV and back at 0.24 mV/us
-Ip 0 inp PWL(0 170n 5u 170n 105u 230n 205u 170n)
-In 0 inn PWL(0 230n 5u 230n 105u 170n 205u 230n)
-XRp inp 0 0 rppd w=0.5u l=384u
-XRn inn 0 0 rppd w=0.5u l=384u
+* expander currents into the core's R_LP pair, 331 nA a side at the crossing,
+* differential -12 mV to +12 mV and back at 0.24 mV/us
+Ip 0 inp PWL(0 301n 5u 301n 105u 361n 205u 301n)
+In 0 inn PWL(0 361n 5u 361n 105u 301n 205u 361n)
+XRp inp 0 0 rppd w=1u l=58.7u b=12
+XRn inn 0 0 rppd w=1u l=58.7u b=12
+
+* drains of the low-pass expander and tap mirrors on each input, held off
+XMep inp vdd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+XMtp inp vdd vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMen inn vdd vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u
+XMtn inn vdd vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Cwp inp 0 10f
+Cwn inn 0 10f
 
 * bias sink from tune_dac
 Ib ibias 0 1u

@@ -1,7 +1,7 @@
 filter_core start-up from a supply ramp
 .include ../cells/filter_core.spice
 .include ../cells/tune_dac.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 .param vdd=1.2
 
 * supply and bench sources
@@ -38,57 +38,78 @@ CL ibp mid 1p
 
 Xdut iin ibp vlpp vlpn itun iref vdd 0 filter_core
 
-.save v(vlpp) v(vlpn) v(ibp) @n.xdut.xopen.xebp.xmp.nsg13_lv_nmos[ids] @n.xdut.xopen.xebp.xmn.nsg13_lv_nmos[ids] @n.xdut.xopen.xelp.xmp.nsg13_lv_nmos[ids] @n.xdut.xopen.xelp.xmn.nsg13_lv_nmos[ids] @n.xdut.xopen.xsplit.xmcp.nsg13_lv_nmos[ids] @n.xdut.xopen.xsplit.xmcn.nsg13_lv_nmos[ids]
+* temperature, for Ut
+Btemp tsense 0 v=temper
+Rtemp tsense 0 1meg
 
 .control
 set num_threads=1
-tran 0.1u 400u
 
-* settle time, the last exit from a 5% band about the rest current
+* Log-domain branches, one a line: name, gate, source. A branch current is within 5% of its rest value
+* while its gate-source voltage is within n Ut ln(1.05) of the rest value. We take n = 1.2, the least
+* weak-inversion slope of the 80/2 log device over the corners, so the band is never wider than 5%.
+set core = xdut.xopen
+set branches = ( )
+set branches = ( $branches compressor_p xdut.vinp {$core}.xsplit.s )
+set branches = ( $branches compressor_n xdut.vinn {$core}.xsplit.s )
+set branches = ( $branches geometric_mean {$core}.vref {$core}.xsplit.sa )
+set branches = ( $branches bp_input_p xdut.vinp {$core}.xbp.sp )
+set branches = ( $branches bp_input_n xdut.vinn {$core}.xbp.sn )
+set branches = ( $branches bp_reference_p {$core}.vref {$core}.xbp.sp )
+set branches = ( $branches bp_reference_n {$core}.vref {$core}.xbp.sn )
+set branches = ( $branches bp_feedback_p {$core}.x2n {$core}.xfbp.s )
+set branches = ( $branches bp_feedback_n {$core}.x2p {$core}.xfbn.s )
+set branches = ( $branches lp_input_p {$core}.x1p {$core}.xlp.sp )
+set branches = ( $branches lp_input_n {$core}.x1n {$core}.xlp.sn )
+set branches = ( $branches lp_reference_p {$core}.vref {$core}.xlp.sp )
+set branches = ( $branches lp_reference_n {$core}.vref {$core}.xlp.sn )
+set branches = ( $branches cmfb_x1p {$core}.x1n {$core}.xcm.s )
+set branches = ( $branches cmfb_x1n {$core}.x1p {$core}.xcm.s )
+set branches = ( $branches cmfb_x2p {$core}.x2n {$core}.xcm.s )
+set branches = ( $branches cmfb_x2n {$core}.x2p {$core}.xcm.s )
+set branches = ( $branches expander_bp_p {$core}.x1p {$core}.xebp.s )
+set branches = ( $branches expander_bp_n {$core}.x1n {$core}.xebp.s )
+set branches = ( $branches expander_lp_p {$core}.x2p {$core}.xelp.s )
+set branches = ( $branches expander_lp_n {$core}.x2n {$core}.xelp.s )
+
+tran 0.1u 300u 0 0.1u
+let band = 1.2 * 8.617e-5 * (v(tsense)[0] + 273.15) * ln(1.05)
+let ramp_start = 1u
+
+* the last time each branch is outside its band; the rest value is its mean over the last 20 us
 let settle = 0
-let i_x1p = @n.xdut.xopen.xebp.xmp.nsg13_lv_nmos[ids]
-meas tran rest_x1p avg i_x1p from=380u to=400u
-let e_x1p = abs(i_x1p / rest_x1p - 1) - 0.05
-meas tran out_x1p when e_x1p=0 cross=last
-let rest_x1p_na = rest_x1p * 1e9
-echo "rest_x1p_na = $&rest_x1p_na"
-let settle = max(settle, out_x1p)
-let i_x1n = @n.xdut.xopen.xebp.xmn.nsg13_lv_nmos[ids]
-meas tran rest_x1n avg i_x1n from=380u to=400u
-let e_x1n = abs(i_x1n / rest_x1n - 1) - 0.05
-meas tran out_x1n when e_x1n=0 cross=last
-let rest_x1n_na = rest_x1n * 1e9
-echo "rest_x1n_na = $&rest_x1n_na"
-let settle = max(settle, out_x1n)
-let i_x2p = @n.xdut.xopen.xelp.xmp.nsg13_lv_nmos[ids]
-meas tran rest_x2p avg i_x2p from=380u to=400u
-let e_x2p = abs(i_x2p / rest_x2p - 1) - 0.05
-meas tran out_x2p when e_x2p=0 cross=last
-let rest_x2p_na = rest_x2p * 1e9
-echo "rest_x2p_na = $&rest_x2p_na"
-let settle = max(settle, out_x2p)
-let i_x2n = @n.xdut.xopen.xelp.xmn.nsg13_lv_nmos[ids]
-meas tran rest_x2n avg i_x2n from=380u to=400u
-let e_x2n = abs(i_x2n / rest_x2n - 1) - 0.05
-meas tran out_x2n when e_x2n=0 cross=last
-let rest_x2n_na = rest_x2n * 1e9
-echo "rest_x2n_na = $&rest_x2n_na"
-let settle = max(settle, out_x2n)
-let i_inp = @n.xdut.xopen.xsplit.xmcp.nsg13_lv_nmos[ids]
-meas tran rest_inp avg i_inp from=380u to=400u
-let e_inp = abs(i_inp / rest_inp - 1) - 0.05
-meas tran out_inp when e_inp=0 cross=last
-let rest_inp_na = rest_inp * 1e9
-echo "rest_inp_na = $&rest_inp_na"
-let settle = max(settle, out_inp)
-let i_inn = @n.xdut.xopen.xsplit.xmcn.nsg13_lv_nmos[ids]
-meas tran rest_inn avg i_inn from=380u to=400u
-let e_inn = abs(i_inn / rest_inn - 1) - 0.05
-meas tran out_inn when e_inn=0 cross=last
-let rest_inn_na = rest_inn * 1e9
-echo "rest_inn_na = $&rest_inn_na"
-let settle = max(settle, out_inn)
-let settle_us = (settle - 1u) * 1e6
-echo "settle_us = $&settle_us"
+let worst = 0
+set worst_branch = none
+let field = 0
+foreach word $branches
+  if field = 0
+    set name = $word
+  end
+  if field = 1
+    set gate = $word
+  end
+  if field = 2
+    let vgs = v($gate) - v($word)
+    meas tran rest avg vgs from=280u to=300u
+    let outside = abs(vgs - rest) gt band
+    let last = vecmax(time * outside)
+    let branch_us = (last - ramp_start) * 1e6
+    if last < ramp_start
+      let branch_us = 0
+    end
+    let rest_mv = rest * 1e3
+    echo "* branch $name rest $&rest_mv mV, last outside the band at $&branch_us us"
+    if branch_us > worst
+      let worst = branch_us
+      set worst_branch = $name
+    end
+  end
+  let field = field + 1
+  if field = 3
+    let field = 0
+  end
+end
+echo "settle_us = $&worst"
+echo "* slowest branch: $worst_branch"
 .endc
 .end
