@@ -324,8 +324,11 @@ foreach word $conditions
       set sfield = "$&next"
     end
 
-    let decisions = mean(judged * deciding) * length(time)
-    echo "* $condition: least margin $&least mV, $&least_earlier mV a period earlier, $&decisions points deciding"
+    echo "* $condition: least margin $&least mV, $&least_earlier mV a period earlier"
+    if $group = tone
+      let decisions = mean(judged * deciding) * length(time)
+      echo "* $condition: $&decisions time points with the comparator deciding"
+    end
     destroy $curplot
   end
   let next = ($field + 1) % 8
