@@ -70,7 +70,7 @@ set conditions = ( $conditions full_scale_42k_code63 full 63 42k 2u 0 0 50u )
 set conditions = ( $conditions full_scale_30k_code63 full 63 30k 2u 0 0 50u )
 set conditions = ( $conditions comparator_rest tone 32 42k 0 1 0 10u )
 set conditions = ( $conditions tone_code32 tone 32 42k 0 1 1 50u )
-set conditions = ( $conditions tone_code63 tone 63 42k 0 1 1 45u )
+set conditions = ( $conditions tone_code63 tone 63 42k 0 1 1 70u )
 
 * Stacks, one device a line: name, group, drain-side node, source-side node, saturation in Ut.
 * Group full is judged over the whole period of its conditions. Group decision is judged in the tone
