@@ -48,25 +48,45 @@ echo "idle_current_op_na = $&iop"
 
 tran 1n 1.05m 0 20n
 let half = v(vdd)[0] / 2
+let vd = v(inp) - v(inn)
 meas tran vcm avg v(inn) from=14u to=15u
 let vcm_mv = vcm * 1e3
 echo "input_common_mode_mv = $&vcm_mv"
 
+* Delays run from the zero crossing at the comparator's own pins. The lag of R_LP and the pins'
+* capacitance behind the expander current belongs to the low-pass path, whose lag row counts it.
+meas tran vd_step_rise when vd=0 rise=1 from=15u to=16u
+meas tran vd_step_fall when vd=0 fall=1 from=20u to=21u
+meas tran vd_ramp_rise when vd=0 rise=1 from=30u to=32u
+meas tran vd_ramp_fall when vd=0 fall=1 from=36u to=38u
+let lag_ns = (vd_ramp_rise - 30.6u) * 1e9
+echo "input_lag_ns = $&lag_ns"
+
 * 10 mV steps
 meas tran trise when v(out)=$&half rise=1 from=15u to=19u
 meas tran tfall when v(out)=$&half fall=1 from=20u to=24u
-let drise = (trise - 15.0025u) * 1e9
-let dfall = (tfall - 20.0025u) * 1e9
+let drise = (trise - vd_step_rise) * 1e9
+let dfall = (tfall - vd_step_fall) * 1e9
 echo "delay_ns = $&drise"
 echo "delay_ns = $&dfall"
 
-* ramps, from the zero crossing
+* 87 mV/us ramps
 meas tran trr when v(out)=$&half rise=1 from=30u to=32u
 meas tran trf when v(out)=$&half fall=1 from=36u to=38u
-let rrise = (trr - 30.6u) * 1e9
-let rfall = (trf - 36.6u) * 1e9
+let rrise = (trr - vd_ramp_rise) * 1e9
+let rfall = (trf - vd_ramp_fall) * 1e9
 echo "ramp_delay_ns = $&rrise"
 echo "ramp_delay_ns = $&rfall"
+
+* the same edges from the expander current's own step and crossing
+let source_rise = (trise - 15.0025u) * 1e9
+let source_fall = (tfall - 20.0025u) * 1e9
+let source_ramp_rise = (trr - 30.6u) * 1e9
+let source_ramp_fall = (trf - 36.6u) * 1e9
+echo "delay_from_source_ns = $&source_rise"
+echo "delay_from_source_ns = $&source_fall"
+echo "ramp_delay_from_source_ns = $&source_ramp_rise"
+echo "ramp_delay_from_source_ns = $&source_ramp_fall"
 
 * supply current, enabled and idle
 meas tran ion avg i(vdda) from=10u to=14u
