@@ -7,9 +7,10 @@ Vdda vdda 0 {vdd}
 
 * low-pass side: expander currents into the core's 200 kohm R_LP pair. With the band-pass tap each side
 * carries 331 nA when the comparator decides, so the inputs rest at 66 mV.
-* Steps of +-5 mV at 15 us and 20 us, ramps of 87 mV/us differential through zero at 30.6 us and 36.6 us.
+* Steps of +-5 mV at 15 us and 20 us, ramps of 87 mV/us differential through zero at 30.6 us and 36.6 us,
+* then both sides equal from 40.5 us, where the comparator must sit still at its balance.
 Ip 0 inp PWL(0 306n 15u 306n 15.005u 356n 20u 356n 20.005u 306n 25u 306n 25.5u 200.5n
-+ 30u 200.5n 31.2u 461.5n 36u 461.5n 37.2u 200.5n 40u 200.5n 40.5u 306n)
++ 30u 200.5n 31.2u 461.5n 36u 461.5n 37.2u 200.5n 40u 200.5n 40.5u 331n)
 In 0 inn PWL(0 331n 25u 331n 25.5u 461.5n 30u 461.5n 31.2u 200.5n 36u 200.5n 37.2u 461.5n
 + 40u 461.5n 40.5u 331n)
 XRp inp 0 0 rppd w=1u l=58.7u b=12
@@ -77,6 +78,12 @@ let rrise = (trr - vd_ramp_rise) * 1e9
 let rfall = (trf - vd_ramp_fall) * 1e9
 echo "ramp_delay_ns = $&rrise"
 echo "ramp_delay_ns = $&rfall"
+
+* ripple at balance
+meas tran balance_high max vd from=42u to=44.9u
+meas tran balance_low min vd from=42u to=44.9u
+let ripple_mv = (balance_high - balance_low) * 1e3
+echo "balance_ripple_mv = $&ripple_mv"
 
 * the same edges from the expander current's own step and crossing
 let source_rise = (trise - 15.0025u) * 1e9
