@@ -51,38 +51,30 @@ Cws s vss 10f
 * single GD charging term with its own tune device
 .subckt gd_term vin vc itun nbias vb vdd vss
 Xhold vc s itun nbias vb vdd vss fvf_cas
-XMO o vin s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ output device, IC 0.25 at 7 uA
-XMOC q vb o vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode, output V_DS as the tune device's where the supply allows
+XMO q vin s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ output device, IC 0.25 at 7 uA
 XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
 XMC vc q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
 * wire estimates
 Cwq q vss 10f
-Cwo o vss 5f
 .ends
 
 * replica of one integrator side at rest, both terms at V_ref, its charge current sent to out
 .subckt gd_replica vref out itun nbias vb vdd vss
 Xhold vref s itun nbias vb vdd vss fvf_cas
-XMA oa vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the input term
-XMAC q vb oa vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches its cascode
-XMR or vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the common-mode source term
-XMRC q vb or vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches its cascode
+XMA q vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the input term
+XMR q vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the common-mode source term
 XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror input
 XMC out q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror output
 * wire estimates
 Cwq q vss 10f
-Cwoa oa vss 5f
-Cwor or vss 5f
 .ends
 
 .subckt integrator ap an vcp vcn itun vref nbias vb vdd vss
 
 * positive side
 Xholdp vcp sp itun nbias vb vdd vss fvf_cas
-XMAP oap ap sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
-XMACP qp vb oap vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode, output V_DS as the tune device's where the supply allows
-XMRP orp vref sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
-XMRCP qp vb orp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode
+XMAP qp ap sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
+XMRP qp vref sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
 XMDP qp qp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
 XMCP vcp qp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
 XCP0 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
@@ -104,10 +96,8 @@ XCP15 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 
 * negative side
 Xholdn vcn sn itun nbias vb vdd vss fvf_cas
-XMAN oan an sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
-XMACN qn vb oan vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode, output V_DS as the tune device's where the supply allows
-XMRN orn vref sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
-XMRCN qn vb orn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode
+XMAN qn an sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
+XMRN qn vref sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
 XMDN qn qn vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
 XMCN vcn qn vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
 XCN0 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
@@ -130,10 +120,6 @@ XCN15 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 * wire estimates
 Cwqp qp vss 10f
 Cwqn qn vss 10f
-Cwoap oap vss 5f
-Cwoan oan vss 5f
-Cworp orp vss 5f
-Cworn orn vss 5f
 Cwvcp vcp vss 60f
 Cwvcn vcn vss 60f
 .ends
