@@ -1,11 +1,9 @@
 * Differential expander, two sourced branch currents
 
-.subckt expander vp vn vref outp outn iref nbias vb vdd vss
-Xhold vref s iref nbias vb vdd vss fvf_cas
-XMP op vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
-XMPC qp vb op vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ cascode, V_DS as the reference device's where the supply allows
-XMN on vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
-XMNC qn vb on vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ cascode, V_DS as the reference device's where the supply allows
+.subckt expander vp vn vref outp outn iref nbias vdd vss
+Xhold vref s iref nbias vdd vss fvf
+XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
+XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMDP qp qp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror input, IC 0.1 at 2 uA
 XMCP outp qp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror output
 XMDN qn qn vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror input, IC 0.1 at 2 uA
@@ -14,20 +12,16 @@ XMCN outn qn vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u 
 * wire estimates
 Cwqp qp vss 10f
 Cwqn qn vss 10f
-Cwop op vss 5f
-Cwon on vss 5f
 .ends
 
 * Band-pass expander with taps for the comparator. One eighth of each branch joins the low-pass
 * branch of the same side in R_LP, so the comparator input leads the low-pass output by atan(1/8)
 * at f0 and takes back the detection lag of the splitter, the mirrors, R_LP and the comparator.
 * Every mirror device is the same 5/0.5 unit, because the kit's currents do not scale with width.
-.subckt expander_tap vp vn vref outp outn tapp tapn iref nbias vb vdd vss
-Xhold vref s iref nbias vb vdd vss fvf_cas
-XMP op vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
-XMPC qp vb op vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ cascode, V_DS as the reference device's where the supply allows
-XMN on vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
-XMNC qn vb on vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ cascode, V_DS as the reference device's where the supply allows
+.subckt expander_tap vp vn vref outp outn tapp tapn iref nbias vdd vss
+Xhold vref s iref nbias vdd vss fvf
+XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
+XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 
 * positive branch mirror, eight units in, eight out, one to the tap
 XMDP0 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ mirror input unit, IC 0.1 at 2 uA in eight
@@ -70,6 +64,4 @@ XMTN tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=
 * wire estimates
 Cwqp qp vss 15f
 Cwqn qn vss 15f
-Cwop op vss 5f
-Cwon on vss 5f
 .ends

@@ -51,14 +51,14 @@ Xlp x1p x1n x2p x2n itun vref nbias vb vdd vss integrator
 Xcm x1p x1n x2p x2n vref itun nbias vb vdd vss cmfb
 
 * band-pass output
-Xebp x1p x1n vref ibp bpn vlpp vlpn iref nbias vb vdd vss expander_tap
+Xebp x1p x1n vref ibp bpn vlpp vlpn iref nbias vdd vss expander_tap
 XMOD bpm bpm vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ I_outn mirror input, V_GS 0.18 V at 200 nA, fast_hot
 XMOK bpn bpn bpm vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode diode, wide to keep bpn low at slow_cold
 XMOS bpk bpm vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ I_outn sink
 XMOT ibp bpn bpk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the output V_DS at the input's
 
 * low-pass output into R_LP
-Xelp x2p x2n vref vlpp vlpn iref nbias vb vdd vss expander
+Xelp x2p x2n vref vlpp vlpn iref nbias vdd vss expander
 XRLP vlpp vss vss rppd w=1u l=58.7u b=12 $ R_LP, 200 kohm
 XRLN vlpn vss vss rppd w=1u l=58.7u b=12 $ R_LP, 200 kohm
 
