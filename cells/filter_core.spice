@@ -21,10 +21,10 @@ XMNB nbias nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XMNC ncas ncas nbias vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode bias diode
 
 * V_ref and V_b
-* A narrow diode at I_ref sits about 0.35 V (tt) above the log devices' V_GS at I_ref, so the log
-* sources rest near 0.35 V at fast_hot and 0.26 V at slow_cold, above 4 Ut with margin, while the
-* compressors keep their V_DS under the splitter's input level. V_b, 0.25 V higher, sets the
-* tune devices' V_DS to V_b - V_c. The stack has no loop and no zero-current state.
+* V_ref is a narrow diode's V_GS at I_ref, so the log sources rest near 0.35 V at fast_hot and
+* 0.26 V at slow_cold. It cannot sit higher at fast_hot, where the compressor drains rest at 0.49 V.
+* V_b, 0.25 V above V_ref, holds the tune devices' V_DS at V_b - V_c. The stack has no loop and no
+* zero-current state.
 XMPV vb iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
 XRVB vb vref vss rppd w=0.5u l=205u b=11 $ 1.25 Mohm, tune V_DS near 0.25 V at every corner
 XMVD vref vref vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ strong inversion, V_GS 0.28 V (ff) to 0.41 V (ss)
