@@ -49,7 +49,7 @@ let tstop = 5 * period
 let tfrom = 4 * period
 set tstop = $&tstop
 set tfrom = $&tfrom
-tran 10n $tstop 0 20n
+tran 10n $tstop 0 50n
 let vd = v(xtop.vlpp) - v(xtop.vlpn)
 meas tran vmean avg vd from=$tfrom to=$tstop
 meas tran vmax max vd from=$tfrom to=$tstop
