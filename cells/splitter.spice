@@ -34,8 +34,8 @@ XMIT2 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XMIT3 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the sink V_DS at the diode's
 XMIT4 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the sink V_DS at the diode's
 XMIT5 orap ncas ik vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the sink V_DS at the diode's
-XRIC orap zp vss rppd w=0.5u l=98u $ 50 kohm, a zero near 3 MHz for phase at full-scale
-XCIC zp vss cap_cmim w=25.8u l=25.8u $ 1 pF beside about 1 pF of compressor gates
+XRIC orap zp vss rppd w=0.5u l=65u $ 33 kohm, a zero near 3 MHz for phase at -2 uA
+XCIC zp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF beside about 1 pF of compressor gates, 60 degrees at -2 uA with the tone filter on iin
 
 * ORA of the second compressor
 XMNG oran vss nin nin sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ common gate, matched to the input's so nin sits at iin
