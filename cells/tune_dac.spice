@@ -68,6 +68,7 @@ XRt tx ty vss rppd w=0.5u l=196u ; 100 kohm, 150 mV at the full tone
 XCt tx vss cap_cmim w=31.6u l=31.6u ; 1.5 pF, 150 ns with XRt
 XMtsn ty cal_en itest vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; edge filter switch, kohms against 100 kohm
 XMtsp ty cal_enb itest vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice the nMOS for a flat on-resistance
+XMtpark tx cal_enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; parks the filter on vss after done, so it never floats
 
 * DAC reference: 100 nA out of 22.5 pMOS units, LSB = 4.44 nA, 2% above 4.35 nA to make up for the ibias loss.
 * A unit is two 0.5/10 in series, so its V_SG stays above 0.26 V at ff, 85 C, and the reference is cascoded like
