@@ -24,14 +24,18 @@ Rc5 code5 0 1k
 Rtrial trial 0 1k
 Rtonep tone_p 0 1k
 Rtonen tone_n 0 1k
-Rcal cal_en 0 1k
+Vcal cal_drive 0 dc 0
+Rcal cal_en cal_drive 1k
 Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun iref iin vdd vdd 0 tune_dac
 
-* input, Norton source of 10 Mohm || 2 pF behind the closed input switch, as after done
+* input, Norton source of 10 Mohm || 2 pF behind the input switch. The switch is closed after done
+* and open during the calibration, when the tone's edge filter hangs on iin instead. The loop levels
+* go straight into the core's input node, so that they reach it in both states.
 Iin 0 pin dc 0 sin(0 0 42k 0 0 0)
 Rin pin 0 10meg
 Cin pin 0 2p
-Xswitch pin iin 0 vdd 0 input_switch
+Xswitch pin iin cal_en vdd 0 input_switch
+Ilevel 0 iin dc 0
 
 * band-pass load
 XRL ibp mid 0 rppd w=1u l=47.5u b=3
@@ -52,32 +56,38 @@ Icmn 0 xdut.x2n pwl(0 0 1 0)
 .control
 set num_threads=1
 
-* Splitter loops by Middlebrook's double injection at the ORA output: T_v = -v(y)/v(x) with the
+* Splitter loops by Middlebrook's double injection at the ORA output, after done and while calibrating: T_v = -v(y)/v(x) with the
 * voltage source driven, T_i = -i_y/i_x with the current source driven, and
 * T = (T_v T_i - 1)/(T_v + T_i + 2), exact for a single loop whatever the impedances at the break.
-foreach level 0 2u -2u
-  alter iin dc = $level
-  foreach side p n
-    alter vinj$side ac = 1
-    ac dec 40 1k 1g
-    let tv = -v(ora$side)/v(vin$side)
-    set vplot = $curplot
-    alter vinj$side ac = 0
-    alter iinj$side ac = 1
-    ac dec 40 1k 1g
-    alter iinj$side ac = 0
-    let ti = -i(vinj$side)/(i(vinj$side) + 1)
-    let t = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
-    let tm = abs(t)
-    meas ac fu when tm=1 fall=1
-    let tph = cph(t)
-    meas ac phu find tph at=fu
-    let pm = 180 + phu * 180 / pi
-    echo "* splitter loop $side at i_in = $level, unity gain at $&fu Hz"
-    echo "phase_margin_deg = $&pm"
+let vhigh = @vdd[dc]
+foreach state 0 1
+  let vcal = $state * vhigh
+  alter vcal dc = $&vcal
+  foreach level 0 2u -2u
+    alter ilevel dc = $level
+    foreach side p n
+      alter vinj$side ac = 1
+      ac dec 40 1k 1g
+      let tv = -v(ora$side)/v(vin$side)
+      set vplot = $curplot
+      alter vinj$side ac = 0
+      alter iinj$side ac = 1
+      ac dec 40 1k 1g
+      alter iinj$side ac = 0
+      let ti = -i(vinj$side)/(i(vinj$side) + 1)
+      let t = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+      let tm = abs(t)
+      meas ac fu when tm=1 fall=1
+      let tph = cph(t)
+      meas ac phu find tph at=fu
+      let pm = 180 + phu * 180 / pi
+      echo "* splitter loop $side at i_in = $level, cal_en $state, unity gain at $&fu Hz"
+      echo "phase_margin_deg = $&pm"
+    end
   end
+  alter ilevel dc = 0
 end
-alter iin dc = 0
+alter vcal dc = 0
 
 * Common-mode feedback: 5 nA steps into both low-pass capacitors, at rest and at the x2 and x1
 * extremes of a settled 2 uA tone at 42 kHz (9 and 9.25 periods). The tone run without the step is
