@@ -10,14 +10,16 @@ XMCN nin vinn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=
 * I_inn = I_ref^2 / I_inp
 Xgeo vinp sa iref nbias vdd vss fvf_geo
 XMG qa vref sa vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ geometric-mean device
-XMGD qa qa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror input, IC 0.1 at 2 uA; short, so its pole stays near 4 MHz at rest
+XMGD qa qa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror input, IC 0.1 at 2 uA; short, so its pole stays near 3 MHz at rest
 XMGI iin qa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ I_inn into the input node
 XMGN nin qa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ I_inn into the second compressor
 
 * input ORA
 * The common-gate device holds iin one pMOS V_SG above vss and passes the compressor's error current
-* into orap, where the loop is compensated. Its output is a port of its own so that the stability
-* bench can open the loop there.
+* into orap, where the loop is compensated. The ORA runs at K = 1, because the gates on orap already
+* hold about 1 pF. The crossover follows the compressors' g_m, from 0.5 MHz at rest to 2.5 MHz at
+* 2 uA, so a lead zero keeps the margin at full-scale. Its output is a port of its own so that the
+* stability bench can open the loop there.
 XMIG orap vss iin iin sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ common gate, short for a small C_in; V_SG near 0.5 V at 1 uA
 XMIB1 iin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
 XMIB2 iin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
