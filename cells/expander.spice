@@ -14,16 +14,17 @@ Cwqp qp vss 10f
 Cwqn qn vss 10f
 .ends
 
-* Band-pass expander with taps for the comparator. One eighth of each branch joins the low-pass
-* branch of the same side in R_LP, so the comparator input leads the low-pass output by atan(1/8)
-* at f0 and takes back the detection lag of the splitter, the mirrors, R_LP and the comparator.
+* Band-pass expander with taps for the comparator. A quarter of each branch joins the low-pass
+* branch of the same side in R_LP, so the comparator input leads the low-pass output by atan(1/4)
+* at f0 and takes back the detection lag of the splitter, the mirrors, R_LP, the tone's edges and
+* the comparator. One eighth, the first choice, left the calibration 7 to 8% high at every corner.
 * Every mirror device is the same 5/0.5 unit, because the kit's currents do not scale with width.
 .subckt expander_tap vp vn vref outp outn tapp tapn iref nbias vdd vss
 Xhold vref s iref nbias vdd vss fvf
 XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 
-* positive branch mirror, eight units in, eight out, one to the tap
+* positive branch mirror, eight units in, eight out, two to the tap
 XMDP0 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ mirror input unit, IC 0.1 at 2 uA in eight
 XMDP1 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMDP2 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -40,9 +41,10 @@ XMCP4 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps
 XMCP5 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCP6 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCP7 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMTP tapp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, one unit
+XMTP0 tapp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, two units
+XMTP1 tapp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* negative branch mirror, eight units in, eight out, one to the tap
+* negative branch mirror, eight units in, eight out, two to the tap
 XMDN0 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ mirror input unit, IC 0.1 at 2 uA in eight
 XMDN1 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMDN2 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -59,7 +61,8 @@ XMCN4 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps
 XMCN5 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCN6 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCN7 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMTN tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, one unit
+XMTN0 tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, two units
+XMTN1 tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * wire estimates
 Cwqp qp vss 15f

@@ -62,10 +62,10 @@ XMtpdump vss tone_p tp vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68
 
 * edge filter
 * Both tone currents reach iin through one RC, so every edge, + or -, rising or falling, gets the same
-* 150 ns first-order shape and the steering's switching charge arrives spread out. The filter then
+* 50 ns first-order shape and the steering's switching charge arrives spread out. The filter then
 * adds a delay to the tone and no offset. Its switch parks the capacitor away from iin after done.
 XRt tx ty vss rppd w=0.5u l=196u ; 100 kohm, 150 mV at the full tone
-XCt tx vss cap_cmim w=31.6u l=31.6u ; 1.5 pF, 150 ns with XRt
+XCt tx vss cap_cmim w=18.3u l=18.3u ; 0.5 pF, 50 ns with XRt, short because the edge's delay adds to the detection lag
 XMtsn ty cal_en itest vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; edge filter switch, kohms against 100 kohm
 XMtsp ty cal_enb itest vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; twice the nMOS for a flat on-resistance
 XMtpark tx cal_enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; parks the filter on vss after done, so it never floats
