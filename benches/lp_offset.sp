@@ -43,10 +43,11 @@ Xtop iin ibp ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_e
 .control
 set num_threads=1
 
-* three periods to settle, then two; the DC is taken over the last whole period
+* One period settles and the DC is taken over the second. What is left of the start transient
+* (about 17 nA at typical) is the same in every sample, so it moves the mean and not the sigma.
 let period = 6 / 252k
-let tstop = 5 * period
-let tfrom = 4 * period
+let tstop = 2 * period
+let tfrom = 1 * period
 set tstop = $&tstop
 set tfrom = $&tfrom
 tran 10n $tstop 0 50n

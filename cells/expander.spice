@@ -14,17 +14,17 @@ Cwqp qp vss 10f
 Cwqn qn vss 10f
 .ends
 
-* Band-pass expander with taps for the comparator. A quarter of each branch joins the low-pass
-* branch of the same side in R_LP, so the comparator input leads the low-pass output by atan(1/4)
+* Band-pass expander with taps for the comparator. Three sixteenths of each branch join the low-pass
+* branch of the same side in R_LP, so the comparator input leads the low-pass output by atan(3/16)
 * at f0 and takes back the detection lag of the splitter, the mirrors, R_LP, the tone's edges and
-* the comparator. One eighth, the first choice, left the calibration 7 to 8% high at every corner.
+* the comparator. The half unit is two units in series, which carry half of one in weak inversion.
 * Every mirror device is the same 5/0.5 unit, because the kit's currents do not scale with width.
 .subckt expander_tap vp vn vref outp outn tapp tapn iref nbias vdd vss
 Xhold vref s iref nbias vdd vss fvf
 XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 
-* positive branch mirror, eight units in, eight out, two to the tap
+* positive branch mirror, eight units in, eight out, one and a half to the tap
 XMDP0 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ mirror input unit, IC 0.1 at 2 uA in eight
 XMDP1 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMDP2 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -41,10 +41,11 @@ XMCP4 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps
 XMCP5 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCP6 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCP7 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMTP0 tapp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, two units
-XMTP1 tapp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTP0 tapp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, one unit
+XMTP1 tph qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, half unit
+XMTP2 tapp qp tph vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* negative branch mirror, eight units in, eight out, two to the tap
+* negative branch mirror, eight units in, eight out, one and a half to the tap
 XMDN0 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ mirror input unit, IC 0.1 at 2 uA in eight
 XMDN1 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMDN2 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -61,10 +62,13 @@ XMCN4 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps
 XMCN5 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCN6 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCN7 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMTN0 tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, two units
-XMTN1 tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTN0 tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, one unit
+XMTN1 tnh qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, half unit
+XMTN2 tapn qn tnh vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * wire estimates
 Cwqp qp vss 15f
 Cwqn qn vss 15f
+Cwtph tph vss 2f
+Cwtnh tnh vss 2f
 .ends
