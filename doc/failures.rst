@@ -37,42 +37,73 @@ Source capacitance in the splitter loop
    pole. A 100 kohm rppd in series with the input switch hides it above about 800 kHz. It costs 1%
    of the signal from a 10 Mohm source and adds no noise worth counting.
 
-Q 24% low at slow_cold (open)
-   At code 31, slow_cold, Q read 0.756. The operating point shows why: the FVF tune devices sit at
-   0.66 V of V_DS, set by the shunt and level-shift gates, while the GD output devices sit at 0.27 V,
-   so with the log devices' V_DS dependence every GD term carries about 0.76 of I_tun. The x1 self
-   sink is a plain I_tun copy that does not share the error, and Q follows the ratio. At typical the
-   two V_DS nearly agree (0.45 and 0.41 V). A self sink that copies a replica GD term gave Q = 1.016
-   at slow_cold and 1.011 at typical in scratch AC runs, but the AC bench's operating point at
-   slow_cold, code 44, then fell into a dead state with every branch near zero, so the change was
-   not taken. It waits for a V_ref generator with a defined start-up.
+Q 24% low at slow_cold
+   At code 31, slow_cold, Q read 0.756. The FVF tune devices sat at 0.66 V of V_DS and the GD output
+   devices at 0.27 V, so with the log devices' V_DS dependence every GD term carried about 0.76 of
+   I_tun, while the x1 self sink was a plain I_tun copy that did not share the error. The self sink
+   is now copied from a replica integrator side whose terms both sit at V_ref. A first replica sink
+   gave Q = 1.23 at fast_hot and 0.88 at slow_cold, because the FVF's tune drain followed the follower
+   gate, which moves by about 1.2 v_c with the output currents, and DIBL changed the GD
+   transconductance. Every FVF on I_tun now cascodes its tune device from V_b = V_ref + 0.23 to
+   0.27 V (cell ``fvf_cas``). Q at the code nearest 42 kHz is 0.978, 1.009 and 1.048 at slow_cold,
+   typical and fast_hot.
 
-No band-pass at fast_hot (open)
-   At ff, 85 C the 40/1 stacked-diode nMOS mirrors of the CMFB sinks and the band-pass output sit at
-   7 to 12 mV of V_GS, deep in triode, and their outputs carry 2 to 3.6 times their inputs. The sinks
-   then act as leaks on both integrators and x1 is flat from 2 to 80 kHz. The V_ref generator also
-   moves the wrong way: 0.215 V at fast_hot, where the log unit's V_GS is below zero, and at
-   slow_cold its pMOS source has 3 mV of V_DS and V_ref falls to 0.395 V. 8/4 mirror units matched
-   the currents but gave Q = 1.43, and 4/4 units gave 1.51, both in scratch runs with an ideal
-   0.40 V V_ref. Both fixes are open.
+No band-pass at fast_hot
+   At ff, 85 C the 40/1 stacked-diode nMOS mirrors of the CMFB sinks and the band-pass output sat at
+   7 to 12 mV of V_GS, deep in triode, and their outputs carried 2 to 3.6 times their inputs. The
+   sinks acted as leaks on both integrators and x1 was flat from 2 to 80 kHz. The V_ref loop also
+   failed: 0.215 V at fast_hot, while at slow_cold its 0.5/40 follower needed 0.68 V and pinned its
+   feed at vdd. The nMOS mirror units are now 1/4 and V_ref is a plain 0.5/10 diode at I_ref, which
+   has no zero-current state other than I_ref = 0 (0.286 V at fast_hot, 0.347 V at typical,
+   0.407 V at slow_cold).
 
-Slewing at the tone's edges
-   A transient with the three-level tone held at code 32 showed the input node swinging from 0.35 to
-   0.77 V and vinn reaching 0.69 V at each 1.5 uA step with 10 ns edges, while the splitter loop,
-   near 2 MHz, catches up. The edges are four microseconds ahead of the sampling edges and settle by
-   then, but they cost simulation time (about 46 steps per microsecond). Not fixed yet.
+Slow followers at fast_hot
+   A 10/1 shunt in the FVF put the follower gate at 0.05 V at fast_hot, so the follower bias sat in
+   triode and the FVF's output current lagged 5.4 degrees at 34 kHz. A 4/4 shunt and 0.125 pF of
+   dominant capacitance cut that to 1.5 degrees.
 
-Calibration high at slow_cold (open)
-   In the CI run the search at slow_cold ended at code 56 with f0 = 52.4 kHz, while the AC search
-   puts the nearest code at 41. Q is 0.749 there and the comparator input leads by 115 ns, and a lead
-   would pull the result low, not high, so the cause lies elsewhere. It has not been traced yet.
+Uncascoded CMFB sinks
+   Without cascodes the CMFB sinks left the low-pass integrator with a DC gain near 11 and Q at 0.90.
+   Each sink now has a 4/4 cascode.
 
-Lopsided comparator input during calibration (open)
-   The typical calibration run shows vlpp - vlpn swinging from about -1000 to +500 mV under the
-   +-1.5 uA tone, where a clean low-pass response of 1.65 uA into 200 kohm would give +-330 mV. The
-   zero crossings still land where the calibration wants them (f0 41.98 kHz), but one R_LP branch
-   carries up to about 5 uA, which points at the splitter's slewing on the tone's edges. Not traced
-   yet.
+GD output cascodes, tried and dropped
+   Cascoding the GD output devices from V_b cut the spread of the AC lag over the corners to 79 ns,
+   but IMD rose to 1.07% at typical and 1.19% at slow_cold, because the cascode's V_GS modulation
+   took the place of the diode's. Cascoded expanders, also tried, put the rest currents at I_ref but
+   raised IMD at fast_hot to 2.07%. Neither was kept.
+
+Splitter oscillation under the tone
+   In the first whole-circuit calibration the splitter oscillated near 1.2 MHz through every - state,
+   the compressors rectified it, and the comparator input sat 200 to 450 mV below zero, so every
+   trial after the MSB tied 4 to 4 and the search returned its start code. The followers on the
+   compressors' source nodes had only 2 to 3 MHz of bandwidth, so at +-2 uA the nodes followed the
+   gates and took gain and phase out of both loops, and the 80/1 geometric-mean mirror added a pole
+   near 0.8 MHz. The followers are now fast (several 80/2 tune devices in parallel, 40 fF dominant
+   capacitance), the mirror is 40/0.5, and each ORA has a lead zero (33 kohm and 1.5 pF on the input
+   loop). The loops hold 62 degrees or more at every level and corner after done, and at least 58.5
+   degrees while calibrating (the p loop at -2 uA at fast_hot). ngspice's default trtol of 7 had
+   damped the oscillation into ringing in the held-code benches, so every transient that must show
+   stability now runs at trtol = 1.
+
+Steering spikes at the tone's edges
+   The tone's steering put spikes of +20 and -12 uA into the input at each 10 ns edge. Both tone
+   currents now reach the input through one RC of 100 kohm rppd and cap_cmim, which gives every edge
+   the same first-order shape. At 150 ns it added 150 ns to the detection lag, so it is now 50 ns.
+
+Calibration 7 to 8% high, then 3 to 4% low
+   With the splitter stable, the calibration decided every bit by votes (8 of 8 or 0 of 8) but ended
+   at 45.5, 45.6 and 44.8 kHz at typical, slow_cold and fast_hot. The comparator's edges came 450 to
+   530 ns later than an AC run at the same code predicts, and that lag came on top of the filter's
+   own AC lag, which the one-eighth tap no longer covered. Part of it is the 150 ns edge filter; in a
+   scratch run at code 32 an ideal +-1.5 uA tone crossed 230 ns later than a +-0.15 uA one, which
+   points at the splitter's n loop, whose gain falls with I_inn (26 nA in the + state) so that vinn
+   settles in about 3 us. A quarter tap with 50 ns edges overshot to 40.4, 40.4 and 40.9 kHz. The
+   tap is now three sixteenths (a unit and a half of eight). The lag itself is still open.
+
+Floating tone filter after done
+   The first edge filter floated once ``cal_en`` fell. The operating point then failed without an
+   error and ngspice fell back to a transient one, so every input level of the stability bench gave
+   the same loop figures. A park device now holds the filter at vss after done.
 
 Tuning DAC
 ----------
