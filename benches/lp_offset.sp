@@ -18,14 +18,14 @@ Vmid mid 0 dc {vdd/2}
 XRload ibp mid 0 rppd w=0.5u l=98u
 Cload ibp mid 1p
 
-* held code 32 during a trial, logic pins through 1 kohm
+* Held code 22, the one nearest 42 kHz at typical, during a trial; logic pins through 1 kohm
 Vhi hi 0 dc {vdd}
 Rc0 code0 0 1k
-Rc1 code1 0 1k
-Rc2 code2 0 1k
+Rc1 code1 hi 1k
+Rc2 code2 hi 1k
 Rc3 code3 0 1k
-Rc4 code4 0 1k
-Rc5 code5 hi 1k
+Rc4 code4 hi 1k
+Rc5 code5 0 1k
 Rtrial trial hi 1k
 Rcal cal_en hi 1k
 Ccmp cmp 0 5f
