@@ -124,3 +124,110 @@ Second review
      - IMD counts every product of orders 2 to 5 from 4 kHz upwards.
      - ``tests/test_measure.py`` (a 4 kHz product that a 10 to 100 kHz band would miss); imd
        bench.
+
+Review of the first whole circuit
+---------------------------------
+
+The first circuit that ran whole was read as a designer reads it: its netlists, and the waveforms and
+AC responses of a CI run. Each row names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Repair
+     - Covered by
+   * - V1
+     - The calibration did not calibrate. Under the tone the splitter loop oscillated near 1.2 MHz
+       through every - state, the compressors rectified that into a comparator-input mean 200 to
+       450 mV below zero, every trial after the MSB tied 4 to 4 and was cleared, and the search
+       returned its start code 32. ngspice's default trtol of 7 hid the oscillation in the held-code
+       benches.
+     - high
+     - Splitter loop in the book's K-compensated ORA form at 60 degrees or more at every level and
+       corner; tone edges without steering spikes; every transient that must show stability runs at
+       trtol = 1.
+     - calibrate at every corner: decision_offset and detection_lag rows from cmp's own edges, and
+       each bit's votes in its log; stability; lp_offset; one crossed-corner calibrate.
+   * - V2
+     - No band-pass at fast_hot: V_ref fell to 0.215 V and the 40/1 nMOS mirrors sat in triode.
+     - high
+     - V_ref generator with a defined start-up; non-log mirrors narrow and long.
+     - ac, headroom and startup at fast_hot; crossed corner ff, 85 C, 1.08 V.
+   * - V3
+     - Q = 0.75 at slow_cold: every GD term carried 0.76 of I_tun while the self sink was a plain
+       I_tun copy.
+     - high
+     - Self sink copied from a replica GD term.
+     - ac at every corner; quality_factor_mismatch (8 samples at typical).
+   * - V4
+     - Lossy, skewed integrators: the band-pass passed 0.014 at 100 Hz and lagged 8 degrees at its
+       -3 dB f0.
+     - medium
+     - Compared devices at equal V_DS; the model will carry loss and excess phase.
+     - ac; model_agreement once the model exists.
+   * - V5
+     - The headroom bench left out the comparator's input stage and took 4 Ut as saturation for
+       devices in moderate inversion.
+     - medium
+     - The row covers the comparator input stage at the tone's largest common mode and each device's
+       own V_DSsat.
+     - headroom at every corner.
+   * - V6
+     - The headroom deck was 968 lines of repeated statements, and startup read device currents that
+       an extraction renames.
+     - low
+     - A loop over a list of stacks; node voltages and bench-source currents only.
+     - headroom and startup decks.
+   * - V7
+     - The bench's 10 Mohm source at the input's rest level puts about 56 nA of DC into the filter
+       once the switch closes.
+     - low
+     - The interface table gives the input's rest level and what a sensor's DC does.
+     - README interface table.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Finding
+     - Severity
+     - Repair
+     - Covered by
+   * - W1
+     - The AC lag row sees neither the tone's edges nor the splitter at +-1.5 uA, so the lag that
+       decides f0 was never measured under the tone.
+     - high
+     - The detection lag is measured from cmp's edges in the calibrate run, against an AC prediction
+       at the same code and trial state, within 0 to +80 ns.
+     - calibrate, detection_lag row; ``tests/test_decision.py`` checks the prediction against a
+       time-domain run of the tone through second-order filters.
+   * - W2
+     - The f0 budget did not close under mismatch without a trim: -4.25% at Q = 1 and -5.4% at
+       Q = 0.85.
+     - high
+     - An offset trim into the R_LP pair, stepped in the periods whose two samples agree.
+     - Open: the trim and the model bench (f0_calibrated_mismatch) are not built yet; lp_offset
+       measures the untrimmed offset over 16 samples.
+   * - W3
+     - A period mean of the comparator input is not the offset that the decisions see.
+     - medium
+     - The decision offset is measured from cmp's edges during the last trial's vote periods.
+     - calibrate, decision_offset row; ``tests/test_decision.py``.
+   * - W4
+     - With the 1/8 tap the comparator decides at a 66 mV common mode, while its benches ran at 40 mV.
+     - low
+     - The comparator benches run at 66 mV.
+     - comparator and comparator_offset benches.
+   * - W5
+     - A 35-minute CI budget eased the specification's 30-minute aim.
+     - low
+     - CI aims at 30 minutes of wall time on 8 cores within 180 CPU-minutes.
+     - README's CI record.
