@@ -50,27 +50,51 @@ set num_threads=1
 * weak-inversion slope of the 80/2 log device over the corners, so the band is never wider than 5%.
 set core = xdut.xopen
 set branches = ( )
+
+* splitter
 set branches = ( $branches compressor_p xdut.vinp {$core}.xsplit.s )
 set branches = ( $branches compressor_n xdut.vinn {$core}.xsplit.s )
+set branches = ( $branches compressor_reference {$core}.vref {$core}.xsplit.s )
 set branches = ( $branches geometric_mean {$core}.vref {$core}.xsplit.sa )
+set branches = ( $branches geometric_tune xdut.vinp {$core}.xsplit.sa )
+
+* band-pass integrator and its feedback terms
 set branches = ( $branches bp_input_p xdut.vinp {$core}.xbp.sp )
 set branches = ( $branches bp_input_n xdut.vinn {$core}.xbp.sn )
 set branches = ( $branches bp_reference_p {$core}.vref {$core}.xbp.sp )
 set branches = ( $branches bp_reference_n {$core}.vref {$core}.xbp.sn )
+set branches = ( $branches bp_tune_p {$core}.x1p {$core}.xbp.sp )
+set branches = ( $branches bp_tune_n {$core}.x1n {$core}.xbp.sn )
 set branches = ( $branches bp_feedback_p {$core}.x2n {$core}.xfbp.s )
 set branches = ( $branches bp_feedback_n {$core}.x2p {$core}.xfbn.s )
+set branches = ( $branches bp_feedback_tune_p {$core}.x1p {$core}.xfbp.s )
+set branches = ( $branches bp_feedback_tune_n {$core}.x1n {$core}.xfbn.s )
+
+* self-sink replica
+set branches = ( $branches replica {$core}.vref {$core}.xrep.s )
+
+* low-pass integrator
 set branches = ( $branches lp_input_p {$core}.x1p {$core}.xlp.sp )
 set branches = ( $branches lp_input_n {$core}.x1n {$core}.xlp.sn )
 set branches = ( $branches lp_reference_p {$core}.vref {$core}.xlp.sp )
 set branches = ( $branches lp_reference_n {$core}.vref {$core}.xlp.sn )
+set branches = ( $branches lp_tune_p {$core}.x2p {$core}.xlp.sp )
+set branches = ( $branches lp_tune_n {$core}.x2n {$core}.xlp.sn )
+
+* common-mode feedback
 set branches = ( $branches cmfb_x1p {$core}.x1n {$core}.xcm.s )
 set branches = ( $branches cmfb_x1n {$core}.x1p {$core}.xcm.s )
 set branches = ( $branches cmfb_x2p {$core}.x2n {$core}.xcm.s )
 set branches = ( $branches cmfb_x2n {$core}.x2p {$core}.xcm.s )
+set branches = ( $branches cmfb_reference {$core}.vref {$core}.xcm.s )
+
+* expanders
 set branches = ( $branches expander_bp_p {$core}.x1p {$core}.xebp.s )
 set branches = ( $branches expander_bp_n {$core}.x1n {$core}.xebp.s )
+set branches = ( $branches expander_bp_reference {$core}.vref {$core}.xebp.s )
 set branches = ( $branches expander_lp_p {$core}.x2p {$core}.xelp.s )
 set branches = ( $branches expander_lp_n {$core}.x2n {$core}.xelp.s )
+set branches = ( $branches expander_lp_reference {$core}.vref {$core}.xelp.s )
 
 tran 0.1u 300u 0 0.1u
 let band = 1.2 * 8.617e-5 * (v(tsense)[0] + 273.15) * ln(1.05)
