@@ -60,15 +60,17 @@ set cmp = xtop.xcmp
 
 * Conditions, one a line: name, group, code, sensor frequency, sensor amplitude, cal_en, test tone,
 * settling time. Each is judged over one period of 42 or 30 kHz after its settling time, and the period
-* before it is printed as a check that the stacks have settled. The comparator decides at its lowest
-* common mode at rest, where each R_LP side carries I_ref and its tap, and at its highest under the tone
+* before it is printed as a check that the stacks have settled. Under the tone the comparator decides
+* at its lowest common mode at code 0, where the tone reaches the comparator smallest, and at its highest
 * at the code nearest 42 kHz (the largest band-pass tap) or at code 63 (the largest low-pass swing).
+* The comparator is not held at balance with the tone off, because it rings there near 10 MHz on the
+* kickback into R_LP and the run does not finish.
 set conditions = ( )
 set conditions = ( $conditions full_scale_42k_code0 full 0 42k 2u 0 0 110u )
 set conditions = ( $conditions full_scale_30k_code0 full 0 30k 2u 0 0 110u )
 set conditions = ( $conditions full_scale_42k_code63 full 63 42k 2u 0 0 50u )
 set conditions = ( $conditions full_scale_30k_code63 full 63 30k 2u 0 0 50u )
-set conditions = ( $conditions comparator_rest tone 32 42k 0 1 0 10u )
+set conditions = ( $conditions tone_code0 tone 0 42k 0 1 1 110u )
 set conditions = ( $conditions tone_code32 tone 32 42k 0 1 1 50u )
 set conditions = ( $conditions tone_code63 tone 63 42k 0 1 1 70u )
 
@@ -77,25 +79,30 @@ set conditions = ( $conditions tone_code63 tone 63 42k 0 1 1 70u )
 * conditions only where the comparator decides, with its differential input within 10 mV.
 * Saturation is 4 Ut in weak inversion (IC below 0.1 at the device's peak current). Where a device runs
 * in moderate or strong inversion at its peak, we take V_DSsat = 2 Ut sqrt(IC + 0.25) + 3 Ut, with IC from
-* the kit's gm/I_D at that current, the largest over the three corners (slow_cold in every case):
-*    4.1  pMOS 40/0.5 at 2 uA, IC 0.10        4.3  pMOS 80/1 at 2.1 uA, IC 0.16
-*    4.4  nMOS 80/2 and 40/1 at 7 uA, IC 0.24 4.5  nMOS 4/4 at 200 nA, IC 0.28
-*    4.6  nMOS 10/1 at 2.6 uA, IC 0.39        4.7  pMOS 50/0.5 at 7 uA, IC 0.46
-*    4.7  nMOS 4/4 at 350 nA, IC 0.50         4.8  pMOS 10/4 at 200 nA, IC 0.52
-*    4.8  nMOS 10/1 at 3.6 uA, IC 0.54        5.0  nMOS 10/1 at 4.8 uA, IC 0.73
-*    5.2  pMOS 10/4 at 350 nA, IC 0.93        5.4  nMOS 10/1 at 7.7 uA, IC 1.17
-*    5.7  nMOS 10/1 at 10.3 uA, IC 1.57       6.8  pMOS 24/2 at 6 uA, IC 3.3
-*    8.6  pMOS 4/1.5 at 3 uA, IC 7.7          9.8  nMOS 0.5/10 at 400 nA, IC 11
-*   10.8  pMOS 4/8 at 1.07 uA, IC 15          16.3 nMOS 0.5/40 at 460 nA, IC 44
-* The peak currents are those of a code 63 full-scale run at typical (FVF shunts 2.0 to 10.3 uA).
+* the kit's gm/I_D at that current, the largest over the three corners (slow_cold in every case). Units
+* in parallel count at their own share of the current.
+*    4.3  nMOS 80/2 at 4.3 to 5.7 uA, IC 0.17      4.3  pMOS 40/0.5 at 2.4 uA, IC 0.17
+*    4.4  pMOS 50/0.5 at 3.1 uA, IC 0.19           4.5  pMOS 50/0.5 at 4.3 uA, IC 0.27
+*    4.6  pMOS 50/0.5 at 5.0 uA, IC 0.33           4.8  pMOS 50/0.5 at 7.6 uA, IC 0.52
+*    4.9  pMOS 50/0.5 at 8.4 uA, IC 0.59           4.8  pMOS 10/4 at 200 nA, IC 0.52
+*    5.2  pMOS 10/4 at 354 nA, IC 0.95             4.5  nMOS 4/4 at 200 nA, IC 0.26
+*    5.8  nMOS 4/4 at 1.2 uA, IC 1.7               6.3  nMOS 4/4 at 1.7 uA, IC 2.4
+*    6.8  nMOS 4/4 at 2.4 uA, IC 3.4               7.6  nMOS 4/4 at 3.5 uA, IC 4.9
+*    7.8  nMOS 4/4 at 3.8 uA, IC 5.3               8.2  nMOS 4/4 at 4.7 uA, IC 6.5
+*    9.7  nMOS 4/4 at 7.9 uA, IC 11               11.3  nMOS 4/4 at 12.3 uA, IC 17
+*    6.4  nMOS 1/4 at 437 nA, IC 2.6               9.3  nMOS 1/4 at 1.7 uA, IC 9.6
+*   10.5  nMOS 1/4 at 2.4 uA, IC 14               12.4  nMOS 1/4 at 3.8 uA, IC 22
+*    4.5  nMOS 10/1 at 1.9 uA, IC 0.25             4.6  nMOS 10/1 at 2.8 uA, IC 0.38
+*    4.8  nMOS 10/1 at 3.6 uA, IC 0.50             7.7  nMOS 0.5/2 at 809 nA, IC 5.2
+*    8.7  nMOS 0.5/2 at 1.2 uA, IC 7.7            15.8  nMOS 0.5/30 at 464 nA, IC 40
+*   16.7  nMOS 0.5/40 at 398 nA, IC 46             8.5  pMOS 2/2 at 1.1 uA, IC 7.2
+*    6.8  pMOS 24/2 at 6 uA, IC 3.3                8.7  pMOS 4/1.5 at 3 uA, IC 7.7
+* The peak currents are those of code 63 and code 0 full-scale runs at typical.
 set stacks = ( )
 
-* V_ref generator and nMOS bias
-set stacks = ( $stacks vref_feed full vdd {$c}.dtop 4.8 )
-set stacks = ( $stacks vref_device full {$c}.dtop {$c}.v1 4.0 )
-set stacks = ( $stacks vref_follower full vdd {$c}.vref 16.3 )
-set stacks = ( $stacks vref_follower_bias full {$c}.vref vss 4.5 )
+* nMOS bias and V_b
 set stacks = ( $stacks nbias_feed full vdd {$c}.ncas 4.8 )
+set stacks = ( $stacks vb_feed full vdd {$c}.vb 4.8 )
 
 * compressors and the geometric-mean stage
 set stacks = ( $stacks compressor_p full xtop.iin_core {$c}.xsplit.s 4.0 )
@@ -105,8 +112,8 @@ set stacks = ( $stacks geometric_mirror_p full vdd xtop.iin_core 4.3 )
 set stacks = ( $stacks geometric_mirror_n full vdd {$c}.xsplit.nin 4.3 )
 
 * input ORAs
-set stacks = ( $stacks ora_gate_p full xtop.iin_core xtop.xcore.vinp 10.8 )
-set stacks = ( $stacks ora_gate_n full {$c}.xsplit.nin xtop.xcore.vinn 10.8 )
+set stacks = ( $stacks ora_gate_p full xtop.iin_core xtop.xcore.vinp 8.5 )
+set stacks = ( $stacks ora_gate_n full {$c}.xsplit.nin xtop.xcore.vinn 8.5 )
 set stacks = ( $stacks ora_bias_p full vdd xtop.iin_core 4.8 )
 set stacks = ( $stacks ora_bias_n full vdd {$c}.xsplit.nin 4.8 )
 set stacks = ( $stacks ora_sink_p full {$c}.xsplit.ik vss 4.5 )
@@ -115,69 +122,70 @@ set stacks = ( $stacks ora_cascode_p full xtop.xcore.vinp {$c}.xsplit.ik 4.5 )
 set stacks = ( $stacks ora_cascode_n full xtop.xcore.vinn {$c}.xsplit.nk 4.5 )
 
 * GD charging terms and their mirrors; the feedback terms share the band-pass mirrors' output nodes
-set stacks = ( $stacks bp_term_p full {$c}.xbp.qp {$c}.xbp.sp 4.4 )
-set stacks = ( $stacks bp_term_n full {$c}.xbp.qn {$c}.xbp.sn 4.4 )
-set stacks = ( $stacks bp_mirror_p full vdd {$c}.x1p 4.7 )
-set stacks = ( $stacks bp_mirror_n full vdd {$c}.x1n 4.7 )
-set stacks = ( $stacks lp_term_p full {$c}.xlp.qp {$c}.xlp.sp 4.4 )
-set stacks = ( $stacks lp_term_n full {$c}.xlp.qn {$c}.xlp.sn 4.4 )
-set stacks = ( $stacks lp_mirror_p full vdd {$c}.x2p 4.7 )
-set stacks = ( $stacks lp_mirror_n full vdd {$c}.x2n 4.7 )
-set stacks = ( $stacks feedback_term_p full {$c}.xfbp.q {$c}.xfbp.s 4.4 )
-set stacks = ( $stacks feedback_term_n full {$c}.xfbn.q {$c}.xfbn.s 4.4 )
+set stacks = ( $stacks bp_term_p full {$c}.xbp.qp {$c}.xbp.sp 4.0 )
+set stacks = ( $stacks bp_term_n full {$c}.xbp.qn {$c}.xbp.sn 4.0 )
+set stacks = ( $stacks bp_mirror_p full vdd {$c}.x1p 4.5 )
+set stacks = ( $stacks bp_mirror_n full vdd {$c}.x1n 4.5 )
+set stacks = ( $stacks lp_term_p full {$c}.xlp.qp {$c}.xlp.sp 4.3 )
+set stacks = ( $stacks lp_term_n full {$c}.xlp.qn {$c}.xlp.sn 4.3 )
+set stacks = ( $stacks lp_mirror_p full vdd {$c}.x2p 4.8 )
+set stacks = ( $stacks lp_mirror_n full vdd {$c}.x2n 4.8 )
+set stacks = ( $stacks feedback_term_p full {$c}.xfbp.q {$c}.xfbp.s 4.3 )
+set stacks = ( $stacks feedback_term_n full {$c}.xfbn.q {$c}.xfbn.s 4.3 )
 
-* self sinks on x1
-set stacks = ( $stacks self_feed full vdd {$c}.tcas 5.2 )
-set stacks = ( $stacks self_sink_p full {$c}.kp vss 4.7 )
-set stacks = ( $stacks self_sink_n full {$c}.kn vss 4.7 )
-set stacks = ( $stacks self_cascode_p full {$c}.x1p {$c}.kp 4.7 )
-set stacks = ( $stacks self_cascode_n full {$c}.x1n {$c}.kn 4.7 )
+* self sinks on x1 and their replica
+set stacks = ( $stacks self_sink_p full {$c}.x1p vss 6.4 )
+set stacks = ( $stacks self_sink_n full {$c}.x1n vss 6.4 )
+set stacks = ( $stacks replica_term full {$c}.xrep.q {$c}.xrep.s 4.0 )
+set stacks = ( $stacks replica_mirror full vdd {$c}.tself 4.0 )
 
-* common-mode feedback sinks
-set stacks = ( $stacks cmfb_term_1p full {$c}.xcm.q1p {$c}.xcm.s 4.4 )
-set stacks = ( $stacks cmfb_term_1n full {$c}.xcm.q1n {$c}.xcm.s 4.4 )
-set stacks = ( $stacks cmfb_term_2p full {$c}.xcm.q2p {$c}.xcm.s 4.4 )
-set stacks = ( $stacks cmfb_term_2n full {$c}.xcm.q2n {$c}.xcm.s 4.4 )
-set stacks = ( $stacks cmfb_mirror_1p full vdd {$c}.xcm.c1p 4.7 )
-set stacks = ( $stacks cmfb_mirror_1n full vdd {$c}.xcm.c1n 4.7 )
-set stacks = ( $stacks cmfb_mirror_2p full vdd {$c}.xcm.c2p 4.7 )
-set stacks = ( $stacks cmfb_mirror_2n full vdd {$c}.xcm.c2n 4.7 )
-set stacks = ( $stacks cmfb_sink_1p full {$c}.xcm.k1p vss 4.4 )
-set stacks = ( $stacks cmfb_sink_1n full {$c}.xcm.k1n vss 4.4 )
-set stacks = ( $stacks cmfb_sink_2p full {$c}.xcm.k2p vss 4.4 )
-set stacks = ( $stacks cmfb_sink_2n full {$c}.xcm.k2n vss 4.4 )
-set stacks = ( $stacks cmfb_cascode_1p full {$c}.x1p {$c}.xcm.k1p 4.4 )
-set stacks = ( $stacks cmfb_cascode_1n full {$c}.x1n {$c}.xcm.k1n 4.4 )
-set stacks = ( $stacks cmfb_cascode_2p full {$c}.x2p {$c}.xcm.k2p 4.4 )
-set stacks = ( $stacks cmfb_cascode_2n full {$c}.x2n {$c}.xcm.k2n 4.4 )
+* common-mode feedback sinks, two units each
+set stacks = ( $stacks cmfb_term_1p full {$c}.xcm.q1p {$c}.xcm.s 4.0 )
+set stacks = ( $stacks cmfb_term_1n full {$c}.xcm.q1n {$c}.xcm.s 4.0 )
+set stacks = ( $stacks cmfb_term_2p full {$c}.xcm.q2p {$c}.xcm.s 4.3 )
+set stacks = ( $stacks cmfb_term_2n full {$c}.xcm.q2n {$c}.xcm.s 4.3 )
+set stacks = ( $stacks cmfb_mirror_1p full vdd {$c}.xcm.c1p 4.6 )
+set stacks = ( $stacks cmfb_mirror_1n full vdd {$c}.xcm.c1n 4.6 )
+set stacks = ( $stacks cmfb_mirror_2p full vdd {$c}.xcm.c2p 4.9 )
+set stacks = ( $stacks cmfb_mirror_2n full vdd {$c}.xcm.c2n 4.9 )
+set stacks = ( $stacks cmfb_sink_1p full {$c}.xcm.k1p vss 10.5 )
+set stacks = ( $stacks cmfb_sink_1n full {$c}.xcm.k1n vss 10.5 )
+set stacks = ( $stacks cmfb_sink_2p full {$c}.xcm.k2p vss 12.4 )
+set stacks = ( $stacks cmfb_sink_2n full {$c}.xcm.k2n vss 12.4 )
+set stacks = ( $stacks cmfb_cascode_1p full {$c}.x1p {$c}.xcm.k1p 6.8 )
+set stacks = ( $stacks cmfb_cascode_1n full {$c}.x1n {$c}.xcm.k1n 6.8 )
+set stacks = ( $stacks cmfb_cascode_2p full {$c}.x2p {$c}.xcm.k2p 7.8 )
+set stacks = ( $stacks cmfb_cascode_2n full {$c}.x2n {$c}.xcm.k2n 7.8 )
 
-* expanders and outputs
+* expanders, outputs and the taps into R_LP
 set stacks = ( $stacks expander_bp_p full {$c}.xebp.qp {$c}.xebp.s 4.0 )
 set stacks = ( $stacks expander_bp_n full {$c}.xebp.qn {$c}.xebp.s 4.0 )
 set stacks = ( $stacks bp_output_source full vdd ibp 4.0 )
 set stacks = ( $stacks bp_output_mirror full vdd {$c}.bpn 4.0 )
-set stacks = ( $stacks bp_output_sink full {$c}.bpk vss 4.0 )
-set stacks = ( $stacks bp_output_cascode full ibp {$c}.bpk 4.0 )
+set stacks = ( $stacks bp_output_sink full {$c}.bpk vss 9.3 )
+set stacks = ( $stacks bp_output_cascode full ibp {$c}.bpk 6.3 )
 set stacks = ( $stacks expander_lp_p full {$c}.xelp.qp {$c}.xelp.s 4.0 )
 set stacks = ( $stacks expander_lp_n full {$c}.xelp.qn {$c}.xelp.s 4.0 )
-set stacks = ( $stacks lp_output_p full vdd xtop.vlpp 4.1 )
-set stacks = ( $stacks lp_output_n full vdd xtop.vlpn 4.1 )
+set stacks = ( $stacks lp_output_p full vdd xtop.vlpp 4.3 )
+set stacks = ( $stacks lp_output_n full vdd xtop.vlpn 4.3 )
 
-* Flipped voltage followers that hold the log source nodes, one a line: instance, source node,
-* saturation of the feed, of the shunt and of the level shift. Each gives five stacks: tune device,
-* feed, follower bias (two 4/4 units at 200 nA), shunt and level shift.
+* Flipped voltage followers that hold the log source nodes, one a line: instance, source node, cascoded
+* (1) or not (0), saturation of the feed, of the shunt and of the level shift. Each gives the tune device,
+* its cascode where it has one, the feed, the follower bias (4/4 units at 200 nA), the shunt and the level
+* shift. The tune devices and cascodes run at I_ref or I_tun, in weak inversion.
 set fvfs = ( )
-set fvfs = ( $fvfs xsplit.xhold xsplit.s 4.8 4.6 9.8 )
-set fvfs = ( $fvfs xsplit.xgeo xsplit.sa 4.8 4.6 16.3 )
-set fvfs = ( $fvfs xbp.xholdp xbp.sp 5.2 4.8 16.3 )
-set fvfs = ( $fvfs xbp.xholdn xbp.sn 5.2 4.8 16.3 )
-set fvfs = ( $fvfs xlp.xholdp xlp.sp 5.2 5.4 16.3 )
-set fvfs = ( $fvfs xlp.xholdn xlp.sn 5.2 5.4 16.3 )
-set fvfs = ( $fvfs xfbp.xhold xfbp.s 5.2 5.0 16.3 )
-set fvfs = ( $fvfs xfbn.xhold xfbn.s 5.2 5.0 16.3 )
-set fvfs = ( $fvfs xcm.xhold xcm.s 5.2 5.7 16.3 )
-set fvfs = ( $fvfs xebp.xhold xebp.s 4.8 4.6 16.3 )
-set fvfs = ( $fvfs xelp.xhold xelp.s 4.8 4.6 16.3 )
+set fvfs = ( $fvfs xsplit.xhold xsplit.s 0 4.8 4.8 8.7 )
+set fvfs = ( $fvfs xsplit.xgeo xsplit.sa 0 4.8 4.6 7.7 )
+set fvfs = ( $fvfs xbp.xholdp xbp.sp 1 5.2 7.6 15.8 )
+set fvfs = ( $fvfs xbp.xholdn xbp.sn 1 5.2 7.6 15.8 )
+set fvfs = ( $fvfs xlp.xholdp xlp.sp 1 5.2 9.7 15.8 )
+set fvfs = ( $fvfs xlp.xholdn xlp.sn 1 5.2 9.7 15.8 )
+set fvfs = ( $fvfs xfbp.xhold xfbp.s 1 5.2 8.2 15.8 )
+set fvfs = ( $fvfs xfbn.xhold xfbn.s 1 5.2 8.2 15.8 )
+set fvfs = ( $fvfs xcm.xhold xcm.s 1 5.2 11.3 15.8 )
+set fvfs = ( $fvfs xrep.xhold xrep.s 1 5.2 5.8 15.8 )
+set fvfs = ( $fvfs xebp.xhold xebp.s 0 4.8 4.5 16.7 )
+set fvfs = ( $fvfs xelp.xhold xelp.s 0 4.8 4.6 16.7 )
 set field = 0
 foreach word $fvfs
   if $field = 0
@@ -188,24 +196,31 @@ foreach word $fvfs
     set fvf_source = {$c}.$word
   end
   if $field = 2
-    set stacks = ( $stacks {$fvf_name}_tune full {$fvf}.d $fvf_source 4.0 )
+    if $word = 1
+      set stacks = ( $stacks {$fvf_name}_tune full {$fvf}.t $fvf_source 4.0 )
+      set stacks = ( $stacks {$fvf_name}_cascode full {$fvf}.d {$fvf}.t 4.0 )
+    else
+      set stacks = ( $stacks {$fvf_name}_tune full {$fvf}.d $fvf_source 4.0 )
+    end
+  end
+  if $field = 3
     set stacks = ( $stacks {$fvf_name}_feed full vdd {$fvf}.d $word )
     set stacks = ( $stacks {$fvf_name}_bias full {$fvf}.g vss 4.5 )
   end
-  if $field = 3
+  if $field = 4
     set stacks = ( $stacks {$fvf_name}_shunt full $fvf_source vss $word )
   end
-  if $field = 4
+  if $field = 5
     set stacks = ( $stacks {$fvf_name}_level full vdd {$fvf}.g $word )
   end
-  let next = ($field + 1) % 5
+  let next = ($field + 1) % 6
   set field = "$&next"
 end
 
 * Comparator input stage where it decides. There both halves of the first stage balance, so o1 sits at a
 * and one input device stands for both. Away from a crossing o1 and the tail are driven to vdd by design.
 set stacks = ( $stacks comparator_tail decision vdd {$cmp}.tail 6.8 )
-set stacks = ( $stacks comparator_input decision {$cmp}.tail {$cmp}.a 8.6 )
+set stacks = ( $stacks comparator_input decision {$cmp}.tail {$cmp}.a 8.7 )
 
 * Every node in the list is saved, and nothing else
 save xtop.vlpp xtop.vlpn tsense
@@ -328,6 +343,10 @@ foreach word $conditions
     if $group = tone
       let decisions = mean(judged * deciding) * length(time)
       echo "* $condition: $&decisions time points with the comparator deciding"
+      let common = (v(xtop.vlpp) + v(xtop.vlpn)) / 2
+      let common_low = vecmin(common + 10 * (1 - judged * deciding)) * 1e3
+      let common_high = vecmax(common - 10 * (1 - judged * deciding)) * 1e3
+      echo "* $condition: decisions at a common mode of $&common_low to $&common_high mV"
     end
     destroy $curplot
   end
