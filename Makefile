@@ -53,7 +53,7 @@ plots: calibrate
 # from the search's start. A bench that fails to run leaves its cells empty in the table.
 CROSSED_CORNERS   := fast_hot_low,typical_passives_fast,typical_passives_slow,slow_cold_passives_fast,fast_hot_passives_slow
 CROSSED_BENCHES   := comparator dac startup stability headroom ac
-CROSSED_CALIBRATE ?= fast_hot_passives_slow
+CROSSED_CALIBRATE ?= fast_hot_low
 
 crossed: setup rtl
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out build/crossed/blocks
