@@ -105,6 +105,17 @@ Floating tone filter after done
    error and ngspice fell back to a transient one, so every input level of the stability bench gave
    the same loop figures. A park device now holds the filter at vss after done.
 
+CMFB margin at the tone's extremes read from drift (open)
+   Run at trtol = 1, the stability bench's CMFB figure at the x2 extreme of a settled 2 uA tone fell
+   to 34.7 to 37.5 degrees with the old splitter and to -67.5 (typical) and -40.2 degrees (fast_hot)
+   on the revised core. Scratch runs of the same 5 nA step show no ringing. At the extreme the heavy
+   node has almost no common-mode restoring force, so it drifts, and the tone moves the operating
+   point through zero inside the bench's window; the overshoot formula then divides by a final value
+   near zero. Loop gains injected at frozen DC points (0 and +-2 uA) show the CMFB loop below unity
+   gain at every corner and level (at least 3.1 dB of gain margin), and the loop that does lose
+   phase is each integrator's starved-node hold loop through its ``fvf_cas``: 45.1 to 50.2 degrees at
+   typical and fast_hot, 74 degrees at slow_cold. The bench method and the hold's margin are open.
+
 Tuning DAC
 ----------
 
@@ -164,6 +175,20 @@ Chatter on its own kickback
    edge kicked the inputs by +0.6 and -1.7 mV through the input pair, which sits on 200 kohm. The
    logic now keeps ``cal_en`` low while reset is held, so the comparator is off until the tone runs,
    and it crosses zero only at the tone's slope of 87 mV/us.
+
+Chatter at balance (open)
+   With both inputs equal behind the 200 kohm R_LP pair the comparator toggles rail to rail at about
+   10 MHz with +-3 mV at its inputs, at every corner: kickback from the first stage through the input
+   pair into the high-impedance R_LP nodes. At slow_cold its output double-switches on the 87 mV/us
+   ramp, and in the analog top at fast_hot it self-started at rest, which forced sub-nanosecond time
+   steps and made the first headroom run time out.
+
+Delay timed from the wrong point
+   Moved to the 66 mV decision common mode, the comparator bench timed from the source current gave
+   ramp delays of 52.9, 64.3 and 62.2 ns at typical, slow_cold and fast_hot. 44 to 49 ns of that is
+   R_LP times the comparator's pin capacitance, which the AC prediction of the calibration's crossing
+   already holds, so the bench counted it twice. Delays are now timed from the crossing at the
+   comparator's own pins, and the source-timed figures are printed beside them.
 
 Bench loading the bias pin
    The comparator bench first fed the bias pin from a Norton source with a 10 Mohm shunt, which
