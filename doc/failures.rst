@@ -116,6 +116,18 @@ CMFB margin at the tone's extremes read from drift (open)
    phase is each integrator's starved-node hold loop through its ``fvf_cas``: 45.1 to 50.2 degrees at
    typical and fast_hot, 74 degrees at slow_cold. The bench method and the hold's margin are open.
 
+Headroom on the revised core (open)
+   The headroom bench, rewritten as a list of stacks judged on node voltages with each device's own
+   saturation, finds 50 of 125 stacks negative at one corner or more on the revised core (least
+   margins -182, -138 and -291 mV at typical, slow_cold and fast_hot). Waveforms of full-scale runs
+   confirm the main ones. The CMFB sink cascodes sit at 20 to 25 mV of V_DS while they carry 2 to
+   3.8 uA, because their source follows the V_GS of the narrow 1/4 diodes while x1 and x2 fall to
+   0.21 to 0.29 V. The ORA's 2/2 common-gate pMOS carries 1 uA at IC 7 with only 82 to 89 mV, so it
+   runs in triode. The cascoded followers' feeds lose their room once the 4/4 shunt (up to 12 uA in
+   the CMFB hold) and the 0.5/30 level shift lift the drain to within 68 mV of vdd. At fast_hot the
+   follower bias units, the follower cascodes, the geometric-mean tune device and the compressors
+   fall below 4 Ut at full scale. None of these is fixed yet.
+
 Tuning DAC
 ----------
 
