@@ -12,27 +12,27 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 ## Block diagram
 
 ```
-                 input_switch                filter_core
- iin (sensor) --o/ o--+--> splitter --> integrator x1 --+--> expander_bp ------------> ibp
-                      |     (ORA)          ^    |       |
-                      |                    |    v       |
-                      |                    +-- integrator x2 --> expander_lp --> R_LP pair
-                      |                cmfb, shared by both integrators             | vlpp, vlpn
-                      | itest (0,+,+,0,-,-)                                         v
-                      +------------------ tune_dac <-- ibias 1 uA             comparator
-                                  itun, iref ^  ^ icmp --------------------------->|  cmp
-                                             |                                     v
-                      code[5:0] trial tone_p tone_n cal_en ----- tune_sar <-- clk 252 kHz, rst_n --> done
+                 input_switch                 filter_core
+ iin (sensor) --o/ o--[100k]--+--> splitter --> integrator x1 --+--> expander_bp -----------------> ibp
+                              |   (ORA, lead zero)  ^   |  ^     |        | 3/16 tap
+                              |                     |   v  +-- self sink (replica GD side)
+                              |                     +-- integrator x2 --> expander_lp --> R_LP pair
+                              |              cmfb, shared by both; V_ref diode, V_b      | vlpp, vlpn
+                              | itest (0,+,+,0,-,-) through a 50 ns RC                   v
+                              +------------------ tune_dac <-- ibias 1 uA          comparator
+                                      itun, iref ^   ^ icmp ------------------------>|  cmp
+                                                 |                                   v
+                      code[5:0] trial tone_p tone_n cal_en ---- tune_sar <-- clk 252 kHz, rst_n --> done
 ```
 
 | Block | File | What it does |
 |---|---|---|
-| splitter | cells/splitter.spice | Class-AB input: I_inp - I_inn = I_in with I_inp I_inn = I_ref^2, iin held by an ORA |
-| integrator | cells/integrator.spice | GD cells into 24 pF of cap_cmim per node, used twice |
-| cmfb | cells/cmfb.spice | Cross-coupled common-mode feedback shared by both integrators |
-| expander | cells/expander.spice | Band-pass output to ibp, low-pass output into the 200 kohm R_LP pair |
-| filter_core | cells/filter_core.spice | The above, V_ref and the I_tun fan-out |
-| tune_dac | cells/tune_dac.spice | I_tun = 72.2 nA + 4.44 nA x (code + h) for a full 1 uA bias, of which a 10 Mohm source loses 2 to 3%; I_ref, the test tone and the comparator bias |
+| splitter | cells/splitter.spice | Class-AB input: I_inp - I_inn = I_in with I_inp I_inn = I_ref^2, iin held by an ORA with a lead zero, fast followers on the log source nodes |
+| integrator | cells/integrator.spice | GD cells into 24 pF of cap_cmim per node, used twice; every follower on I_tun has its tune device cascoded from V_b |
+| cmfb | cells/cmfb.spice | Cross-coupled common-mode feedback shared by both integrators, cascoded sinks |
+| expander | cells/expander.spice | Band-pass output to ibp with a 3/16 tap of each branch into R_LP, low-pass output into the 200 kohm R_LP pair |
+| filter_core | cells/filter_core.spice | The above, the V_ref diode and V_b, the self sink copied from a replica integrator side, and the I_tun fan-out |
+| tune_dac | cells/tune_dac.spice | I_tun = 72.2 nA + 4.44 nA x (code + h) for a full 1 uA bias, of which a 10 Mohm source loses 2 to 3%; I_ref, the test tone through a 50 ns RC, and the comparator bias |
 | comparator | cells/comparator.spice | pMOS-input pair, common-source stage and inverter, clamped off after done |
 | input_switch | cells/input_switch.spice | Parks the sensor on vss while the test tone runs |
 | aarlogtune | cells/aarlogtune.spice | Analog top, with kit buffers on every logic input |
@@ -100,6 +100,10 @@ image provides is missing.
 | `make calibrate` | Builds the RTL and runs the start-up calibration of the whole circuit on transistors at the typical corner (tt, 1.2 V, 27 C), printing the calibrated f0, the code, the done time and the power after done |
 | `make test` | What CI runs: the Python and logic tests, then `signoff run` whole on every configuration in `signoff/`, then the list of open items |
 
+`make crossed` runs each block's shortest bench at the crossed corners of corners/crossed.toml (fast
+and hot at 1.08 V, and the passives at their extremes against the other transistors), and one
+calibration at ff, 85 C, 1.08 V, outside CI, and writes doc/crossed_corners.rst.
+
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice 45
 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator and the IHP SG13G2 kit.
 `signoff run` judges every row of the specification from the project's own benches. Its last line
@@ -122,12 +126,26 @@ four give eight votes, and the bit is kept on five or more. While `trial` is hig
 its half unit, so the search rounds to the nearest code. After six bits the tone and `cal_en` fall,
 the code is held and `done` rises, 182 clocks (722 us) after reset release.
 
-The comparator input is not the bare low-pass output. The splitter, the mirrors, R_LP and the
-comparator delay the detected zero crossing by several hundred nanoseconds, and the search reads
-any delay as a low f0 (0.013% of f0 per ns). One eighth of each band-pass branch is therefore added
-to the low-pass branch of the same side in R_LP. The band-pass state leads the low-pass state by
-exactly 90 degrees at every frequency, so the comparator input leads the low-pass output by
-atan(1/8) = 7.1 degrees, which takes the delay back out.
+The comparator input is not the bare low-pass output. The splitter, the mirrors, R_LP, the tone's
+edges and the comparator delay the detected zero crossing, and the search reads any delay as a low f0
+(0.013% of f0 per ns at Q = 1). Three sixteenths of each band-pass branch are therefore added to the
+low-pass branch of the same side in R_LP. The band-pass state leads the low-pass state by exactly 90
+degrees at every frequency, so the comparator input leads the low-pass output by atan(3/16) = 10.6
+degrees, about 700 ns at 42 kHz. The first choice, one eighth, left the calibration 7 to 8% high at
+every corner, because the comparator's edges come 210 to 290 ns later than an AC run at the same
+code predicts (the detection lag, below) on top of the filter's own AC lag.
+
+Both tone currents reach the core's input through one 100 kohm and 0.5 pF RC, so that every edge has
+the same 50 ns shape and the steering charge arrives spread out. The edge adds a delay but no offset.
+
+The calibrate bench judges the decisions where they are made. During the four vote periods of the
+last trial it times cmp's rising edges against the + sampling edges (e_r) and its falling edges
+against the - sampling edges (e_f). A DC offset on the comparator input moves the rising edge earlier
+and the falling edge later, so (e_f - e_r)/2 times 2 pi 42 kHz is the offset as a fraction of the
+low-pass amplitude (decision offset, within 2%). Their mean, less the crossing that an AC run at the
+same code and trial state predicts for the ideal three-level tone, is the detection lag (0 to 80 ns
+is the budget). The bench's log lists each bit's eight samples and votes, so a reader can see which
+bits were decided and which tied.
 
 While `cal_en` is high, an input switch parks the sensor on vss, so a signal from a running machine
 does not mistune the filter. A 100 kohm resistor in series with the switch hides the source's
@@ -137,7 +155,7 @@ capacitance from the splitter loop.
 
 | Pin | Direction | Description |
 |---|---|---|
-| iin | in | Signal current from the sensor, full-scale 2 uA peak; source up to 10 Mohm and 2 pF |
+| iin | in | Signal current from the sensor, full-scale 2 uA peak; source up to 10 Mohm and 2 pF. The core's input rests at 0.50 V (typical), 0.55 V (slow_cold) and 0.41 V (fast_hot), so a 10 Mohm source draws about 50 nA of DC from it once the switch closes, which shifts the low-pass branches but not the band-pass output |
 | ibp | out | Band-pass output current into a load at about vdd/2 (50 kohm and 1 pF in the benches) |
 | ibias | in | 1 uA reference current |
 | code0..code5, trial, tone_p, tone_n, cal_en | in | From `tune_sar`, full-swing CMOS |
@@ -158,9 +176,10 @@ capacitance from the splitter loop.
 |---|---|
 | cells/ | One SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | `tune_sar`, its d_cosim wrapper and its self-checking testbench |
-| benches/ | ngspice decks (comparator, comparator_offset, dac, headroom, stability, startup) and command benches (calibrate, ac, imd, noise) |
-| aarlogtune/ | Raw-file reader, measurements (f0 and Q, IMD, integrated noise, low-pass lag, sampling at clock edges), the code search and the ngspice runner of the command benches |
-| tests/ | pytest tests of the measurements, the raw-file reader, the runner and the logic; inputs the project writes are in tests/cases/ |
+| benches/ | ngspice decks (comparator, comparator_offset, dac, headroom, lp_offset, stability, startup) and command benches (calibrate, ac, imd, noise) |
+| aarlogtune/ | Raw-file reader, measurements (f0 and Q, IMD, integrated noise, low-pass lag, sampling at clock edges, the comparator's edges against the sampling edges and the tone's predicted crossing), the code search and the ngspice runner of the command benches |
+| tests/ | pytest tests of the measurements, the raw-file reader, the runner, the logic and the crossed-corner table; inputs the project writes are in tests/cases/, and the planted circuit fault in tests/faults/ |
+| corners/ | The crossed corners (`make crossed`, outside CI), whose results are in doc/crossed_corners.rst |
 | signoff/ | The sign-off configuration, its copy of the locked limits and the list of open items |
-| doc/ | The design review, the design failures met so far and the datasheet plots |
-| tools/ | Set-up script and the plot generator |
+| doc/ | The design review, the design failures met so far, the crossed-corner results and the datasheet plots |
+| tools/ | Set-up script, the plot generator and the crossed-corner table |
