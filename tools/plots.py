@@ -22,13 +22,25 @@ def calibration(run, output, vdd):
     time = plot.scale * 1e6
     code = sum((plot[f"v(code{bit}_drive)"].real > vdd / 2).astype(int) << bit for bit in range(CODE_BITS))
     lowpass = (plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]).real * 1e3
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), dpi=100)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 6), dpi=100)
     top.step(time, code, where="post", color="tab:blue")
     top.set_ylabel("code")
     top.grid(alpha=0.3)
-    bottom.plot(time, lowpass, color="tab:red", linewidth=0.6)
-    bottom.set_ylabel("vlpp - vlpn (mV)")
+    middle.plot(time, lowpass, color="tab:red", linewidth=0.6)
+    middle.set_ylabel("vlpp - vlpn (mV)")
+    middle.set_xlabel("time (us)")
+    middle.grid(alpha=0.3)
+
+    # the last trial's two final tone periods, with cmp and the clock that samples it
+    done = time[np.nonzero(plot["v(done_drive)"].real > vdd / 2)[0][0]]
+    window = (time > done - 2 * 1e6 / 42e3) & (time < done)
+    bottom.plot(time[window], lowpass[window], color="tab:red", label="comparator input (mV)")
+    bottom.plot(time[window], plot["v(cmp)"].real[window] * 250, color="tab:green", label="cmp")
+    bottom.plot(time[window], plot["v(clk)"].real[window] * 100, color="gray", linewidth=0.5, label="clk")
+    bottom.plot(time[window], plot["v(tone_p_drive)"].real[window] * 200, color="tab:orange",
+                linewidth=0.8, label="tone_p")
     bottom.set_xlabel("time (us)")
+    bottom.legend(loc="lower left", fontsize=7, ncol=4)
     bottom.grid(alpha=0.3)
     figure.suptitle("Start-up calibration, whole circuit on transistors, typical")
     figure.tight_layout()
