@@ -5,14 +5,15 @@ comparator bench: step and ramp delay at the decision common mode, idle current 
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 
-* low-pass side: expander currents into the core's 200 kohm R_LP pair. With the band-pass tap each side
-* carries 331 nA when the comparator decides, so the inputs rest at 66 mV.
+* low-pass side: expander currents into the core's 200 kohm R_LP pair. With the three-sixteenths band-pass
+* tap each side carries 650 nA when the comparator decides, so the inputs rest at 130 mV (the crossings of
+* vlpp and vlpn in the calibrate run sit at 131 mV at typical and 126 mV at slow_cold).
 * Steps of +-5 mV at 15 us and 20 us, ramps of 87 mV/us differential through zero at 30.6 us and 36.6 us,
 * then both sides equal from 40.5 us, where the comparator must sit still at its balance.
-Ip 0 inp PWL(0 306n 15u 306n 15.005u 356n 20u 356n 20.005u 306n 25u 306n 25.5u 200.5n
-+ 30u 200.5n 31.2u 461.5n 36u 461.5n 37.2u 200.5n 40u 200.5n 40.5u 331n)
-In 0 inn PWL(0 331n 25u 331n 25.5u 461.5n 30u 461.5n 31.2u 200.5n 36u 200.5n 37.2u 461.5n
-+ 40u 461.5n 40.5u 331n)
+Ip 0 inp PWL(0 625n 15u 625n 15.005u 675n 20u 675n 20.005u 625n 25u 625n 25.5u 519.5n
++ 30u 519.5n 31.2u 780.5n 36u 780.5n 37.2u 519.5n 40u 519.5n 40.5u 650n)
+In 0 inn PWL(0 650n 25u 650n 25.5u 780.5n 30u 780.5n 31.2u 519.5n 36u 519.5n 37.2u 780.5n
++ 40u 780.5n 40.5u 650n)
 XRp inp 0 0 rppd w=1u l=58.7u b=12
 XRn inn 0 0 rppd w=1u l=58.7u b=12
 
@@ -39,7 +40,8 @@ Xdut inp inn out ibias en vdda 0 comparator
 Xbout out_b out vdd 0 sg13g2_buf_1
 Cout out_b 0 3f
 
-.option method=gear reltol=1e-4
+* trtol=1 and a 2 ns step limit, so that gear does not damp an oscillation at balance away
+.option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 
@@ -47,7 +49,7 @@ op
 let iop = -i(vdda) * 1e9
 echo "idle_current_op_na = $&iop"
 
-tran 1n 1.05m 0 20n
+tran 0.5n 46u 0 2n
 let half = v(vdd)[0] / 2
 let vd = v(inp) - v(inn)
 meas tran vcm avg v(inn) from=14u to=15u
@@ -79,11 +81,27 @@ let rfall = (trf - vd_ramp_fall) * 1e9
 echo "ramp_delay_ns = $&rrise"
 echo "ramp_delay_ns = $&rfall"
 
-* ripple at balance
+* no second edge after any crossing
+let after_step_rise = trise + 5n
+let after_step_fall = tfall + 5n
+let after_ramp_rise = trr + 5n
+let after_ramp_fall = trf + 5n
+meas tran step_rise_low min v(out) from=$&after_step_rise to=20u
+meas tran step_fall_high max v(out) from=$&after_step_fall to=25u
+meas tran ramp_rise_low min v(out) from=$&after_ramp_rise to=36u
+meas tran ramp_fall_high max v(out) from=$&after_ramp_fall to=40u
+echo "output_after_rising_edges_v = $&step_rise_low $&ramp_rise_low"
+echo "output_after_falling_edges_v = $&step_fall_high $&ramp_fall_high"
+
+* ripple and output swing at balance
 meas tran balance_high max vd from=42u to=44.9u
 meas tran balance_low min vd from=42u to=44.9u
 let ripple_mv = (balance_high - balance_low) * 1e3
 echo "balance_ripple_mv = $&ripple_mv"
+meas tran out_high max v(out) from=42u to=44.9u
+meas tran out_low min v(out) from=42u to=44.9u
+let out_swing = out_high - out_low
+echo "balance_output_swing_v = $&out_swing"
 
 * the same edges from the expander current's own step and crossing
 let source_rise = (trise - 15.0025u) * 1e9
@@ -99,6 +117,7 @@ echo "ramp_delay_from_source_ns = $&source_ramp_fall"
 meas tran ion avg i(vdda) from=10u to=14u
 let ionn = -ion * 1e9
 echo "active_current_na = $&ionn"
+tran 10n 1.05m 0 1u
 meas tran idle avg i(vdda) from=0.1m to=1.05m
 let idlen = -idle * 1e9
 echo "idle_current_na = $&idlen"

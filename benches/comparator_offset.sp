@@ -1,13 +1,13 @@
-comparator offset: slow differential ramp up and down about the 66 mV decision common mode
+comparator offset: slow differential ramp up and down about the 130 mV decision common mode
 
 .include cells/comparator.spice
 
 Vdd vdd 0 {vdd}
 
-* expander currents into the core's R_LP pair, 331 nA a side at the crossing,
+* expander currents into the core's R_LP pair, 650 nA a side at the crossing,
 * differential -12 mV to +12 mV and back at 0.24 mV/us
-Ip 0 inp PWL(0 301n 5u 301n 105u 361n 205u 301n)
-In 0 inn PWL(0 361n 5u 361n 105u 301n 205u 361n)
+Ip 0 inp PWL(0 620n 5u 620n 105u 680n 205u 620n)
+In 0 inn PWL(0 680n 5u 680n 105u 620n 205u 680n)
 XRp inp 0 0 rppd w=1u l=58.7u b=12
 XRn inn 0 0 rppd w=1u l=58.7u b=12
 
@@ -32,7 +32,7 @@ Xdut inp inn out ibias en vdd 0 comparator
 Xbout out_b out vdd 0 sg13g2_buf_1
 Cout out_b 0 3f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 tran 10n 205u 0 50n
