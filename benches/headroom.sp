@@ -63,8 +63,7 @@ set cmp = xtop.xcmp
 * before it is printed as a check that the stacks have settled. Under the tone the comparator decides
 * at its lowest common mode at code 0, where the tone reaches the comparator smallest, and at its highest
 * at the code nearest 42 kHz (the largest band-pass tap) or at code 63 (the largest low-pass swing).
-* The comparator is not held at balance with the tone off, because it rings there near 10 MHz on the
-* kickback into R_LP and the run does not finish.
+* The comparator is judged only where it decides under the tone, not held at balance with the tone off.
 set conditions = ( )
 set conditions = ( $conditions full_scale_42k_code0 full 0 42k 2u 0 0 110u )
 set conditions = ( $conditions full_scale_30k_code0 full 0 30k 2u 0 0 110u )
@@ -217,10 +216,12 @@ foreach word $fvfs
   set field = "$&next"
 end
 
-* Comparator input stage where it decides. There both halves of the first stage balance, so o1 sits at a
-* and one input device stands for both. Away from a crossing o1 and the tail are driven to vdd by design.
+* Comparator input stage where it decides. There both halves of the first stage balance, so one input
+* device and its cascode stand for both. The tail carries 8 uA (32/2, the same IC as 24/2 at 6 uA); each
+* input device about 4 uA (4/1.5, IC about 10) and each cascode the same (5/0.5, IC about 2.7).
 set stacks = ( $stacks comparator_tail decision vdd {$cmp}.tail 6.8 )
-set stacks = ( $stacks comparator_input decision {$cmp}.tail {$cmp}.a 8.7 )
+set stacks = ( $stacks comparator_input decision {$cmp}.tail {$cmp}.x1 9.4 )
+set stacks = ( $stacks comparator_cascode decision {$cmp}.x1 {$cmp}.a 6.4 )
 
 * Every node in the list is saved, and nothing else
 save xtop.vlpp xtop.vlpn tsense
