@@ -223,11 +223,10 @@ def sample_at_edges(time, signal, clock, threshold, edge="rising"):
     if edge not in ("rising", "falling"):
         raise MeasurementError(f"edge must be 'rising' or 'falling', not {edge!r}")
     time = _real_axis(time, "the time axis")
-    signal = np.asarray(signal, dtype=float)
-    if signal.shape != time.shape:
-        raise MeasurementError("the signal, the clock and the time axis differ in length")
     edges = crossings(time, clock, threshold, edge)
-    return edges, np.interp(edges, time, signal)
+    if np.shape(signal) != time.shape:
+        raise MeasurementError("the signal, the clock and the time axis differ in length")
+    return edges, np.interp(edges, time, np.asarray(signal, dtype=float))
 
 
 # Low-pass lag
