@@ -56,9 +56,12 @@ CROSSED_BENCHES   := comparator dac startup stability headroom ac
 CROSSED_CALIBRATE ?= fast_hot_low
 
 crossed: setup rtl
+	mkdir -p build/crossed
+	git rev-parse --short HEAD > build/crossed/commit
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out build/crossed/blocks
 	-signoff sim corners/crossed.toml calibrate --corner $(CROSSED_CALIBRATE) --out build/crossed/calibrate
-	$(PYTHON) tools/crossed.py build/crossed/blocks build/crossed/calibrate > build/crossed/table.rst
+	$(PYTHON) tools/crossed.py --commit $$(cat build/crossed/commit) build/crossed/blocks build/crossed/calibrate \
+		> build/crossed/table.rst
 	mv build/crossed/table.rst doc/crossed_corners.rst
 
 # What CI runs: the tests, then every sign-off configuration whole, then the open items

@@ -100,14 +100,15 @@ def table(specs, values, corners):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="corners/crossed.toml")
+    parser.add_argument("--commit", help="the commit the runs simulated (default: HEAD now)")
     parser.add_argument("runs", nargs="+", help="signoff sim output folders")
     arguments = parser.parse_args()
     try:
         specs = limits(arguments.config)
         locked = {corner for corner in corner_names("signoff/aarlogtune.limits.toml")}
         corners = [name for name in corner_names(arguments.config) if name not in locked]
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
+        commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                                    capture_output=True, text=True).stdout.strip() or "unknown"
         print(TITLE.format(commit=commit))
         print(table(specs, read_values(arguments.runs), corners))
     except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
