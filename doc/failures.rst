@@ -188,12 +188,19 @@ Chatter on its own kickback
    logic now keeps ``cal_en`` low while reset is held, so the comparator is off until the tone runs,
    and it crosses zero only at the tone's slope of 87 mV/us.
 
-Chatter at balance (open)
-   With both inputs equal behind the 200 kohm R_LP pair the comparator toggles rail to rail at about
-   10 MHz with +-3 mV at its inputs, at every corner: kickback from the first stage through the input
-   pair into the high-impedance R_LP nodes. At slow_cold its output double-switches on the 87 mV/us
-   ramp, and in the analog top at fast_hot it self-started at rest, which forced sub-nanosecond time
-   steps and made the first headroom run time out.
+Chatter at balance
+   With both inputs equal behind the 200 kohm R_LP pair the comparator toggled rail to rail at about
+   10 MHz with +-3 mV at its inputs, at every corner, and in the calibrate run some crossings gave
+   three edges. In the analog top at fast_hot it self-started at rest, which forced sub-nanosecond time
+   steps and made the first headroom run time out. Held within 0.07 mV of balance it still oscillated,
+   so kickback into R_LP was not the main cause. Two loops inside the comparator were: the first-stage
+   output drove the input pair into triode, which swung the tail and the mirror node by about 45 mV,
+   and the second stage's current source went in and out of triode and kicked the shared bias line by
+   35 mV. The pair now has pMOS cascodes with their gates at vss, a small clamp holds o1 about one V_GS
+   above o2 once the decision is made, and the second stage is biased from a replica of its input
+   device on the mirror node, off the bias line, so o2 trips at o1 = a at every corner. Hysteresis
+   (1.2 mV, 14 ns slower and still chattering), neutralising capacitors and a symmetric OTA (offset
+   sigma 3.2 mV) were tried first. Every crossing of the typical calibration now gives one edge.
 
 Delay timed from the wrong point
    Moved to the 66 mV decision common mode, the comparator bench timed from the source current gave
@@ -201,6 +208,10 @@ Delay timed from the wrong point
    R_LP times the comparator's pin capacitance, which the AC prediction of the calibration's crossing
    already holds, so the bench counted it twice. Delays are now timed from the crossing at the
    comparator's own pins, and the source-timed figures are printed beside them.
+   With the three-sixteenths tap the comparator decides at about 130 mV of common mode (the median of
+   the crossings in a typical calibrate run), so its benches now run there. The cascoded comparator
+   gives ramp delays of 32.5 to 45.5 ns from its pins and 61 to 73 ns from the source current; a
+   further 6 to 8 uA of tail current would be needed to bring the latter under 50 ns.
 
 Bench loading the bias pin
    The comparator bench first fed the bias pin from a Norton source with a 10 Mohm shunt, which
