@@ -210,8 +210,9 @@ Delay timed from the wrong point
    comparator's own pins, and the source-timed figures are printed beside them.
    With the three-sixteenths tap the comparator decides at about 130 mV of common mode (the median of
    the crossings in a typical calibrate run), so its benches now run there. The cascoded comparator
-   gives ramp delays of 32.5 to 45.5 ns from its pins and 61 to 73 ns from the source current; a
-   further 6 to 8 uA of tail current would be needed to bring the latter under 50 ns.
+   gives ramp delays of 32.5 to 45.5 ns from its pins and 61 to 73 ns from the source current, and
+   by an estimate from the 6 to 8 uA step it would take about twice the tail current to bring the
+   latter under 50 ns.
 
 Bench loading the bias pin
    The comparator bench first fed the bias pin from a Norton source with a 10 Mohm shunt, which
