@@ -50,7 +50,7 @@ def code_at(plot, times, vdd):
     """The code on the register outputs at each of the given times."""
     time = plot.scale
     return [sum(int(np.interp(at, time, plot[f"v(code{bit}_drive)"].real) > vdd / 2) << bit
-                for bit in range(6)) for at in times]
+                for bit in range(tb.CODE_BITS)) for at in times]
 
 
 def search_record(plot, vdd):

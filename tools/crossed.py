@@ -41,18 +41,17 @@ def limits(config):
 
 
 def corner_names(config):
-    names = []
     path = ROOT / config
+    if not path.is_file():
+        raise TableError(f"{path} does not exist")
     with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    names += [corner["name"] for corner in data.get("corner", [])]
-    return names
+        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
 
 
-def read_values(folder):
+def read_values(runs):
     """(row, corner) -> values, from one or more signoff sim folders."""
     values = {}
-    for run in folder:
+    for run in runs:
         path = Path(run) / "spec" / "values.csv"
         if not path.is_file():
             raise TableError(f"{path} does not exist: run `make crossed` first")
@@ -105,7 +104,7 @@ def main():
     arguments = parser.parse_args()
     try:
         specs = limits(arguments.config)
-        locked = {corner for corner in corner_names("signoff/aarlogtune.limits.toml")}
+        locked = set(corner_names("signoff/aarlogtune.limits.toml"))
         corners = [name for name in corner_names(arguments.config) if name not in locked]
         commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                                     capture_output=True, text=True).stdout.strip() or "unknown"
