@@ -10,7 +10,7 @@ RTL   := rtl/tune_sar.sv
 COSIM := rtl/tune_sar_cosim.sv
 BENCH := rtl/tune_sar_tb.sv
 
-.PHONY: all setup rtl logic pytest calibrate plots test crossed clean
+.PHONY: all setup rtl logic pytest calibrate plots test crossed layout clean
 
 all: rtl
 
@@ -63,6 +63,12 @@ crossed: setup rtl
 	$(PYTHON) tools/crossed.py --commit $$(cat build/crossed/commit) build/crossed/blocks build/crossed/calibrate \
 		> build/crossed/table.rst
 	mv build/crossed/table.rst doc/crossed_corners.rst
+
+# Drawn layout of the core, from its script
+KLAYOUT ?= klayout
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/filter_core.py -rd output=build/layout
 
 # What CI runs: the tests, then every sign-off configuration whole, then the open items
 test: pytest
