@@ -219,3 +219,11 @@ Bench loading the bias pin
    drew 120 nA through the en-low clamp and read as idle current. The DAC's comparator bias is a
    cascoded drain, so the bench now uses a current source with 50 fF. This was a bench error and
    the circuit did not change.
+
+Layout
+------
+
+Notch at the corner dummies
+   In the first MIM array the two TopMetal1 stubs that tie each corner dummy to the vss ring left a
+   1.05 um notch against the ring, which the kit's deck reports as TM1.b (8 errors). The corner is
+   now filled in TopMetal1.

@@ -91,11 +91,23 @@ doc/crossed_corners.rst holds the table. No block stopped working there. The row
 crossings are the ones that miss at the locked corners (headroom, loop stability, the low-pass lag),
 and the calibration at ff, 85 C, 1.08 V ended at code 26 with f0 = 41.95 kHz.
 
+The core is not drawn yet. Its first piece is drawn: `make layout` runs layout/filter_core.py, which
+places the 64 MIM units as an 8 x 8 common-centroid array (each node's 16 units four to a quadrant,
+two to a row and column, centroid on the array centre) inside a ring of 36 dummies, with each node on
+its own TopMetal2 tracks. The kit's KLayout DRC deck, run by hand on one thread with density left out,
+finds no error in it; its own density check fails (Metal5 91% and TopMetal1 85% over the array), and
+the array with its ring and buses measures 383.6 x 349.6 um against the plan's 270 um. No LVS or
+extraction has been run on it.
+
 ![Calibration at typical](doc/plots/calibration.png)
 
 ![Filter at the calibrated code](doc/plots/response.png)
 
 Both plots are drawn by `tools/plots.py` from the raw files of the typical calibrate run above.
+
+![MIM array](doc/plots/mim_array.png)
+
+The MIM array as `make layout` draws it, pictured with KLayout.
 
 ## CPU time
 
