@@ -207,6 +207,7 @@ capacitance from the splitter loop.
 | benches/ | ngspice decks (comparator, comparator_offset, dac, headroom, lp_offset, stability, startup) and command benches (calibrate, ac, imd, noise) |
 | aarlogtune/ | Raw-file reader, measurements (f0 and Q, IMD, integrated noise, low-pass lag, sampling at clock edges, the comparator's edges against the sampling edges and the tone's predicted crossing), the code search and the ngspice runner of the command benches |
 | tests/ | pytest tests of the measurements, the raw-file reader, the runner, the logic and the crossed-corner table; inputs the project writes are in tests/cases/, and the planted circuit fault in tests/faults/ |
+| layout/ | The layout script of the core, which draws its MIM array so far (`make layout`) |
 | corners/ | The crossed corners (`make crossed`, outside CI), whose results are in doc/crossed_corners.rst |
 | signoff/ | The sign-off configuration, its copy of the locked limits and the list of open items |
 | doc/ | The design review, the design failures met so far, the crossed-corner results and the datasheet plots |
