@@ -151,7 +151,8 @@ AC responses of a CI run. Each row names the run that now covers it.
        corner; tone edges without steering spikes; every transient that must show stability runs at
        trtol = 1.
      - calibrate at every corner: decision_offset and detection_lag rows from cmp's own edges, and
-       each bit's votes in its log; stability; lp_offset; one crossed-corner calibrate.
+       each bit's votes in its log; stability; lp_offset; one crossed-corner calibrate. Open: the
+       detection lag (222 to 313 ns) and the stability bench's CMFB figure at the tone's extremes.
    * - V2
      - No band-pass at fast_hot: V_ref fell to 0.215 V and the 40/1 nMOS mirrors sat in triode.
      - high
@@ -224,7 +225,8 @@ Review of the revised plan
    * - W4
      - With the 1/8 tap the comparator decides at a 66 mV common mode, while its benches ran at 40 mV.
      - low
-     - The comparator benches run at 66 mV.
+     - The comparator benches run at the decision common mode, which the 3/16 tap has since moved
+       to about 130 mV (the median of the crossings in a typical calibrate run).
      - comparator and comparator_offset benches.
    * - W5
      - A 35-minute CI budget eased the specification's 30-minute aim.
