@@ -171,7 +171,8 @@ set stacks = ( $stacks lp_output_n full vdd xtop.vlpn 4.3 )
 * Flipped voltage followers that hold the log source nodes, one a line: instance, source node, cascoded
 * (1) or not (0), saturation of the feed, of the shunt and of the level shift. Each gives the tune device,
 * its cascode where it has one, the feed, the follower bias (4/4 units at 200 nA), the shunt and the level
-* shift. The tune devices and cascodes run at I_ref or I_tun, in weak inversion.
+* shift. The tune devices and cascodes run at I_ref or I_tun, in weak inversion. The expanders' fast
+* followers have eight tune units and six bias units, so their 0.5/10 level shift carries 1.2 uA (IC 34).
 set fvfs = ( )
 set fvfs = ( $fvfs xsplit.xhold xsplit.s 0 4.8 4.8 8.7 )
 set fvfs = ( $fvfs xsplit.xgeo xsplit.sa 0 4.8 4.6 7.7 )
@@ -183,8 +184,8 @@ set fvfs = ( $fvfs xfbp.xhold xfbp.s 1 5.2 8.2 15.8 )
 set fvfs = ( $fvfs xfbn.xhold xfbn.s 1 5.2 8.2 15.8 )
 set fvfs = ( $fvfs xcm.xhold xcm.s 1 5.2 11.3 15.8 )
 set fvfs = ( $fvfs xrep.xhold xrep.s 1 5.2 5.8 15.8 )
-set fvfs = ( $fvfs xebp.xhold xebp.s 0 4.8 4.5 16.7 )
-set fvfs = ( $fvfs xelp.xhold xelp.s 0 4.8 4.6 16.7 )
+set fvfs = ( $fvfs xebp.xhold xebp.s 0 4.8 4.5 14.7 )
+set fvfs = ( $fvfs xelp.xhold xelp.s 0 4.8 4.6 14.7 )
 set field = 0
 foreach word $fvfs
   if $field = 0

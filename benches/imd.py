@@ -22,6 +22,8 @@ def main():
         tb.held_logic(vdd, code),
         tb.TOP_INSTANCE,
         ".save i(Vsense)",
+        # trtol = 1, so that gear's long steps do not damp a loop's ringing into a clean tone
+        ".option trtol=1",
         f".tran 50n {stop_us}u 0 100n",
     ])
     plot = tb.run("imd", body, 1500).plot("tran")

@@ -1,35 +1,5 @@
 * Log-domain integrator, one differential input pair
 
-* FVF that holds a log source node
-.subckt fvf vg s pbias nbias vdd vss
-XMT d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, matched to every output device on s
-XMF d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ tuning or reference current copy
-XML vdd d g vss sg13_lv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift near 0.55 V at every corner, so the tune device stays saturated
-XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
-XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
-XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt, moderate inversion at the largest sum of currents
-XCD d vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, dominant pole of the follower loop, kept small for the GD cells speed
-* wire estimates
-Cwd d vss 5f
-Cwg g vss 5f
-Cws s vss 10f
-.ends
-
-* FVF with a smaller level shift, for the compressors whose drains sit at iin
-.subckt fvf_low vg s pbias nbias vdd vss
-XMT d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, matched to every output device on s
-XMF d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ tuning or reference current copy
-XML vdd d g vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift near 0.4 V, brings the tune device V_DS near the compressors'
-XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
-XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
-XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt, moderate inversion at the largest sum of currents
-XCD d vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, dominant pole of the follower loop, kept small for the GD cells speed
-* wire estimates
-Cwd d vss 5f
-Cwg g vss 5f
-Cws s vss 10f
-.ends
-
 * FVF whose tune device is cascoded from V_b, so that the tune device's V_DS moves with s as the
 * output devices' V_DS does, and not with the follower gate that carries the output currents
 .subckt fvf_cas vg s pbias nbias vb vdd vss

@@ -72,6 +72,18 @@ GD output cascodes, tried and dropped
    took the place of the diode's. Cascoded expanders, also tried, put the rest currents at I_ref but
    raised IMD at fast_hot to 2.07%. Neither was kept.
 
+IMD 1.30% at fast_hot from the expanders' source node
+   Two-tone IMD read 0.88, 0.94 and 1.30% at typical, slow_cold and fast_hot, led at fast_hot by the
+   124 and 128 kHz products (2f1+f2 and f1+2f2, 8.3 and 7.6 nA). Scratch runs with ideal fixed drains
+   on the GD output devices, on the expander devices or on the self sinks left it at 1.27 to 1.36%,
+   so the output devices' V_DS, first suspected, was not the cause. The expanders' shared source node
+   was: its single-device follower with 0.25 pF could not hold it against the sum of the branch
+   currents near f0 to 3 f0, so the branches' product followed the signal and bent their difference
+   after the band-pass filtering, and at fast_hot its bias sat near triode. Each expander is now held
+   by a follower of eight tune units at I_ref with 40 fF and a 0.5/10 level shift (``fvf_fast``),
+   and IMD reads 0.70, 0.83 and 0.79% at trtol = 1. A 0.5/2 shift left the tune devices at 0.11 V of V_DS at fast_hot and raised the output gain by
+   1.8 dB. Lower V_ref, cascoded expander followers and a 4/4 shunt were tried and dropped.
+
 Splitter oscillation under the tone
    In the first whole-circuit calibration the splitter oscillated near 1.2 MHz through every - state,
    the compressors rectified it, and the comparator input sat 200 to 450 mV below zero, so every
