@@ -84,6 +84,12 @@ IMD 1.30% at fast_hot from the expanders' source node
    and IMD reads 0.70, 0.83 and 0.79% at trtol = 1. A 0.5/2 shift left the tune devices at 0.11 V of V_DS at fast_hot and raised the output gain by
    1.8 dB. Lower V_ref, cascoded expander followers and a 4/4 shunt were tried and dropped.
 
+No operating point at +2 uA at slow_cold (open)
+   Once the expanders had their fast followers, the stability bench's operating point at a DC input of
+   +2 uA after done no longer converged at slow_cold (gmin and source stepping failed), so the two
+   splitter-loop figures of that condition are missing. The calibrate, IMD and AC runs at slow_cold
+   converge. Not traced yet; the expander followers' feeds have about 0.15 V of V_SD there.
+
 Splitter oscillation under the tone
    In the first whole-circuit calibration the splitter oscillated near 1.2 MHz through every - state,
    the compressors rectified it, and the comparator input sat 200 to 450 mV below zero, so every

@@ -42,43 +42,46 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 
 Every figure below comes from the schematic: the transistor netlists in cells/ with their junction
 areas and estimated wire loads, simulated by `signoff run signoff/aarlogtune.toml` as `.ci/run` ran it
-on a clean clone of commit ae7f7a0. The core is not drawn yet, so no figure comes from an extracted
+on a clean clone of commit f7d93a1. The core is not drawn yet, so no figure comes from an extracted
 layout, and no model exists yet. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 42.54 (code 23) | | | met |
-| f0 after calibration (kHz) | 40.32 to 43.68 | 42.54 | 42.33 (code 25) | 42.07 (code 19) | met |
-| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 42.54 | 42.33 | 42.07 | met |
+| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 41.48 (code 22) | | | met |
+| f0 after calibration (kHz) | 40.32 to 43.68 | 41.48 | 42.33 (code 25) | 42.07 (code 19) | met |
+| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 41.48 | 42.33 | 42.07 | met |
 | done after reset release (us) | at most 800 | 718.3 | 718.3 | 718.3 | met |
-| power after done, 1.2 V, 27 C (uW) | at most 60 | 34.9 | | | met |
+| power after done, 1.2 V, 27 C (uW) | at most 60 | 39.6 | | | met |
 | Q | 0.85 to 1.15 | 1.012 | 0.980 | 1.054 | met |
-| two-tone IMD (%) | at most 1 | 0.88 | 0.94 | 1.30 | open |
-| dynamic range, 10 to 100 kHz (dB) | at least 58 | 62.8 | 64.9 | 60.0 | met |
+| two-tone IMD (%) | at most 1 | 0.70 | 0.83 | 0.79 | met |
+| dynamic range, 10 to 100 kHz (dB) | at least 58 | 62.9 | 65.1 | 60.1 | met |
 | comparator delay, 10 mV step (ns) | at most 100 | 30.5 / 40.4 | 31.6 / 37.4 | 31.9 / 44.1 | met |
 | comparator offset, sigma of 30 samples (mV) | at most 2 | 1.54 | | | met |
 | I_tun at code 0 (nA) | at most 80 | 72.8 | 72.0 | 75.6 | met |
 | I_tun at code 63 (nA) | at least 320 | 345.8 | 342.0 | 358.0 | met |
 | headroom, least margin (mV) | at least 0 | -182.2 | -138.1 | -291.0 | open |
-| loop phase margin, least (deg) | at least 45 | -67.5 | -31.8 | -40.2 | open |
-| start-up settling (us) | at most 100 | 35.0 | 40.9 | 29.2 | met |
+| loop phase margin, least (deg) | at least 45 | -66.4 | -31.4 (two missing) | -39.7 | open |
+| start-up settling (us) | at most 100 | 42.2 | 49.1 | 37.1 | met |
 | comparator ramp delay at 87 mV/us (ns), project row | at most 50 | 32.5 / 41.2 | 33.5 / 37.9 | 33.6 / 45.5 | met |
 | comparator supply with en low (nA), project row | at most 80 | 1.0 | 0.04 | 38.0 | met |
-| low-pass lag at f0 (ns), project row | -80 to 30 | -166.9 | -224.0 | -131.3 | open |
-| decision offset (% of amplitude), project row | -2 to 2 | 0.89 | 0.93 | 0.59 | met |
-| detection lag (ns), project row | 0 to 80 | 227.6 | 313.2 | 222.1 | open |
-| Q over 8 mismatch samples, project row | 0.85 to 1.15 | 0.902 to 1.122 | | | met |
-| low-pass offset under the tone, sigma of 16 samples (nA), project row | at most 42 | 74.7 | | | open |
+| low-pass lag at f0 (ns), project row | -80 to 30 | -167.9 | -224.4 | -136.3 | open |
+| decision offset (% of amplitude), project row | -2 to 2 | 0.84 | 0.88 | 0.55 | met |
+| detection lag (ns), project row | 0 to 80 | 214.0 | 303.8 | 198.7 | open |
+| Q over 8 mismatch samples, project row | 0.85 to 1.15 | 0.905 to 1.121 | | | met |
+| low-pass offset under the tone, sigma of 16 samples (nA), project row | at most 42 | 78.3 | | | open |
 
 The comparator rows give the rising and then the falling output, timed from the crossing at the
 comparator's own pins; timed from the source current, as the first bench did, the ramp delays are 61
 to 73 ns (see doc/failures.rst). The loop row's negative figures are the bench's CMFB step at the tone's
-x2 extreme, which reads the heavy node's drift rather than a loop resonance; the splitter loops hold
-52.6, 57.6 and 48.9 degrees at their worst (the p loop at -2 uA while calibrating) and 62 degrees or
-more after done. The band-pass peaks at about +2 dB at typical, a gain error of the expanders on
+x2 extreme, which scratch runs show to read the heavy node's drift rather than a loop resonance; the
+splitter loops hold 52.7, 57.7 and 49.1 degrees at their worst (the p loop at -2 uA while calibrating)
+and 62 degrees or more after done. At slow_cold the operating point at +2 uA after done did not
+converge in that run, so two splitter figures are missing there. The band-pass peaks at about +2 dB at typical, a gain error of the expanders on
 their plain followers, which no row judges.
 
-In every calibration of that run each bit was decided by its votes, eight to none, and none by a tie.
+In the calibrations of that run every bit was decided eight votes to none, except bit 0 at typical:
+at trial code 23 both samples of every period read high, the decision sat in the dead band, the votes
+tied and the bit was cleared, so the search ended at 22 (41.48 kHz).
 The calibrate run applies a 0.5 uA, 42 kHz sensor signal at `iin` from the start, which the input
 switch keeps away from the splitter while the tone runs. The ac bench of the same run puts the code
 nearest 42 kHz at 22, 25 and 19 at typical, slow_cold and fast_hot (at typical codes 22 and 23 give
@@ -111,9 +114,9 @@ The MIM array as `make layout` draws it, pictured with KLayout.
 
 ## CPU time
 
-The whole CI run on a clean clone of ae7f7a0 took 7279 s of CPU (7235 s user, 44 s system),
-121 CPU-minutes, and 16 minutes 25 seconds of wall time on 8 cores, measured with `/usr/bin/time -v`
-around `.ci/run`; the spec group took 924 s of that and the planted fault 38 s. The headroom, stability,
+The whole CI run on a clean clone of f7d93a1 took 7452 s of CPU (7405 s user, 47 s system),
+124 CPU-minutes, and 16 minutes 44 seconds of wall time on 8 cores, measured with `/usr/bin/time -v`
+around `.ci/run`; the spec group took 946 s of that and the planted fault 34 s. The headroom, stability,
 calibrate and lp_offset benches take most of the CPU. A 2-core machine will need about an hour.
 
 ## Using it
