@@ -76,8 +76,8 @@ to 73 ns (see doc/failures.rst). The loop row's negative figures are the bench's
 x2 extreme, which scratch runs show to read the heavy node's drift rather than a loop resonance; the
 splitter loops hold 52.7, 57.7 and 49.1 degrees at their worst (the p loop at -2 uA while calibrating)
 and 62 degrees or more after done. At slow_cold the operating point at +2 uA after done did not
-converge in that run, so two splitter figures are missing there. The band-pass peaks at about +2 dB at typical, a gain error of the expanders on
-their plain followers, which no row judges.
+converge in that run, so two splitter figures are missing there. The band-pass peaks at about +2 dB
+at typical, a gain error of the expanders (two 0.5 uA tones come out at 0.62 uA), which no row judges.
 
 In the calibrations of that run every bit was decided eight votes to none, except bit 0 at typical:
 at trial code 23 both samples of every period read high, the decision sat in the dead band, the votes
@@ -89,7 +89,7 @@ nearest 42 kHz at 22, 25 and 19 at typical, slow_cold and fast_hot (at typical c
 spread before calibration.
 
 The crossed corners (fast and hot at 1.08 V, and the passives at their extremes against the other
-transistors) were run by `make crossed` at commit a3f0301, before the last comparator change;
+transistors) were run by `make crossed` at commit a3f0301, before the comparator and expander changes;
 doc/crossed_corners.rst holds the table. No block stopped working there. The rows that miss at the
 crossings are the ones that miss at the locked corners (headroom, loop stability, the low-pass lag),
 and the calibration at ff, 85 C, 1.08 V ended at code 26 with f0 = 41.95 kHz.
