@@ -10,7 +10,7 @@ RTL   := rtl/tune_sar.sv
 COSIM := rtl/tune_sar_cosim.sv
 BENCH := rtl/tune_sar_tb.sv
 
-.PHONY: all setup rtl logic pytest calibrate plots test crossed layout clean
+.PHONY: all setup rtl logic pytest calibrate plots test crossed layout layout-plot clean
 
 all: rtl
 
@@ -42,7 +42,7 @@ pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # The calibration at the typical corner on transistors
-calibrate: setup rtl
+calibrate: setup rtl layout
 	signoff sim signoff/aarlogtune.toml calibrate --corner typical
 
 # Datasheet plots from the typical calibration run
@@ -55,7 +55,7 @@ CROSSED_CORNERS   := fast_hot_low,typical_passives_fast,typical_passives_slow,sl
 CROSSED_BENCHES   := comparator dac startup stability headroom ac
 CROSSED_CALIBRATE ?= fast_hot_low
 
-crossed: setup rtl
+crossed: setup rtl layout
 	mkdir -p build/crossed
 	git rev-parse --short HEAD > build/crossed/commit
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out build/crossed/blocks
@@ -67,11 +67,18 @@ crossed: setup rtl
 # Drawn layout of the core, from its script
 KLAYOUT ?= klayout
 
-layout:
+layout: build/layout/filter_core.gds
+
+build/layout/filter_core.gds: layout/filter_core.py cells/filter_core.spice cells/integrator.spice \
+		cells/splitter.spice cells/cmfb.spice cells/expander.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/filter_core.py -rd output=build/layout
 
+# Picture of the drawn core for the documents
+layout-plot: layout
+	$(KLAYOUT) -zz -r tools/layout_png.py -rd gds=build/layout/filter_core.gds -rd png=doc/plots/filter_core_layout.png
+
 # What CI runs: the tests, then every sign-off configuration whole, then the open items
-test: pytest
+test: pytest layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending || status=1; exit $$status
 

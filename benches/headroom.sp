@@ -55,7 +55,7 @@ Rtemp tsense vss 1meg
 
 .control
 set num_threads=1
-set c = xtop.xcore.xopen
+set c = xtop.xcore
 set cmp = xtop.xcmp
 
 * Conditions, one a line: name, group, code, sensor frequency, sensor amplitude, cal_en, test tone,
@@ -111,14 +111,14 @@ set stacks = ( $stacks geometric_mirror_p full vdd xtop.iin_core 4.3 )
 set stacks = ( $stacks geometric_mirror_n full vdd {$c}.xsplit.nin 4.3 )
 
 * input ORAs
-set stacks = ( $stacks ora_gate_p full xtop.iin_core xtop.xcore.vinp 8.5 )
-set stacks = ( $stacks ora_gate_n full {$c}.xsplit.nin xtop.xcore.vinn 8.5 )
+set stacks = ( $stacks ora_gate_p full xtop.iin_core xtop.vinp 8.5 )
+set stacks = ( $stacks ora_gate_n full {$c}.xsplit.nin xtop.vinn 8.5 )
 set stacks = ( $stacks ora_bias_p full vdd xtop.iin_core 4.8 )
 set stacks = ( $stacks ora_bias_n full vdd {$c}.xsplit.nin 4.8 )
 set stacks = ( $stacks ora_sink_p full {$c}.xsplit.ik vss 4.5 )
 set stacks = ( $stacks ora_sink_n full {$c}.xsplit.nk vss 4.5 )
-set stacks = ( $stacks ora_cascode_p full xtop.xcore.vinp {$c}.xsplit.ik 4.5 )
-set stacks = ( $stacks ora_cascode_n full xtop.xcore.vinn {$c}.xsplit.nk 4.5 )
+set stacks = ( $stacks ora_cascode_p full xtop.vinp {$c}.xsplit.ik 4.5 )
+set stacks = ( $stacks ora_cascode_n full xtop.vinn {$c}.xsplit.nk 4.5 )
 
 * GD charging terms and their mirrors; the feedback terms share the band-pass mirrors' output nodes
 set stacks = ( $stacks bp_term_p full {$c}.xbp.qp {$c}.xbp.sp 4.0 )

@@ -43,7 +43,7 @@ CL ibp mid 1p
 
 * Both splitter loops are opened at the ORA outputs. Each injection pair is 0 V and 0 A at DC,
 * so the operating point is that of the closed core, and only one pair is driven per AC run.
-Xdut iin ibp vlpp vlpn itun iref vdd 0 orap vinp oran vinn filter_core_open
+Xdut iin ibp vlpp vlpn itun iref vdd 0 orap vinp oran vinn filter_core
 Vinjp orap vinp dc 0 ac 0
 Iinjp 0 vinp dc 0 ac 0
 Vinjn oran vinn dc 0 ac 0

@@ -36,7 +36,7 @@ Cin iin 0 2p
 XRL ibp mid 0 rppd w=1u l=47.5u b=3
 CL ibp mid 1p
 
-Xdut iin ibp vlpp vlpn itun iref vdd 0 filter_core
+Xdut iin ibp vlpp vlpn itun iref vdd 0 vinp vinp vinn vinn filter_core
 
 * temperature, for Ut
 Btemp tsense 0 v=temper
@@ -48,53 +48,52 @@ set num_threads=1
 * Log-domain branches, one a line: name, gate, source. A branch current is within 5% of its rest value
 * while its gate-source voltage is within n Ut ln(1.05) of the rest value. We take n = 1.2, the least
 * weak-inversion slope of the 80/2 log device over the corners, so the band is never wider than 5%.
-set core = xdut.xopen
 set branches = ( )
 
 * splitter
-set branches = ( $branches compressor_p xdut.vinp {$core}.xsplit.s )
-set branches = ( $branches compressor_n xdut.vinn {$core}.xsplit.s )
-set branches = ( $branches compressor_reference {$core}.vref {$core}.xsplit.s )
-set branches = ( $branches geometric_mean {$core}.vref {$core}.xsplit.sa )
-set branches = ( $branches geometric_tune xdut.vinp {$core}.xsplit.sa )
+set branches = ( $branches compressor_p vinp xdut.xsplit.s )
+set branches = ( $branches compressor_n vinn xdut.xsplit.s )
+set branches = ( $branches compressor_reference xdut.vref xdut.xsplit.s )
+set branches = ( $branches geometric_mean xdut.vref xdut.xsplit.sa )
+set branches = ( $branches geometric_tune vinp xdut.xsplit.sa )
 
 * band-pass integrator and its feedback terms
-set branches = ( $branches bp_input_p xdut.vinp {$core}.xbp.sp )
-set branches = ( $branches bp_input_n xdut.vinn {$core}.xbp.sn )
-set branches = ( $branches bp_reference_p {$core}.vref {$core}.xbp.sp )
-set branches = ( $branches bp_reference_n {$core}.vref {$core}.xbp.sn )
-set branches = ( $branches bp_tune_p {$core}.x1p {$core}.xbp.sp )
-set branches = ( $branches bp_tune_n {$core}.x1n {$core}.xbp.sn )
-set branches = ( $branches bp_feedback_p {$core}.x2n {$core}.xfbp.s )
-set branches = ( $branches bp_feedback_n {$core}.x2p {$core}.xfbn.s )
-set branches = ( $branches bp_feedback_tune_p {$core}.x1p {$core}.xfbp.s )
-set branches = ( $branches bp_feedback_tune_n {$core}.x1n {$core}.xfbn.s )
+set branches = ( $branches bp_input_p vinp xdut.xbp.sp )
+set branches = ( $branches bp_input_n vinn xdut.xbp.sn )
+set branches = ( $branches bp_reference_p xdut.vref xdut.xbp.sp )
+set branches = ( $branches bp_reference_n xdut.vref xdut.xbp.sn )
+set branches = ( $branches bp_tune_p xdut.x1p xdut.xbp.sp )
+set branches = ( $branches bp_tune_n xdut.x1n xdut.xbp.sn )
+set branches = ( $branches bp_feedback_p xdut.x2n xdut.xfbp.s )
+set branches = ( $branches bp_feedback_n xdut.x2p xdut.xfbn.s )
+set branches = ( $branches bp_feedback_tune_p xdut.x1p xdut.xfbp.s )
+set branches = ( $branches bp_feedback_tune_n xdut.x1n xdut.xfbn.s )
 
 * self-sink replica
-set branches = ( $branches replica {$core}.vref {$core}.xrep.s )
+set branches = ( $branches replica xdut.vref xdut.xrep.s )
 
 * low-pass integrator
-set branches = ( $branches lp_input_p {$core}.x1p {$core}.xlp.sp )
-set branches = ( $branches lp_input_n {$core}.x1n {$core}.xlp.sn )
-set branches = ( $branches lp_reference_p {$core}.vref {$core}.xlp.sp )
-set branches = ( $branches lp_reference_n {$core}.vref {$core}.xlp.sn )
-set branches = ( $branches lp_tune_p {$core}.x2p {$core}.xlp.sp )
-set branches = ( $branches lp_tune_n {$core}.x2n {$core}.xlp.sn )
+set branches = ( $branches lp_input_p xdut.x1p xdut.xlp.sp )
+set branches = ( $branches lp_input_n xdut.x1n xdut.xlp.sn )
+set branches = ( $branches lp_reference_p xdut.vref xdut.xlp.sp )
+set branches = ( $branches lp_reference_n xdut.vref xdut.xlp.sn )
+set branches = ( $branches lp_tune_p xdut.x2p xdut.xlp.sp )
+set branches = ( $branches lp_tune_n xdut.x2n xdut.xlp.sn )
 
 * common-mode feedback
-set branches = ( $branches cmfb_x1p {$core}.x1n {$core}.xcm.s )
-set branches = ( $branches cmfb_x1n {$core}.x1p {$core}.xcm.s )
-set branches = ( $branches cmfb_x2p {$core}.x2n {$core}.xcm.s )
-set branches = ( $branches cmfb_x2n {$core}.x2p {$core}.xcm.s )
-set branches = ( $branches cmfb_reference {$core}.vref {$core}.xcm.s )
+set branches = ( $branches cmfb_x1p xdut.x1n xdut.xcm.s )
+set branches = ( $branches cmfb_x1n xdut.x1p xdut.xcm.s )
+set branches = ( $branches cmfb_x2p xdut.x2n xdut.xcm.s )
+set branches = ( $branches cmfb_x2n xdut.x2p xdut.xcm.s )
+set branches = ( $branches cmfb_reference xdut.vref xdut.xcm.s )
 
 * expanders
-set branches = ( $branches expander_bp_p {$core}.x1p {$core}.xebp.s )
-set branches = ( $branches expander_bp_n {$core}.x1n {$core}.xebp.s )
-set branches = ( $branches expander_bp_reference {$core}.vref {$core}.xebp.s )
-set branches = ( $branches expander_lp_p {$core}.x2p {$core}.xelp.s )
-set branches = ( $branches expander_lp_n {$core}.x2n {$core}.xelp.s )
-set branches = ( $branches expander_lp_reference {$core}.vref {$core}.xelp.s )
+set branches = ( $branches expander_bp_p xdut.x1p xdut.xebp.s )
+set branches = ( $branches expander_bp_n xdut.x1n xdut.xebp.s )
+set branches = ( $branches expander_bp_reference xdut.vref xdut.xebp.s )
+set branches = ( $branches expander_lp_p xdut.x2p xdut.xelp.s )
+set branches = ( $branches expander_lp_n xdut.x2n xdut.xelp.s )
+set branches = ( $branches expander_lp_reference xdut.vref xdut.xelp.s )
 
 tran 0.1u 300u 0 0.1u
 let band = 1.2 * 8.617e-5 * (v(tsense)[0] + 273.15) * ln(1.05)

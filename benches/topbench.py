@@ -88,7 +88,7 @@ def calibration_response(name, vdd, code, trial=0):
         output_load(vdd),
         held_logic(vdd, code, trial=trial, cal_en=1),
         "Xswitch iin core cal_en vdd 0 input_switch",
-        "Xcore core ibp vlpp vlpn itun iref vdd 0 filter_core",
+        "Xcore core ibp vlpp vlpn itun iref vdd 0 vinp vinp vinn vinn filter_core",
         "Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun iref core icmp"
         " vdd 0 tune_dac",
         "Xcomparator vlpp vlpn cmp icmp cal_en vdd 0 comparator",

@@ -17,7 +17,7 @@ Xbcal cal_en_b cal_en vdd vss sg13g2_buf_1
 
 * blocks; the sensor is cut off and parked while the test tone runs
 Xswitch iin iin_core cal_en_b vdd vss input_switch
-Xcore iin_core ibp vlpp vlpn itun iref vdd vss filter_core
+Xcore iin_core ibp vlpp vlpn itun iref vdd vss vinp vinp vinn vinn filter_core
 Xdac ibias code0_b code1_b code2_b code3_b code4_b code5_b trial_b tone_p_b tone_n_b cal_en_b
 + itun iref iin_core icmp vdd vss tune_dac
 Xcmp vlpp vlpn cmp_out icmp cal_en_b vdd vss comparator

@@ -16,10 +16,6 @@ XM1PS1 k1P m1P vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XM1PS2 k1P m1P vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM1PT1 vc1p c1P k1P vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the sink V_DS at the input's
 XM1PT2 vc1p c1P k1P vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Cwq1P q1P vss 10f
-Cwc1P c1P vss 5f
-Cwm1P m1P vss 10f
-Cwk1P k1P vss 5f
 
 * sink on vc1n
 XM1NA q1N vc1p s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ unit of the weight-2 sink
@@ -34,10 +30,6 @@ XM1NS1 k1N m1N vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XM1NS2 k1N m1N vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM1NT1 vc1n c1N k1N vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the sink V_DS at the input's
 XM1NT2 vc1n c1N k1N vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Cwq1N q1N vss 10f
-Cwc1N c1N vss 5f
-Cwm1N m1N vss 10f
-Cwk1N k1N vss 5f
 
 * sink on vc2p
 XM2PA q2P vc2n s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ unit of the weight-2 sink
@@ -52,10 +44,6 @@ XM2PS1 k2P m2P vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XM2PS2 k2P m2P vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM2PT1 vc2p c2P k2P vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the sink V_DS at the input's
 XM2PT2 vc2p c2P k2P vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Cwq2P q2P vss 10f
-Cwc2P c2P vss 5f
-Cwm2P m2P vss 10f
-Cwk2P k2P vss 5f
 
 * sink on vc2n
 XM2NA q2N vc2p s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ unit of the weight-2 sink
@@ -70,11 +58,5 @@ XM2NS1 k2N m2N vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XM2NS2 k2N m2N vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM2NT1 vc2n c2N k2N vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, holds the sink V_DS at the input's
 XM2NT2 vc2n c2N k2N vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Cwq2N q2N vss 10f
-Cwc2N c2N vss 5f
-Cwm2N m2N vss 10f
-Cwk2N k2N vss 5f
 
-* wire estimates
-Cws s vss 30f
 .ends

@@ -29,10 +29,6 @@ XMB5 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMB6 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt
 XCD d vss cap_cmim w=5u l=5u $ 40 fF, dominant pole beside the tune devices' drains
-* wire estimates
-Cwd d vss 10f
-Cwg g vss 5f
-Cws s vss 20f
 .ends
 
 .subckt expander vp vn vref outp outn iref nbias vdd vss
@@ -44,9 +40,6 @@ XMCP outp qp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u 
 XMDN qn qn vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror input, IC 0.1 at 2 uA
 XMCN outn qn vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror output
 
-* wire estimates
-Cwqp qp vss 10f
-Cwqn qn vss 10f
 .ends
 
 * Band-pass expander with taps for the comparator. Three sixteenths of each branch join the low-pass
@@ -101,9 +94,4 @@ XMTN0 tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps
 XMTN1 tnh qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, half unit
 XMTN2 tapn qn tnh vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* wire estimates
-Cwqp qp vss 15f
-Cwqn qn vss 15f
-Cwtph tph vss 2f
-Cwtnh tnh vss 2f
 .ends

@@ -4,14 +4,9 @@
 .include cmfb.spice
 .include expander.spice
 
-* The two splitter loops close through the ports orap and oran of filter_core_open, which the
-* stability bench drives on their own. Here each is tied to its compressor gate.
-.subckt filter_core iin ibp vlpp vlpn itun iref vdd vss
-Xopen iin ibp vlpp vlpn itun iref vdd vss vinp vinp vinn vinn filter_core_open
-.ends
-
-* iin rests one pMOS V_SG above vss, 0.56 V at typical
-.subckt filter_core_open iin ibp vlpp vlpn itun iref vdd vss orap vinp oran vinn
+* The splitter loops leave the block at orap/vinp and oran/vinn and close one level up, so that
+* the stability bench can open them on the drawn block.
+.subckt filter_core iin ibp vlpp vlpn itun iref vdd vss orap vinp oran vinn
 
 * current inputs
 XMPR iref iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ receives I_ref from the DAC
@@ -62,17 +57,4 @@ Xelp x2p x2n vref vlpp vlpn iref nbias vdd vss expander
 XRLP vlpp vss vss rppd w=1u l=58.7u b=12 $ R_LP, 200 kohm
 XRLN vlpn vss vss rppd w=1u l=58.7u b=12 $ R_LP, 200 kohm
 
-* wire estimates
-Cwitun itun vss 150f
-Cwiref iref vss 150f
-Cwnbias nbias vss 100f
-Cwncas ncas vss 20f
-Cwvref vref vss 100f
-Cwvb vb vss 60f
-Cwtself tself vss 10f
-Cwbpn bpn vss 10f
-Cwbpm bpm vss 5f
-Cwbpk bpk vss 5f
-Cwx2n x2n vss 40f
-Cwx2p x2p vss 40f
 .ends

@@ -11,11 +11,6 @@ XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMS s g vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ shunt, W/L 1 so that g keeps the follower bias saturated at fast_hot
 XCD d vss cap_cmim w=9.1u l=9.1u $ 0.125 pF, dominant pole of the follower loop, small for little excess phase at f0
-* wire estimates
-Cwd d vss 5f
-Cwt t vss 5f
-Cwg g vss 5f
-Cws s vss 10f
 .ends
 
 * single GD charging term with its own tune device
@@ -24,8 +19,6 @@ Xhold vc s itun nbias vb vdd vss fvf_cas
 XMO q vin s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ output device, IC 0.25 at 7 uA
 XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
 XMC vc q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
-* wire estimates
-Cwq q vss 10f
 .ends
 
 * replica of one integrator side at rest, both terms at V_ref, its charge current sent to out
@@ -35,8 +28,6 @@ XMA q vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160
 XMR q vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the common-mode source term
 XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror input
 XMC out q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror output
-* wire estimates
-Cwq q vss 10f
 .ends
 
 .subckt integrator ap an vcp vcn itun vref nbias vb vdd vss
@@ -87,9 +78,4 @@ XCN13 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 XCN14 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 XCN15 vcn vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 
-* wire estimates
-Cwqp qp vss 10f
-Cwqn qn vss 10f
-Cwvcp vcp vss 60f
-Cwvcn vcn vss 60f
 .ends

@@ -59,16 +59,6 @@ XMNT5 oran ncas nk vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XRNC oran zn vss rppd w=0.5u l=29u $ 15 kohm, a zero near 10 MHz for phase at -2 uA
 XCNC zn vss cap_cmim w=25.8u l=25.8u $ 1 pF
 
-* wire estimates
-Cwiin iin vss 20f
-Cwnin nin vss 10f
-Cwqa qa vss 10f
-Cwvinp vinp vss 30f
-Cwvinn vinn vss 30f
-Cwik ik vss 5f
-Cwnk nk vss 5f
-Cwzp zp vss 2f
-Cwzn zn vss 2f
 .ends
 
 * Fast flipped voltage followers for the compressors' source nodes
@@ -101,10 +91,6 @@ XMB5 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMB6 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
 XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt
 XCD d vss cap_cmim w=5u l=5u $ 40 fF, dominant pole beside the tune devices' drains
-* wire estimates
-Cwd d vss 10f
-Cwg g vss 5f
-Cws s vss 20f
 .ends
 
 .subckt fvf_geo vg s pbias nbias vdd vss
@@ -123,8 +109,4 @@ XMB3 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMB4 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
 XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt
 XCD d vss cap_cmim w=5u l=5u $ 40 fF
-* wire estimates
-Cwd d vss 10f
-Cwg g vss 5f
-Cws s vss 15f
 .ends

@@ -108,7 +108,7 @@ extraction has been run on it.
 
 Both plots are drawn by `tools/plots.py` from the raw files of the typical calibrate run above.
 
-![MIM array](doc/plots/mim_array.png)
+![Layout of filter_core](doc/plots/filter_core_layout.png)
 
 The MIM array as `make layout` draws it, pictured with KLayout.
 
