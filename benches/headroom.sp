@@ -55,7 +55,6 @@ Rtemp tsense vss 1meg
 
 .control
 set num_threads=1
-set c = xtop.xcore
 set cmp = xtop.xcmp
 
 * Conditions, one a line: name, group, code, sensor frequency, sensor amplitude, cal_en, test tone,
@@ -100,71 +99,71 @@ set conditions = ( $conditions tone_code63 tone 63 42k 0 1 1 70u )
 set stacks = ( )
 
 * nMOS bias and V_b
-set stacks = ( $stacks nbias_feed full vdd {$c}.ncas 4.8 )
-set stacks = ( $stacks vb_feed full vdd {$c}.vb 4.8 )
+set stacks = ( $stacks nbias_feed full vdd xtop.xcore.ncas 4.8 )
+set stacks = ( $stacks vb_feed full vdd xtop.xcore.vb 4.8 )
 
 * compressors and the geometric-mean stage
-set stacks = ( $stacks compressor_p full xtop.iin_core {$c}.xsplit.s 4.0 )
-set stacks = ( $stacks compressor_n full {$c}.xsplit.nin {$c}.xsplit.s 4.0 )
-set stacks = ( $stacks geometric_mean full {$c}.xsplit.qa {$c}.xsplit.sa 4.0 )
+set stacks = ( $stacks compressor_p full xtop.iin_core xtop.xcore.xsplit.s 4.0 )
+set stacks = ( $stacks compressor_n full xtop.xcore.xsplit.nin xtop.xcore.xsplit.s 4.0 )
+set stacks = ( $stacks geometric_mean full xtop.xcore.xsplit.qa xtop.xcore.xsplit.sa 4.0 )
 set stacks = ( $stacks geometric_mirror_p full vdd xtop.iin_core 4.3 )
-set stacks = ( $stacks geometric_mirror_n full vdd {$c}.xsplit.nin 4.3 )
+set stacks = ( $stacks geometric_mirror_n full vdd xtop.xcore.xsplit.nin 4.3 )
 
 * input ORAs
 set stacks = ( $stacks ora_gate_p full xtop.iin_core xtop.vinp 8.5 )
-set stacks = ( $stacks ora_gate_n full {$c}.xsplit.nin xtop.vinn 8.5 )
+set stacks = ( $stacks ora_gate_n full xtop.xcore.xsplit.nin xtop.vinn 8.5 )
 set stacks = ( $stacks ora_bias_p full vdd xtop.iin_core 4.8 )
-set stacks = ( $stacks ora_bias_n full vdd {$c}.xsplit.nin 4.8 )
-set stacks = ( $stacks ora_sink_p full {$c}.xsplit.ik vss 4.5 )
-set stacks = ( $stacks ora_sink_n full {$c}.xsplit.nk vss 4.5 )
-set stacks = ( $stacks ora_cascode_p full xtop.vinp {$c}.xsplit.ik 4.5 )
-set stacks = ( $stacks ora_cascode_n full xtop.vinn {$c}.xsplit.nk 4.5 )
+set stacks = ( $stacks ora_bias_n full vdd xtop.xcore.xsplit.nin 4.8 )
+set stacks = ( $stacks ora_sink_p full xtop.xcore.xsplit.ik vss 4.5 )
+set stacks = ( $stacks ora_sink_n full xtop.xcore.xsplit.nk vss 4.5 )
+set stacks = ( $stacks ora_cascode_p full xtop.vinp xtop.xcore.xsplit.ik 4.5 )
+set stacks = ( $stacks ora_cascode_n full xtop.vinn xtop.xcore.xsplit.nk 4.5 )
 
 * GD charging terms and their mirrors; the feedback terms share the band-pass mirrors' output nodes
-set stacks = ( $stacks bp_term_p full {$c}.xbp.qp {$c}.xbp.sp 4.0 )
-set stacks = ( $stacks bp_term_n full {$c}.xbp.qn {$c}.xbp.sn 4.0 )
-set stacks = ( $stacks bp_mirror_p full vdd {$c}.x1p 4.5 )
-set stacks = ( $stacks bp_mirror_n full vdd {$c}.x1n 4.5 )
-set stacks = ( $stacks lp_term_p full {$c}.xlp.qp {$c}.xlp.sp 4.3 )
-set stacks = ( $stacks lp_term_n full {$c}.xlp.qn {$c}.xlp.sn 4.3 )
-set stacks = ( $stacks lp_mirror_p full vdd {$c}.x2p 4.8 )
-set stacks = ( $stacks lp_mirror_n full vdd {$c}.x2n 4.8 )
-set stacks = ( $stacks feedback_term_p full {$c}.xfbp.q {$c}.xfbp.s 4.3 )
-set stacks = ( $stacks feedback_term_n full {$c}.xfbn.q {$c}.xfbn.s 4.3 )
+set stacks = ( $stacks bp_term_p full xtop.xcore.xbp.qp xtop.xcore.xbp.sp 4.0 )
+set stacks = ( $stacks bp_term_n full xtop.xcore.xbp.qn xtop.xcore.xbp.sn 4.0 )
+set stacks = ( $stacks bp_mirror_p full vdd xtop.xcore.x1p 4.5 )
+set stacks = ( $stacks bp_mirror_n full vdd xtop.xcore.x1n 4.5 )
+set stacks = ( $stacks lp_term_p full xtop.xcore.xlp.qp xtop.xcore.xlp.sp 4.3 )
+set stacks = ( $stacks lp_term_n full xtop.xcore.xlp.qn xtop.xcore.xlp.sn 4.3 )
+set stacks = ( $stacks lp_mirror_p full vdd xtop.xcore.x2p 4.8 )
+set stacks = ( $stacks lp_mirror_n full vdd xtop.xcore.x2n 4.8 )
+set stacks = ( $stacks feedback_term_p full xtop.xcore.xfbp.q xtop.xcore.xfbp.s 4.3 )
+set stacks = ( $stacks feedback_term_n full xtop.xcore.xfbn.q xtop.xcore.xfbn.s 4.3 )
 
 * self sinks on x1 and their replica
-set stacks = ( $stacks self_sink_p full {$c}.x1p vss 6.4 )
-set stacks = ( $stacks self_sink_n full {$c}.x1n vss 6.4 )
-set stacks = ( $stacks replica_term full {$c}.xrep.q {$c}.xrep.s 4.0 )
-set stacks = ( $stacks replica_mirror full vdd {$c}.tself 4.0 )
+set stacks = ( $stacks self_sink_p full xtop.xcore.x1p vss 6.4 )
+set stacks = ( $stacks self_sink_n full xtop.xcore.x1n vss 6.4 )
+set stacks = ( $stacks replica_term full xtop.xcore.xrep.q xtop.xcore.xrep.s 4.0 )
+set stacks = ( $stacks replica_mirror full vdd xtop.xcore.tself 4.0 )
 
 * common-mode feedback sinks, two units each
-set stacks = ( $stacks cmfb_term_1p full {$c}.xcm.q1p {$c}.xcm.s 4.0 )
-set stacks = ( $stacks cmfb_term_1n full {$c}.xcm.q1n {$c}.xcm.s 4.0 )
-set stacks = ( $stacks cmfb_term_2p full {$c}.xcm.q2p {$c}.xcm.s 4.3 )
-set stacks = ( $stacks cmfb_term_2n full {$c}.xcm.q2n {$c}.xcm.s 4.3 )
-set stacks = ( $stacks cmfb_mirror_1p full vdd {$c}.xcm.c1p 4.6 )
-set stacks = ( $stacks cmfb_mirror_1n full vdd {$c}.xcm.c1n 4.6 )
-set stacks = ( $stacks cmfb_mirror_2p full vdd {$c}.xcm.c2p 4.9 )
-set stacks = ( $stacks cmfb_mirror_2n full vdd {$c}.xcm.c2n 4.9 )
-set stacks = ( $stacks cmfb_sink_1p full {$c}.xcm.k1p vss 10.5 )
-set stacks = ( $stacks cmfb_sink_1n full {$c}.xcm.k1n vss 10.5 )
-set stacks = ( $stacks cmfb_sink_2p full {$c}.xcm.k2p vss 12.4 )
-set stacks = ( $stacks cmfb_sink_2n full {$c}.xcm.k2n vss 12.4 )
-set stacks = ( $stacks cmfb_cascode_1p full {$c}.x1p {$c}.xcm.k1p 6.8 )
-set stacks = ( $stacks cmfb_cascode_1n full {$c}.x1n {$c}.xcm.k1n 6.8 )
-set stacks = ( $stacks cmfb_cascode_2p full {$c}.x2p {$c}.xcm.k2p 7.8 )
-set stacks = ( $stacks cmfb_cascode_2n full {$c}.x2n {$c}.xcm.k2n 7.8 )
+set stacks = ( $stacks cmfb_term_1p full xtop.xcore.xcm.q1p xtop.xcore.xcm.s 4.0 )
+set stacks = ( $stacks cmfb_term_1n full xtop.xcore.xcm.q1n xtop.xcore.xcm.s 4.0 )
+set stacks = ( $stacks cmfb_term_2p full xtop.xcore.xcm.q2p xtop.xcore.xcm.s 4.3 )
+set stacks = ( $stacks cmfb_term_2n full xtop.xcore.xcm.q2n xtop.xcore.xcm.s 4.3 )
+set stacks = ( $stacks cmfb_mirror_1p full vdd xtop.xcore.xcm.c1p 4.6 )
+set stacks = ( $stacks cmfb_mirror_1n full vdd xtop.xcore.xcm.c1n 4.6 )
+set stacks = ( $stacks cmfb_mirror_2p full vdd xtop.xcore.xcm.c2p 4.9 )
+set stacks = ( $stacks cmfb_mirror_2n full vdd xtop.xcore.xcm.c2n 4.9 )
+set stacks = ( $stacks cmfb_sink_1p full xtop.xcore.xcm.k1p vss 10.5 )
+set stacks = ( $stacks cmfb_sink_1n full xtop.xcore.xcm.k1n vss 10.5 )
+set stacks = ( $stacks cmfb_sink_2p full xtop.xcore.xcm.k2p vss 12.4 )
+set stacks = ( $stacks cmfb_sink_2n full xtop.xcore.xcm.k2n vss 12.4 )
+set stacks = ( $stacks cmfb_cascode_1p full xtop.xcore.x1p xtop.xcore.xcm.k1p 6.8 )
+set stacks = ( $stacks cmfb_cascode_1n full xtop.xcore.x1n xtop.xcore.xcm.k1n 6.8 )
+set stacks = ( $stacks cmfb_cascode_2p full xtop.xcore.x2p xtop.xcore.xcm.k2p 7.8 )
+set stacks = ( $stacks cmfb_cascode_2n full xtop.xcore.x2n xtop.xcore.xcm.k2n 7.8 )
 
 * expanders, outputs and the taps into R_LP
-set stacks = ( $stacks expander_bp_p full {$c}.xebp.qp {$c}.xebp.s 4.0 )
-set stacks = ( $stacks expander_bp_n full {$c}.xebp.qn {$c}.xebp.s 4.0 )
+set stacks = ( $stacks expander_bp_p full xtop.xcore.xebp.qp xtop.xcore.xebp.s 4.0 )
+set stacks = ( $stacks expander_bp_n full xtop.xcore.xebp.qn xtop.xcore.xebp.s 4.0 )
 set stacks = ( $stacks bp_output_source full vdd ibp 4.0 )
-set stacks = ( $stacks bp_output_mirror full vdd {$c}.bpn 4.0 )
-set stacks = ( $stacks bp_output_sink full {$c}.bpk vss 9.3 )
-set stacks = ( $stacks bp_output_cascode full ibp {$c}.bpk 6.3 )
-set stacks = ( $stacks expander_lp_p full {$c}.xelp.qp {$c}.xelp.s 4.0 )
-set stacks = ( $stacks expander_lp_n full {$c}.xelp.qn {$c}.xelp.s 4.0 )
+set stacks = ( $stacks bp_output_mirror full vdd xtop.xcore.bpn 4.0 )
+set stacks = ( $stacks bp_output_sink full xtop.xcore.bpk vss 9.3 )
+set stacks = ( $stacks bp_output_cascode full ibp xtop.xcore.bpk 6.3 )
+set stacks = ( $stacks expander_lp_p full xtop.xcore.xelp.qp xtop.xcore.xelp.s 4.0 )
+set stacks = ( $stacks expander_lp_n full xtop.xcore.xelp.qn xtop.xcore.xelp.s 4.0 )
 set stacks = ( $stacks lp_output_p full vdd xtop.vlpp 4.3 )
 set stacks = ( $stacks lp_output_n full vdd xtop.vlpn 4.3 )
 
@@ -189,11 +188,11 @@ set fvfs = ( $fvfs xelp.xhold xelp.s 0 4.8 4.6 14.7 )
 set field = 0
 foreach word $fvfs
   if $field = 0
-    set fvf = {$c}.$word
+    set fvf = xtop.xcore.$word
     set fvf_name = $word
   end
   if $field = 1
-    set fvf_source = {$c}.$word
+    set fvf_source = xtop.xcore.$word
   end
   if $field = 2
     if $word = 1
