@@ -245,3 +245,29 @@ Notch at the corner dummies
    In the first MIM array the two TopMetal1 stubs that tie each corner dummy to the vss ring left a
    1.05 um notch against the ring, which the kit's deck reports as TM1.b (8 errors). The corner is
    now filled in TopMetal1.
+
+Bent resistors drawn thirteen times short
+   The first drawing took the rppd's l as its whole length and drew R_LP as a straight 58.7 um bar.
+   LVS read the schematic's R_LP as 789 um (l is one segment of a device with b bends), and the
+   bias resistor as 2473 um against 205 um. Each bent resistor is now drawn as straight segments of
+   about 62 um in series, whose sum lies between the model's effective length and the length the LVS
+   deck reads, within 1% of each. R_LP's two sides alternate segment by segment.
+
+Long tracks to a spine field
+   The first wiring put every Metal4 spine in a field at the left edge, so each net's Metal3 tracks
+   ran up to 300 um from its devices to its spine. The dominant nodes of the cascoded followers took
+   220 to 330 fF of wiring against their 125 fF capacitor, and the low-pass lag of the ac bench at
+   typical moved from -175 ns (schematic) to +77 ns (extraction). Each spine now stands on the free
+   column nearest the middle of its net's terminals, which cut those nodes to 106 to 212 fF and the
+   lag to -130 ns.
+
+Second operating point with the CMFB's follower saturated (open)
+   On the extraction, two of eight mismatch samples of the ac bench at typical gave a response
+   peaking near 540 kHz at most codes. Their DC operating point had every integrator node at 0.70 V
+   and R_LP at 1.19 V. The CMFB's source follower had run out of shunt current (its drain at vdd, its
+   tune device off, its source at 0.55 V), so the CMFB could not pull the nodes down against the
+   charge mirrors, which the high nodes drive hard. A supply-ramp transient of the same sample comes
+   up in the normal state, so the circuit has two states and the DC solution took the wrong one. In
+   a scratch copy of that sample's extraction, four shunt units in the CMFB's follower in place of
+   one removed the second state: the DC solution went to the normal state even from a node set at
+   the latched values.
