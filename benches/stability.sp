@@ -1,9 +1,8 @@
-filter_core loop stability, splitter loops and common-mode feedback
+filter_core loop stability, splitter loops, follower holds and common-mode feedback
 .include ../cells/filter_core.spice
 .include ../cells/tune_dac.spice
 .include cells/input_switch.spice
 .option method=gear reltol=1e-4 trtol=1
-.param vdd=1.2
 
 * supply and bench sources
 Vdd vdd 0 dc {vdd}
@@ -31,7 +30,7 @@ Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun i
 * input, Norton source of 10 Mohm || 2 pF behind the input switch. The switch is closed after done
 * and open during the calibration, when the tone's edge filter hangs on iin instead. The loop levels
 * go straight into the core's input node, so that they reach it in both states.
-Iin 0 pin dc 0 sin(0 0 42k 0 0 0)
+Iin 0 pin dc 0
 Rin pin 0 10meg
 Cin pin 0 2p
 Xswitch pin iin cal_en vdd 0 input_switch
@@ -49,9 +48,30 @@ Iinjp 0 vinp dc 0 ac 0
 Vinjn oran vinn dc 0 ac 0
 Iinjn 0 vinn dc 0 ac 0
 
-* common-mode steps into both low-pass capacitor nodes
-Icmp 0 xdut.x2p pwl(0 0 1 0)
-Icmn 0 xdut.x2n pwl(0 0 1 0)
+* Inner loops are reached only by current injection into named nodes and read at named nodes, so
+* that the same deck serves the drawn core. Each injection is 0 A at DC.
+Ih1 0 xdut.xbp.sp dc 0 ac 0
+Ih2 0 xdut.xbp.sn dc 0 ac 0
+Ih3 0 xdut.xlp.sp dc 0 ac 0
+Ih4 0 xdut.xlp.sn dc 0 ac 0
+Ih5 0 xdut.xfbp.s dc 0 ac 0
+Ih6 0 xdut.xfbn.s dc 0 ac 0
+Ih7 0 xdut.xrep.s dc 0 ac 0
+Ih8 0 xdut.xcm.s dc 0 ac 0
+Eh1 g1 0 xdut.xbp.xholdp.g 0 1
+Eh2 g2 0 xdut.xbp.xholdn.g 0 1
+Eh3 g3 0 xdut.xlp.xholdp.g 0 1
+Eh4 g4 0 xdut.xlp.xholdn.g 0 1
+Eh5 g5 0 xdut.xfbp.xhold.g 0 1
+Eh6 g6 0 xdut.xfbn.xhold.g 0 1
+Eh7 g7 0 xdut.xrep.xhold.g 0 1
+Eh8 g8 0 xdut.xcm.xhold.g 0 1
+Icmp1 0 xdut.x1p dc 0 ac 0
+Icmn1 0 xdut.x1n dc 0 ac 0
+Icmp2 0 xdut.x2p dc 0 ac 0
+Icmn2 0 xdut.x2n dc 0 ac 0
+Ecm1 cm1 0 vol='(v(xdut.x1p) + v(xdut.x1n))/2'
+Ecm2 cm2 0 vol='(v(xdut.x2p) + v(xdut.x2n))/2'
 
 .control
 set num_threads=1
@@ -89,53 +109,77 @@ foreach state 0 1
 end
 alter vcal dc = 0
 
-* Common-mode feedback: 5 nA steps into both low-pass capacitors, at rest and at the x2 and x1
-* extremes of a settled 2 uA tone at 42 kHz (9 and 9.25 periods). The tone run without the step is
-* subtracted, and the overshoot of the common-mode voltage gives zeta and so the phase margin of
-* the equivalent second-order loop. A response without overshoot is reported at zeta = 1.
-foreach point 0 214.286u 220.238u
-  if $point = 0
-    alter @iin[sin] = [ 0 0 42k 0 0 0 ]
-    let time = 20u
-  else
-    alter @iin[sin] = [ 0 2u 42k 0 0 0 ]
-    let time = $point
+* Follower holds (fvf_cas) by their closed-loop response at the same frozen points. A current into
+* the held node s is read at the shunt's gate g, which drives the loop's only return into s, so
+* v(g)/i = T/(1 + T)/g_m. Scaled to 1 at 10 kHz, where T is above 100, it gives T = H/(1 - H). The
+* figure is the lower of that loop's margin and the bound 2 asin(1/(2 M)) from the peak M of H,
+* which no loop with that peak can beat. Against a broken loop at typical it read 0.1 deg above
+* to 0.4 deg below.
+foreach state 0 1
+  let vcal = $state * vhigh
+  alter vcal dc = $&vcal
+  foreach level 0 2u -2u
+    alter ilevel dc = $level
+    foreach k 1 2 3 4 5 6 7 8
+      alter ih$k ac = 1
+      ac dec 40 1k 1g
+      alter ih$k ac = 0
+      let hm = mag(v(g$k))
+      meas ac hlow find hm at=10k
+      let hn = v(g$k) / hlow
+      let te = hn / (1 - hn)
+      let tm = mag(te)
+      meas ac fu when tm=1 fall=1 from=10k
+      let tph = cph(te)
+      meas ac phu find tph at=fu
+      let pm = 180 + phu * 180 / pi
+      let pm = pm - 360 * floor((pm + 180) / 360)
+      let hnm = mag(hn)
+      meas ac peak max hnm from=10k to=1g
+      let x = 1 / (2 * peak)
+      let pmb = 2 * atan(x / sqrt(1 - x^2)) * 180 / pi
+      let pm = pm - (pm gt pmb) * (pm - pmb)
+      echo "* follower hold $k at i_in = $level, cal_en $state, unity gain at $&fu Hz, peak $&peak"
+      echo "phase_margin_deg = $&pm"
+    end
   end
-  set tstep = $&time
-  let time = $tstep + 10n
-  set trise = $&time
-  let time = $tstep - 2u
-  set tfrom = $&time
-  let time = $tstep - 1u
-  set tbase = $&time
-  let time = $tstep + 8u
-  set tlate = $&time
-  let time = $tstep + 10u
-  set tstop = $&time
-
-  alter @icmp[pwl] = [ 0 0 1 0 ]
-  alter @icmn[pwl] = [ 0 0 1 0 ]
-  tran 20n $tstop $tfrom 100n
-  let cm = v(xdut.x2p) + v(xdut.x2n)
-  linearize cm
-  set refplot = $curplot
-  alter @icmp[pwl] = [ 0 0 $tstep 0 $trise 5n ]
-  alter @icmn[pwl] = [ 0 0 $tstep 0 $trise 5n ]
-  tran 20n $tstop $tfrom 100n
-  let cm = v(xdut.x2p) + v(xdut.x2n)
-  linearize cm
-  let d = cm - {$refplot}.cm
-  meas tran base avg d from=$tfrom to=$tbase
-  meas tran final avg d from=$tlate to=$tstop
-  meas tran peak max d from=$tstep to=$tstop
-  let over = (peak - final) / (final - base)
-  let over = over + (over lt 1e-6) * (1e-6 - over)
-  let lnm = ln(over)
-  let zeta = -lnm / sqrt(pi^2 + lnm^2)
-  let zeta = zeta - (zeta gt 1) * (zeta - 1)
-  let pm = atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2)) * 180 / pi
-  echo "* common-mode feedback, step at $tstep s, overshoot $&over, zeta $&zeta"
-  echo "phase_margin_deg = $&pm"
+  alter ilevel dc = 0
 end
+alter vcal dc = 0
+
+* Common-mode feedback by the admittance of each integrator's capacitor node to a common-mode
+* current, at the same points. The loop closes around the capacitor, so T = Y/(j w C) - 1, with C
+* read from Y at 20 MHz where the sinks and terms have no gain left. T holds the GD self terms as
+* well, which share the node and cannot be split from the sinks without a break.
+foreach level 0 2u -2u
+  alter ilevel dc = $level
+  foreach node 1 2
+    alter icmp$node ac = 1
+    alter icmn$node ac = 1
+    ac dec 40 1k 100meg
+    alter icmp$node ac = 0
+    alter icmn$node ac = 0
+    let y = 1 / v(cm$node)
+    let w = 2 * pi * real(frequency)
+    let cw = imag(y) / w
+    meas ac cnode find cw at=20meg
+    let s = j(w) * cnode / y
+    let te = 1 / s - 1
+    let tm = mag(te)
+    meas ac fu when tm=1 fall=1
+    let tph = cph(te)
+    meas ac phu find tph at=fu
+    let pm = 180 + phu * 180 / pi
+    let pm = pm - 360 * floor((pm + 180) / 360)
+    let sm = mag(s)
+    meas ac peak max sm from=1k to=100meg
+    let x = 1 / (2 * peak)
+    let pmb = 2 * atan(x / sqrt(1 - x^2)) * 180 / pi
+    let pm = pm - (pm gt pmb) * (pm - pmb)
+    echo "* common-mode feedback on x$node at i_in = $level, C $&cnode F, unity gain at $&fu Hz, peak of 1/(1 + T) $&peak"
+    echo "phase_margin_deg = $&pm"
+  end
+end
+alter ilevel dc = 0
 .endc
 .end

@@ -88,7 +88,13 @@ No operating point at +2 uA at slow_cold (open)
    Once the expanders had their fast followers, the stability bench's operating point at a DC input of
    +2 uA after done no longer converged at slow_cold (gmin and source stepping failed), so the two
    splitter-loop figures of that condition are missing. The calibrate, IMD and AC runs at slow_cold
-   converge. Not traced yet; the expander followers' feeds have about 0.15 V of V_SD there.
+   converge. At the corner's own 1.08 V the first operating point (0 uA, after done) fails in the
+   same way and ngspice falls back to a transient one, which reads 176 and 135 degrees on the
+   splitter, so those figures are not trusted; later conditions start from the previous solution
+   and converge. In a closed-core scratch run at slow_cold the CMFB hold's feed sits 66 and 67 mV below its
+   saturation at +2 and -2 uA, 2 mV above it at rest. With the faster hold (below) every operating
+   point of the bench converges at slow_cold and 1.08 V, and the splitter reads 91.4 and 91.5 degrees
+   at +2 uA after done. The failing device was not traced, so a weak state may remain.
 
 Splitter oscillation under the tone
    In the first whole-circuit calibration the splitter oscillated near 1.2 MHz through every - state,
@@ -123,16 +129,49 @@ Floating tone filter after done
    error and ngspice fell back to a transient one, so every input level of the stability bench gave
    the same loop figures. A park device now holds the filter at vss after done.
 
-CMFB margin at the tone's extremes read from drift (open)
+CMFB margin at the tone's extremes read from drift
    Run at trtol = 1, the stability bench's CMFB figure at the x2 extreme of a settled 2 uA tone fell
    to 34.7 to 37.5 degrees with the old splitter and to -67.5 (typical) and -40.2 degrees (fast_hot)
    on the revised core. Scratch runs of the same 5 nA step show no ringing. At the extreme the heavy
    node has almost no common-mode restoring force, so it drifts, and the tone moves the operating
    point through zero inside the bench's window; the overshoot formula then divides by a final value
-   near zero. Loop gains injected at frozen DC points (0 and +-2 uA) show the CMFB loop below unity
-   gain at every corner and level (at least 3.1 dB of gain margin), and the loop that does lose
-   phase is each integrator's starved-node hold loop through its ``fvf_cas``: 45.1 to 50.2 degrees at
-   typical and fast_hot, 74 degrees at slow_cold. The bench method and the hold's margin are open.
+   near zero. The step was dropped. Every inner loop is now read in AC at frozen operating points
+   (0 and +-2 uA of DC input, after done and while calibrating), from a current injected into a
+   named node and node voltages only, so the deck will also serve the drawn core. A follower hold is
+   read at the shunt's gate for a current into its held node, which gives T/(1 + T) up to the
+   shunt's g_m, and the figure is the lower of the margin of T = H/(1 - H) and the bound
+   2 asin(1/(2 M)) from the response's peak M. On the low-pass p hold at typical, against Middlebrook's
+   injection across a break at the shunt's gate in a scratch deck, it read 49.6, 41.5 and 23.2
+   degrees where the broken loop gave 49.7, 41.4 and 23.6 (0, +2 and -2 uA). The CMFB is read as
+   the capacitor node's own return ratio, T = Y/(j w C) - 1, with C taken from Y at 20 MHz. It holds
+   the GD self terms, which share the node. At rest it gives 51.8 (x1) and 53.4 degrees (x2) at
+   typical, but at +-2 uA on x2 it crosses near 34 kHz at 31 degrees, where the common-mode injection
+   also drives the differential state (ten times the common mode near 200 kHz). That reading is not
+   yet separated from the filter's own loop and stays open.
+
+Stability bench at 1.2 V at every corner
+   The stability deck set ``.param vdd=1.2`` after the corner's own line, so ngspice ran every corner
+   at 1.2 V. The line is gone, and the slow_cold and fast_hot runs now use 1.08 and 1.32 V. The
+   startup and lp_offset decks carry the same line.
+
+Follower hold margin at full scale (open)
+   With the new method the integrators' ``fvf_cas`` holds read 23.2 to 49.9 degrees at typical,
+   40.0 to 60 at slow_cold and 23.1 to 54.8 at fast_hot, worst on the low-pass holds at +-2 uA, and
+   the broken loop confirms 23.6 degrees at typical. The loop has three poles within a factor of two
+   of its 1.6 MHz crossover (the cascode's source, the 0.5/30 level shift's output at g, and s), and at
+   full scale a fourth term: a current at s moves the output devices' current, which charges the
+   integrating capacitor and so moves the tune device's gate. That path adds a zero near
+   g_m,out / C, about 0.9 MHz at 5 uA, below the crossover. Doubling the dominant capacitor alone gave
+   58.2, 53.1 and 24.4 degrees (0, +2, -2 uA, broken loop, typical), a 100 kohm lead resistor made it
+   worse (36.5 at rest), and a 0.5/4 level shift at three times the current gave 65.2, 55.9 and 38.0
+   but lost 104 mV of cascode room at fast_hot. The hold now has a 0.5/10 level shift on six bias
+   units, which keeps the 0.5/30's V_GS at three times its g_m, and 0.25 pF: 64.1, 55.8 and
+   35.6 degrees on the same loop, with the feed and cascode room as before. On the bench the holds
+   now read 32.8 to 59.9 degrees at typical (low-pass holds at +-2 uA) and 54.5 to 60 at slow_cold.
+   Q reads 1.025, 0.991 and 1.069 (1.012, 0.980 and 1.054 before), the low-pass lag -100.9, -189.5
+   and -67.3 ns, IMD 0.73% at typical, start-up 42.1 us at typical, and the headroom bench's least
+   margin -136.0 mV at slow_cold (-138.1 before). The full-scale case needs
+   a crossover well above the output devices' zero, with the cascode and shunt poles beyond it.
 
 Headroom on the revised core (open)
    The headroom bench, rewritten as a list of stacks judged on node voltages with each device's own
