@@ -167,10 +167,13 @@ Follower hold margin at full scale (open)
    but lost 104 mV of cascode room at fast_hot. The hold now has a 0.5/10 level shift on six bias
    units, which keeps the 0.5/30's V_GS at three times its g_m, and 0.25 pF: 64.1, 55.8 and
    35.6 degrees on the same loop, with the feed and cascode room as before. On the bench the holds
-   now read 32.8 to 59.9 degrees at typical (low-pass holds at +-2 uA) and 54.5 to 60 at slow_cold.
+   now read 32.8 to 59.9 degrees at typical (low-pass holds at +-2 uA), 54.5 to 60 at slow_cold and
+   33.8 to 59.9 at fast_hot.
    Q reads 1.025, 0.991 and 1.069 (1.012, 0.980 and 1.054 before), the low-pass lag -100.9, -189.5
    and -67.3 ns, IMD 0.73% at typical, start-up 42.1 us at typical, and the headroom bench's least
-   margin -136.0 mV at slow_cold (-138.1 before). The full-scale case needs
+   margin -136.0 mV at slow_cold (-138.1 before). The typical calibration ends at 42.13 kHz (code 23)
+   with 0.81% decision offset and 173.3 ns detection lag, and the power after done rises from 39.6 to
+   47.6 uW with the four added bias units in each of the eight holds. The full-scale case needs
    a crossover well above the output devices' zero, with the cascode and shunt poles beyond it.
 
 Headroom on the revised core (open)
