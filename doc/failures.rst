@@ -171,7 +171,7 @@ Follower hold margin at full scale (open)
    33.8 to 59.9 at fast_hot.
    Q reads 1.025, 0.991 and 1.069 (1.012, 0.980 and 1.054 before), the low-pass lag -100.9, -189.5
    and -67.3 ns, IMD 0.73% at typical, start-up 42.1 us at typical, and the headroom bench's least
-   margin -136.0 mV at slow_cold (-138.1 before). The typical calibration ends at 42.13 kHz (code 23)
+   margin -136.0 mV at slow_cold (-138.1 before). The typical calibration ends at 42.13 kHz (code 22)
    with 0.81% decision offset and 173.3 ns detection lag, and the power after done rises from 39.6 to
    47.6 uW with the four added bias units in each of the eight holds. The full-scale case needs
    a crossover well above the output devices' zero, with the cascode and shunt poles beyond it.
