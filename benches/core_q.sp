@@ -1,7 +1,6 @@
 filter_core alone, band-pass Q at a fixed tuning current
 .include ../cells/filter_core.spice
 .option method=gear reltol=1e-4
-.param vdd=1.2
 
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}

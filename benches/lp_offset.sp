@@ -1,7 +1,6 @@
 aarlogtune low-pass offset under the calibration tone
 .include cells/aarlogtune.spice
 .option method=gear reltol=1e-4 trtol=1
-.param vdd=1.2
 .param tclk={1/252k}
 
 * supply, bias reference and the parked sensor

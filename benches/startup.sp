@@ -2,7 +2,6 @@ filter_core start-up from a supply ramp
 .include ../cells/filter_core.spice
 .include ../cells/tune_dac.spice
 .option method=gear reltol=1e-4 trtol=1
-.param vdd=1.2
 
 * supply and bench sources
 Vdd vdd 0 pwl(0 0 1u 0 11u {vdd})
