@@ -57,6 +57,8 @@ Rtemp tsense vss 1meg
 set num_threads=1
 set cmp = xtop.xcmp
 
+* The core's inner nets carry the names of its extraction, where x1/n becomes x1_n.
+
 * Conditions, one a line: name, group, code, sensor frequency, sensor amplitude, cal_en, test tone,
 * settling time. Each is judged over one period of 42 or 30 kHz after its settling time, and the period
 * before it is printed as a check that the stacks have settled. Under the tone the comparator decides
@@ -103,67 +105,67 @@ set stacks = ( $stacks nbias_feed full vdd xtop.xcore.ncas 4.8 )
 set stacks = ( $stacks vb_feed full vdd xtop.xcore.vb 4.8 )
 
 * compressors and the geometric-mean stage
-set stacks = ( $stacks compressor_p full xtop.iin_core xtop.xcore.xsplit.s 4.0 )
-set stacks = ( $stacks compressor_n full xtop.xcore.xsplit.nin xtop.xcore.xsplit.s 4.0 )
-set stacks = ( $stacks geometric_mean full xtop.xcore.xsplit.qa xtop.xcore.xsplit.sa 4.0 )
+set stacks = ( $stacks compressor_p full xtop.iin_core xtop.xcore.xsplit_s 4.0 )
+set stacks = ( $stacks compressor_n full xtop.xcore.xsplit_nin xtop.xcore.xsplit_s 4.0 )
+set stacks = ( $stacks geometric_mean full xtop.xcore.xsplit_qa xtop.xcore.xsplit_sa 4.0 )
 set stacks = ( $stacks geometric_mirror_p full vdd xtop.iin_core 4.3 )
-set stacks = ( $stacks geometric_mirror_n full vdd xtop.xcore.xsplit.nin 4.3 )
+set stacks = ( $stacks geometric_mirror_n full vdd xtop.xcore.xsplit_nin 4.3 )
 
 * input ORAs
 set stacks = ( $stacks ora_gate_p full xtop.iin_core xtop.vinp 8.5 )
-set stacks = ( $stacks ora_gate_n full xtop.xcore.xsplit.nin xtop.vinn 8.5 )
+set stacks = ( $stacks ora_gate_n full xtop.xcore.xsplit_nin xtop.vinn 8.5 )
 set stacks = ( $stacks ora_bias_p full vdd xtop.iin_core 4.8 )
-set stacks = ( $stacks ora_bias_n full vdd xtop.xcore.xsplit.nin 4.8 )
-set stacks = ( $stacks ora_sink_p full xtop.xcore.xsplit.ik vss 4.5 )
-set stacks = ( $stacks ora_sink_n full xtop.xcore.xsplit.nk vss 4.5 )
-set stacks = ( $stacks ora_cascode_p full xtop.vinp xtop.xcore.xsplit.ik 4.5 )
-set stacks = ( $stacks ora_cascode_n full xtop.vinn xtop.xcore.xsplit.nk 4.5 )
+set stacks = ( $stacks ora_bias_n full vdd xtop.xcore.xsplit_nin 4.8 )
+set stacks = ( $stacks ora_sink_p full xtop.xcore.xsplit_ik vss 4.5 )
+set stacks = ( $stacks ora_sink_n full xtop.xcore.xsplit_nk vss 4.5 )
+set stacks = ( $stacks ora_cascode_p full xtop.vinp xtop.xcore.xsplit_ik 4.5 )
+set stacks = ( $stacks ora_cascode_n full xtop.vinn xtop.xcore.xsplit_nk 4.5 )
 
 * GD charging terms and their mirrors; the feedback terms share the band-pass mirrors' output nodes
-set stacks = ( $stacks bp_term_p full xtop.xcore.xbp.qp xtop.xcore.xbp.sp 4.0 )
-set stacks = ( $stacks bp_term_n full xtop.xcore.xbp.qn xtop.xcore.xbp.sn 4.0 )
+set stacks = ( $stacks bp_term_p full xtop.xcore.xbp_qp xtop.xcore.xbp_sp 4.0 )
+set stacks = ( $stacks bp_term_n full xtop.xcore.xbp_qn xtop.xcore.xbp_sn 4.0 )
 set stacks = ( $stacks bp_mirror_p full vdd xtop.xcore.x1p 4.5 )
 set stacks = ( $stacks bp_mirror_n full vdd xtop.xcore.x1n 4.5 )
-set stacks = ( $stacks lp_term_p full xtop.xcore.xlp.qp xtop.xcore.xlp.sp 4.3 )
-set stacks = ( $stacks lp_term_n full xtop.xcore.xlp.qn xtop.xcore.xlp.sn 4.3 )
+set stacks = ( $stacks lp_term_p full xtop.xcore.xlp_qp xtop.xcore.xlp_sp 4.3 )
+set stacks = ( $stacks lp_term_n full xtop.xcore.xlp_qn xtop.xcore.xlp_sn 4.3 )
 set stacks = ( $stacks lp_mirror_p full vdd xtop.xcore.x2p 4.8 )
 set stacks = ( $stacks lp_mirror_n full vdd xtop.xcore.x2n 4.8 )
-set stacks = ( $stacks feedback_term_p full xtop.xcore.xfbp.q xtop.xcore.xfbp.s 4.3 )
-set stacks = ( $stacks feedback_term_n full xtop.xcore.xfbn.q xtop.xcore.xfbn.s 4.3 )
+set stacks = ( $stacks feedback_term_p full xtop.xcore.xfbp_q xtop.xcore.xfbp_s 4.3 )
+set stacks = ( $stacks feedback_term_n full xtop.xcore.xfbn_q xtop.xcore.xfbn_s 4.3 )
 
 * self sinks on x1 and their replica
 set stacks = ( $stacks self_sink_p full xtop.xcore.x1p vss 6.4 )
 set stacks = ( $stacks self_sink_n full xtop.xcore.x1n vss 6.4 )
-set stacks = ( $stacks replica_term full xtop.xcore.xrep.q xtop.xcore.xrep.s 4.0 )
+set stacks = ( $stacks replica_term full xtop.xcore.xrep_q xtop.xcore.xrep_s 4.0 )
 set stacks = ( $stacks replica_mirror full vdd xtop.xcore.tself 4.0 )
 
 * common-mode feedback sinks, two units each
-set stacks = ( $stacks cmfb_term_1p full xtop.xcore.xcm.q1p xtop.xcore.xcm.s 4.0 )
-set stacks = ( $stacks cmfb_term_1n full xtop.xcore.xcm.q1n xtop.xcore.xcm.s 4.0 )
-set stacks = ( $stacks cmfb_term_2p full xtop.xcore.xcm.q2p xtop.xcore.xcm.s 4.3 )
-set stacks = ( $stacks cmfb_term_2n full xtop.xcore.xcm.q2n xtop.xcore.xcm.s 4.3 )
-set stacks = ( $stacks cmfb_mirror_1p full vdd xtop.xcore.xcm.c1p 4.6 )
-set stacks = ( $stacks cmfb_mirror_1n full vdd xtop.xcore.xcm.c1n 4.6 )
-set stacks = ( $stacks cmfb_mirror_2p full vdd xtop.xcore.xcm.c2p 4.9 )
-set stacks = ( $stacks cmfb_mirror_2n full vdd xtop.xcore.xcm.c2n 4.9 )
-set stacks = ( $stacks cmfb_sink_1p full xtop.xcore.xcm.k1p vss 10.5 )
-set stacks = ( $stacks cmfb_sink_1n full xtop.xcore.xcm.k1n vss 10.5 )
-set stacks = ( $stacks cmfb_sink_2p full xtop.xcore.xcm.k2p vss 12.4 )
-set stacks = ( $stacks cmfb_sink_2n full xtop.xcore.xcm.k2n vss 12.4 )
-set stacks = ( $stacks cmfb_cascode_1p full xtop.xcore.x1p xtop.xcore.xcm.k1p 6.8 )
-set stacks = ( $stacks cmfb_cascode_1n full xtop.xcore.x1n xtop.xcore.xcm.k1n 6.8 )
-set stacks = ( $stacks cmfb_cascode_2p full xtop.xcore.x2p xtop.xcore.xcm.k2p 7.8 )
-set stacks = ( $stacks cmfb_cascode_2n full xtop.xcore.x2n xtop.xcore.xcm.k2n 7.8 )
+set stacks = ( $stacks cmfb_term_1p full xtop.xcore.xcm_q1p xtop.xcore.xcm_s 4.0 )
+set stacks = ( $stacks cmfb_term_1n full xtop.xcore.xcm_q1n xtop.xcore.xcm_s 4.0 )
+set stacks = ( $stacks cmfb_term_2p full xtop.xcore.xcm_q2p xtop.xcore.xcm_s 4.3 )
+set stacks = ( $stacks cmfb_term_2n full xtop.xcore.xcm_q2n xtop.xcore.xcm_s 4.3 )
+set stacks = ( $stacks cmfb_mirror_1p full vdd xtop.xcore.xcm_c1p 4.6 )
+set stacks = ( $stacks cmfb_mirror_1n full vdd xtop.xcore.xcm_c1n 4.6 )
+set stacks = ( $stacks cmfb_mirror_2p full vdd xtop.xcore.xcm_c2p 4.9 )
+set stacks = ( $stacks cmfb_mirror_2n full vdd xtop.xcore.xcm_c2n 4.9 )
+set stacks = ( $stacks cmfb_sink_1p full xtop.xcore.xcm_k1p vss 10.5 )
+set stacks = ( $stacks cmfb_sink_1n full xtop.xcore.xcm_k1n vss 10.5 )
+set stacks = ( $stacks cmfb_sink_2p full xtop.xcore.xcm_k2p vss 12.4 )
+set stacks = ( $stacks cmfb_sink_2n full xtop.xcore.xcm_k2n vss 12.4 )
+set stacks = ( $stacks cmfb_cascode_1p full xtop.xcore.x1p xtop.xcore.xcm_k1p 6.8 )
+set stacks = ( $stacks cmfb_cascode_1n full xtop.xcore.x1n xtop.xcore.xcm_k1n 6.8 )
+set stacks = ( $stacks cmfb_cascode_2p full xtop.xcore.x2p xtop.xcore.xcm_k2p 7.8 )
+set stacks = ( $stacks cmfb_cascode_2n full xtop.xcore.x2n xtop.xcore.xcm_k2n 7.8 )
 
 * expanders, outputs and the taps into R_LP
-set stacks = ( $stacks expander_bp_p full xtop.xcore.xebp.qp xtop.xcore.xebp.s 4.0 )
-set stacks = ( $stacks expander_bp_n full xtop.xcore.xebp.qn xtop.xcore.xebp.s 4.0 )
+set stacks = ( $stacks expander_bp_p full xtop.xcore.xebp_qp xtop.xcore.xebp_s 4.0 )
+set stacks = ( $stacks expander_bp_n full xtop.xcore.xebp_qn xtop.xcore.xebp_s 4.0 )
 set stacks = ( $stacks bp_output_source full vdd ibp 4.0 )
 set stacks = ( $stacks bp_output_mirror full vdd xtop.xcore.bpn 4.0 )
 set stacks = ( $stacks bp_output_sink full xtop.xcore.bpk vss 9.3 )
 set stacks = ( $stacks bp_output_cascode full ibp xtop.xcore.bpk 6.3 )
-set stacks = ( $stacks expander_lp_p full xtop.xcore.xelp.qp xtop.xcore.xelp.s 4.0 )
-set stacks = ( $stacks expander_lp_n full xtop.xcore.xelp.qn xtop.xcore.xelp.s 4.0 )
+set stacks = ( $stacks expander_lp_p full xtop.xcore.xelp_qp xtop.xcore.xelp_s 4.0 )
+set stacks = ( $stacks expander_lp_n full xtop.xcore.xelp_qn xtop.xcore.xelp_s 4.0 )
 set stacks = ( $stacks lp_output_p full vdd xtop.vlpp 4.3 )
 set stacks = ( $stacks lp_output_n full vdd xtop.vlpn 4.3 )
 
@@ -173,18 +175,18 @@ set stacks = ( $stacks lp_output_n full vdd xtop.vlpn 4.3 )
 * shift. The tune devices and cascodes run at I_ref or I_tun, in weak inversion. The expanders' fast
 * followers have eight tune units and six bias units, so their 0.5/10 level shift carries 1.2 uA (IC 34).
 set fvfs = ( )
-set fvfs = ( $fvfs xsplit.xhold xsplit.s 0 4.8 4.8 8.7 )
-set fvfs = ( $fvfs xsplit.xgeo xsplit.sa 0 4.8 4.6 7.7 )
-set fvfs = ( $fvfs xbp.xholdp xbp.sp 1 5.2 7.6 15.8 )
-set fvfs = ( $fvfs xbp.xholdn xbp.sn 1 5.2 7.6 15.8 )
-set fvfs = ( $fvfs xlp.xholdp xlp.sp 1 5.2 9.7 15.8 )
-set fvfs = ( $fvfs xlp.xholdn xlp.sn 1 5.2 9.7 15.8 )
-set fvfs = ( $fvfs xfbp.xhold xfbp.s 1 5.2 8.2 15.8 )
-set fvfs = ( $fvfs xfbn.xhold xfbn.s 1 5.2 8.2 15.8 )
-set fvfs = ( $fvfs xcm.xhold xcm.s 1 5.2 11.3 15.8 )
-set fvfs = ( $fvfs xrep.xhold xrep.s 1 5.2 5.8 15.8 )
-set fvfs = ( $fvfs xebp.xhold xebp.s 0 4.8 4.5 14.7 )
-set fvfs = ( $fvfs xelp.xhold xelp.s 0 4.8 4.6 14.7 )
+set fvfs = ( $fvfs xsplit_xhold xsplit_s 0 4.8 4.8 8.7 )
+set fvfs = ( $fvfs xsplit_xgeo xsplit_sa 0 4.8 4.6 7.7 )
+set fvfs = ( $fvfs xbp_xholdp xbp_sp 1 5.2 7.6 15.8 )
+set fvfs = ( $fvfs xbp_xholdn xbp_sn 1 5.2 7.6 15.8 )
+set fvfs = ( $fvfs xlp_xholdp xlp_sp 1 5.2 9.7 15.8 )
+set fvfs = ( $fvfs xlp_xholdn xlp_sn 1 5.2 9.7 15.8 )
+set fvfs = ( $fvfs xfbp_xhold xfbp_s 1 5.2 8.2 15.8 )
+set fvfs = ( $fvfs xfbn_xhold xfbn_s 1 5.2 8.2 15.8 )
+set fvfs = ( $fvfs xcm_xhold xcm_s 1 5.2 11.3 15.8 )
+set fvfs = ( $fvfs xrep_xhold xrep_s 1 5.2 5.8 15.8 )
+set fvfs = ( $fvfs xebp_xhold xebp_s 0 4.8 4.5 14.7 )
+set fvfs = ( $fvfs xelp_xhold xelp_s 0 4.8 4.6 14.7 )
 set field = 0
 foreach word $fvfs
   if $field = 0
@@ -196,21 +198,21 @@ foreach word $fvfs
   end
   if $field = 2
     if $word = 1
-      set stacks = ( $stacks {$fvf_name}_tune full {$fvf}.t $fvf_source 4.0 )
-      set stacks = ( $stacks {$fvf_name}_cascode full {$fvf}.d {$fvf}.t 4.0 )
+      set stacks = ( $stacks {$fvf_name}_tune full {$fvf}_t $fvf_source 4.0 )
+      set stacks = ( $stacks {$fvf_name}_cascode full {$fvf}_d {$fvf}_t 4.0 )
     else
-      set stacks = ( $stacks {$fvf_name}_tune full {$fvf}.d $fvf_source 4.0 )
+      set stacks = ( $stacks {$fvf_name}_tune full {$fvf}_d $fvf_source 4.0 )
     end
   end
   if $field = 3
-    set stacks = ( $stacks {$fvf_name}_feed full vdd {$fvf}.d $word )
-    set stacks = ( $stacks {$fvf_name}_bias full {$fvf}.g vss 4.5 )
+    set stacks = ( $stacks {$fvf_name}_feed full vdd {$fvf}_d $word )
+    set stacks = ( $stacks {$fvf_name}_bias full {$fvf}_g vss 4.5 )
   end
   if $field = 4
     set stacks = ( $stacks {$fvf_name}_shunt full $fvf_source vss $word )
   end
   if $field = 5
-    set stacks = ( $stacks {$fvf_name}_level full vdd {$fvf}.g $word )
+    set stacks = ( $stacks {$fvf_name}_level full vdd {$fvf}_g $word )
   end
   let next = ($field + 1) % 6
   set field = "$&next"
