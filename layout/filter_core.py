@@ -132,8 +132,34 @@ def square(cell, layer, x, y, half):
 
 # ---------------------------------------------------------------- schematic
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix, as a float."""
+    text = text.strip().lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if text.endswith(suffix):
+            try:
+                return float(text[: -len(suffix)]) * SUFFIXES[suffix]
+            except ValueError:
+                break
+    return float(text)
+
+
+def resolve(text, scope):
+    """A parameter value: a number, or {name} of a subcircuit parameter."""
+    text = text.strip("'\"")
+    if text.startswith("{") and text.endswith("}"):
+        name = text[1:-1].strip()
+        if name not in scope:
+            raise ValueError(f"parameter {name} is not defined")
+        return scope[name]
+    return number(text)
+
+
 def read_subckts(path, subckts=None):
-    """Subcircuits of a SPICE file and its includes, as (ports, element lines)."""
+    """Subcircuits of a SPICE file and its includes, as (ports, defaults, element lines)."""
     subckts = {} if subckts is None else subckts
     lines = []
     for raw in open(path):
@@ -152,36 +178,43 @@ def read_subckts(path, subckts=None):
             read_subckts(os.path.join(os.path.dirname(path), words[1].strip("'\"")), subckts)
         elif keyword == ".subckt":
             current = words[1]
-            subckts[current] = (words[2:], [])
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            defaults = {key: number(value) for key, value in (word.split("=", 1) for word in words[2:] if "=" in word)}
+            subckts[current] = (ports, defaults, [])
         elif keyword == ".ends":
             current = None
         elif current is not None:
-            subckts[current][1].append(words)
+            subckts[current][2].append(words)
     return subckts
 
 
-def flatten(subckts, name, prefix="", nets=None, devices=None):
-    """Kit devices of a subcircuit, with hierarchical names and nets joined by '/'."""
-    ports, body = subckts[name]
+def flatten(subckts, name, prefix="", nets=None, devices=None, scope=None):
+    """Kit devices of a subcircuit, with hierarchical names and nets joined by '/', their sizes in
+    metres, and each m copy as a device of its own."""
+    ports, defaults, body = subckts[name]
     nets = {port: port for port in ports} if nets is None else nets
     devices = [] if devices is None else devices
+    scope = dict(defaults, **(scope or {}))
     for words in body:
         if words[0][0] not in "xX":
             continue
         positional = [word for word in words[1:] if "=" not in word]
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        params = {key.lower(): resolve(value, scope) for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
         model = positional[-1]
         local = [nets.get(net, prefix + net) for net in positional[:-1]]
         if model in subckts:
             child = dict(zip(subckts[model][0], local))
-            flatten(subckts, model, prefix + words[0].lower() + "/", child, devices)
+            flatten(subckts, model, prefix + words[0].lower() + "/", child, devices, params)
         else:
-            devices.append({"name": prefix + words[0].lower(), "model": model, "nets": local, "params": params})
+            copies = int(round(params.pop("m", 1)))
+            for copy in range(copies):
+                suffix = f"_m{copy}" if copies > 1 else ""
+                devices.append({"name": prefix + words[0].lower() + suffix, "model": model, "nets": local, "params": params})
     return ports, devices
 
 
-def microns(text):
-    return float(text.rstrip("u"))
+def microns(value):
+    return round(value * 1e6, 4)
 
 
 # ---------------------------------------------------------------- devices
@@ -455,7 +488,7 @@ def segments(device):
     within 1% of each."""
     w = microns(device["params"]["w"])
     l = microns(device["params"]["l"])
-    bends = int(device["params"].get("b", "0"))
+    bends = int(device["params"].get("b", 0))
     model = (bends + 1) * l + (2 / 1.85 * (w + 0.006) + 0.18) * bends
     deck = (bends + 1) * l + (2 * w + 0.18) * bends
     total = (model + deck) / 2
@@ -467,7 +500,7 @@ def segments(device):
 
 
 def is_array_unit(device):
-    return device["model"] == "cap_cmim" and device["params"]["w"] == f"{MIM_SIDE}u" and device["nets"][0] in NODES.values()
+    return device["model"] == "cap_cmim" and microns(device["params"]["w"]) == MIM_SIDE and device["nets"][0] in NODES.values()
 
 
 # ---------------------------------------------------------------- MIM array
