@@ -727,5 +727,6 @@ def main(folder, schematic):
     top.write(os.path.join(folder, f"{top.name}.gds"))
 
 
-main(globals().get("output") or (sys.argv[1] if len(sys.argv) > 1 else "build/layout"),
-     globals().get("schematic") or "cells/filter_core.spice")
+if __name__ == "__main__":
+    main(globals().get("output") or (sys.argv[1] if len(sys.argv) > 1 else "build/layout"),
+         globals().get("schematic") or "cells/filter_core.spice")

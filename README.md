@@ -94,13 +94,26 @@ doc/crossed_corners.rst holds the table. No block stopped working there. The row
 crossings are the ones that miss at the locked corners (headroom, loop stability, the low-pass lag),
 and the calibration at ff, 85 C, 1.08 V ended at code 26 with f0 = 41.95 kHz.
 
-The core is not drawn yet. Its first piece is drawn: `make layout` runs layout/filter_core.py, which
-places the 64 MIM units as an 8 x 8 common-centroid array (each node's 16 units four to a quadrant,
-two to a row and column, centroid on the array centre) inside a ring of 36 dummies, with each node on
-its own TopMetal2 tracks. The kit's KLayout DRC deck, run by hand on one thread with density left out,
-finds no error in it; its own density check fails (Metal5 91% and TopMetal1 85% over the array), and
-the array with its ring and buses measures 383.6 x 349.6 um against the plan's 270 um. No LVS or
-extraction has been run on it.
+The core is drawn. `make layout` runs layout/filter_core.py, which reads the core's schematic and
+places each device as the kit's PCell in rows of like devices: the 80/2 log devices, the short nMOS,
+the wide pMOS mirrors and the short pMOS, each row with its substrate or well ties at most 14 um from
+any device and a shorted dummy at each end. Each device sits next to its twin on the other side of
+the circuit (xbp/xmap beside xbp/xman), and successive pairs are mirrored, so that the two sides of
+every integrator, splitter and expander share one centroid along the row. The bent resistors are drawn
+as straight segments of about 62 um in series, R_LP's two sides alternating segment by segment. Below
+each row runs a channel with one Metal3 track for each of its nets, every terminal drops straight onto
+its track on Metal2, and each net that leaves a row climbs a Metal4 spine placed near the middle of its
+terminals. The 64 integrating MIM units form an 8 x 8 common-centroid array inside a ring of 36 dummies,
+each node on its own TopMetal2 tracks, and reach their spines through Metal5 straps. The splitter
+loops leave the block as pins (orap/vinp, oran/vinn) and close in the analog top, so that the
+stability bench can open them on the extraction.
+
+`signoff run signoff/filter_core.toml` checks the drawing with the kit's KLayout DRC deck (density
+left out, as for any block that is not a finished tile), LVS by Magic and netgen, and the band-pass Q
+of the block alone on its extraction at the three corners; it also plants a layout fault (the small
+capacitors' plates taken in the wrong order), which LVS must catch. Every bench of
+signoff/aarlogtune.toml that includes the core simulates that extraction (capacitance only), while
+tune_dac and comparator stay schematics.
 
 ![Calibration at typical](doc/plots/calibration.png)
 
@@ -110,7 +123,7 @@ Both plots are drawn by `tools/plots.py` from the raw files of the typical calib
 
 ![Layout of filter_core](doc/plots/filter_core_layout.png)
 
-The MIM array as `make layout` draws it, pictured with KLayout.
+The core as `make layout` draws it, pictured by `make layout-plot` (tools/layout_png.py) with KLayout: the device rows and their channels on the left, the MIM array on the right.
 
 ## CPU time
 
@@ -210,7 +223,7 @@ capacitance from the splitter loop.
 | benches/ | ngspice decks (comparator, comparator_offset, dac, headroom, lp_offset, stability, startup) and command benches (calibrate, ac, imd, noise) |
 | aarlogtune/ | Raw-file reader, measurements (f0 and Q, IMD, integrated noise, low-pass lag, sampling at clock edges, the comparator's edges against the sampling edges and the tone's predicted crossing), the code search and the ngspice runner of the command benches |
 | tests/ | pytest tests of the measurements, the raw-file reader, the runner, the logic and the crossed-corner table; inputs the project writes are in tests/cases/, and the planted circuit fault in tests/faults/ |
-| layout/ | The layout script of the core, which draws its MIM array so far (`make layout`) |
+| layout/ | The layout script of the core (`make layout`) |
 | corners/ | The crossed corners (`make crossed`, outside CI), whose results are in doc/crossed_corners.rst |
 | signoff/ | The sign-off configuration, its copy of the locked limits and the list of open items |
 | doc/ | The design review, the design failures met so far, the crossed-corner results and the datasheet plots |
