@@ -1,9 +1,12 @@
 * Differential expander, two sourced branch currents
 
-* Fast FVF for the expanders' source node, which carries both branch currents. With one tune device
-* and 0.25 pF the node moved with their sum near f0, so the branches' product followed the signal
-* and the difference distorted. Eight tune devices at I_ref keep the unit V_GS and raise the g_m.
-.subckt fvf_fast vg s pbias nbias vdd vss
+* Fast FVF for a log source node that carries large signal currents. With one tune device and
+* 0.25 pF the expanders' source node moved with the sum of their branch currents near f0, so the
+* branches' product followed the signal and the difference distorted. Eight tune devices at I_ref
+* keep the unit V_GS and raise the g_m. The level shift is the only difference between its uses:
+* 0.5/10 on the expanders, which keeps their tune V_DS at 0.34 V at fast_hot and with it the expander
+* gain, and 0.5/2 on the compressors, whose follower must be fast.
+.subckt fvf_fast vg s pbias nbias vdd vss shift_length=10u
 XMT1 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
 XMT2 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u
 XMT3 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u
@@ -20,7 +23,7 @@ XMF5 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=2
 XMF6 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMF7 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMF8 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XML vdd d g vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift, tune V_DS 0.34 V at fast_hot, which keeps the expander gain
+XML vdd d g vss sg13_lv_nmos w=0.5u l={shift_length} ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift
 XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
 XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMB3 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -36,7 +39,7 @@ Cws s vss 20f
 .ends
 
 .subckt expander vp vn vref outp outn iref nbias vdd vss
-Xhold vref s iref nbias vdd vss fvf_fast
+Xhold vref s iref nbias vdd vss fvf_fast shift_length=10u
 XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMDP qp qp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror input, IC 0.1 at 2 uA
@@ -55,7 +58,7 @@ Cwqn qn vss 10f
 * the comparator. The half unit is two units in series, which carry half of one in weak inversion.
 * Every mirror device is the same 5/0.5 unit, because the kit's currents do not scale with width.
 .subckt expander_tap vp vn vref outp outn tapp tapn iref nbias vdd vss
-Xhold vref s iref nbias vdd vss fvf_fast
+Xhold vref s iref nbias vdd vss fvf_fast shift_length=10u
 XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 

@@ -3,7 +3,7 @@
 .subckt splitter iin orap vinp oran vinn iref vref nbias ncas vdd vss
 
 * compressors on a common source node
-Xhold vref s iref nbias vdd vss fvf_hold
+Xhold vref s iref nbias vdd vss fvf_fast shift_length=2u
 XMCP iin vinp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ compressor, matched to the reference device
 XMCN nin vinn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ compressor, matched to the reference device
 
@@ -71,42 +71,7 @@ Cwzp zp vss 2f
 Cwzn zn vss 2f
 .ends
 
-* Fast flipped voltage followers for the compressors' source nodes
-* The log source nodes carry up to 2.2 uA of signal, so their followers must hold them well above
-* the splitter's crossover. Parallel tune devices at I_ref each keep the unit V_GS of the log devices
-* while raising the follower's g_m.
-.subckt fvf_hold vg s pbias nbias vdd vss
-XMT1 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
-XMT2 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
-XMT3 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
-XMT4 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
-XMT5 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
-XMT6 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
-XMT7 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
-XMT8 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
-XMF1 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XMF2 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XMF3 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XMF4 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XMF5 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XMF6 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XMF7 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XMF8 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XML vdd d g vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift, short for a fast follower
-XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
-XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
-XMB3 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
-XMB4 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
-XMB5 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
-XMB6 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
-XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt
-XCD d vss cap_cmim w=5u l=5u $ 40 fF, dominant pole beside the tune devices' drains
-* wire estimates
-Cwd d vss 10f
-Cwg g vss 5f
-Cws s vss 20f
-.ends
-
+* Follower for the geometric-mean device
 .subckt fvf_geo vg s pbias nbias vdd vss
 XMT1 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of four at I_ref
 XMT2 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of four at I_ref
