@@ -144,7 +144,45 @@ Headroom on the revised core (open)
    runs in triode. The cascoded followers' feeds lose their room once the 4/4 shunt (up to 12 uA in
    the CMFB hold) and the 0.5/30 level shift lift the drain to within 68 mV of vdd. At fast_hot the
    follower bias units, the follower cascodes, the geometric-mean tune device and the compressors
-   fall below 4 Ut at full scale. None of these is fixed yet.
+   fall below 4 Ut at full scale.
+
+   The fast followers' 10/1 shunt had only 0.12 V of V_GS at 2 uA at fast_hot, below the 4.5 Ut that
+   their 4/4 bias units need. The shunt is now 5/0.5, whose V_GS is 42 mV higher at the same W/L with a
+   quarter of the gate area. The geometric-mean follower, whose shunt carries down to 0.8 uA, has a
+   2.5/0.5 shunt and a 0.5/6 level shift for its tune device. The higher follower gate cost the
+   expanders' feeds their room at slow_cold (-31 and -39 mV in a scratch run), so their level shift is
+   now 0.5/7, which keeps their least tune V_DS within 22 mV of the old one and leaves the feeds 2 and
+   11 mV. The ORA common-gate pMOS now have their wells on vdd. The body effect lifts iin and nin by
+   about 0.1 V, which the compressors and the ORA bias can spare. A narrower or longer common gate does
+   not help, since it gains as much V_SG as its V_DSsat grows.
+
+   In the headroom bench (schematic, commit d6637da) the common gate went from -131, -79 and -181 mV to
+   -50, -15 and -85 mV at typical, slow_cold and fast_hot, and the compressors at fast_hot from -53 to
+   +72 mV. The fast followers' bias units and the splitter's tune devices are now positive. The ORA
+   cascodes lost 3 to 7 mV, and the n one 72 mV at fast_hot, where both now read -29 and -38 mV. At
+   fast_hot 36 stacks fail instead of 43, at slow_cold 17 instead of 16, and the least margins are
+   unchanged (-182.2, -138.1 and -291.0 mV), set by the CMFB sinks. In the ac bench Q reads 1.013,
+   0.981 and 1.050 and the low-pass lag -140.8, -208.1 and -109.1 ns, 16 to 27 ns less than before.
+
+   The fixes cost some IMD and loop margin, though every row that was met still is. IMD reads 0.764% at
+   typical and 0.870% at fast_hot (0.703 and 0.786% before). Runs at fast_hot with one change undone
+   read 0.829% without the geometric-mean follower's change, 0.841% with its 0.5/2 level shift kept
+   (its tune device then at -78 mV), 0.844% with the wells back on the sources and 0.955% with the old
+   shunts and expander level shift. At fast_hot the splitter loops lose up to 13 degrees at rest and at
+   +2 uA, the n loop's unity gain at +2 uA falls from 0.55 MHz to 78 kHz, and the least splitter margin
+   is 48.2 degrees (49.1 before). The typical calibration ends at code 23 and 42.50 kHz with a decision
+   offset of 0.72% and a detection lag of 191.3 ns, and the typical startup settles in 42.6 us.
+
+   The CMFB sinks cannot be saturated at the peak with stacked diodes. The cascode's source sits at the
+   V_GS of the 1/4 mirror diode, up to 0.52 V at 3.8 uA, while x1 and x2 fall to 0.21 to 0.29 V, and a
+   1/4 sink at 3.8 uA needs 12.4 Ut on its own. We tried four 2/2 units a sink with four 20/2 cascodes
+   from a fixed bias (a pair of 20/2 replicas over a 2/4 diode at I_tun). In a scratch run of the four
+   full-scale conditions the CMFB stacks came to -26, -5 and -97 mV at typical, slow_cold and fast_hot,
+   but the ac bench (schematic, worktree before commit) gave Q = 0.877, 0.884 and 0.771. A fixed cascode moves the sink's V_DS against the diode's as the current changes,
+   and the likely cause is the sink's small-signal gain falling below one, so that the cross-coupled
+   terms no longer balance the GD terms. Dropped. The sink's V_DS must track its diode's and still stay
+   below the node. A level-shifted diode would do that, but the gain of the loop it adds inside the
+   mirror follows the sink current over its range of about 190 to 1.
 
 Tuning DAC
 ----------
