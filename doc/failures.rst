@@ -89,6 +89,8 @@ No operating point at +2 uA at slow_cold (open)
    +2 uA after done no longer converged at slow_cold (gmin and source stepping failed), so the two
    splitter-loop figures of that condition are missing. The calibrate, IMD and AC runs at slow_cold
    converge. Not traced yet; the expander followers' feeds have about 0.15 V of V_SD there.
+   With the follower and ORA changes of the headroom note (commit d6637da) it converges, and the two
+   loops read 89.3 and 92.2 degrees; which change did it was not isolated.
 
 Splitter oscillation under the tone
    In the first whole-circuit calibration the splitter oscillated near 1.2 MHz through every - state,
@@ -164,14 +166,15 @@ Headroom on the revised core (open)
    unchanged (-182.2, -138.1 and -291.0 mV), set by the CMFB sinks. In the ac bench Q reads 1.013,
    0.981 and 1.050 and the low-pass lag -140.8, -208.1 and -109.1 ns, 16 to 27 ns less than before.
 
-   The fixes cost some IMD and loop margin, though every row that was met still is. IMD reads 0.764% at
-   typical and 0.870% at fast_hot (0.703 and 0.786% before). Runs at fast_hot with one change undone
-   read 0.829% without the geometric-mean follower's change, 0.841% with its 0.5/2 level shift kept
-   (its tune device then at -78 mV), 0.844% with the wells back on the sources and 0.955% with the old
-   shunts and expander level shift. At fast_hot the splitter loops lose up to 13 degrees at rest and at
-   +2 uA, the n loop's unity gain at +2 uA falls from 0.55 MHz to 78 kHz, and the least splitter margin
-   is 48.2 degrees (49.1 before). The typical calibration ends at code 23 and 42.50 kHz with a decision
-   offset of 0.72% and a detection lag of 191.3 ns, and the typical startup settles in 42.6 us.
+   The fixes cost some IMD and loop margin, though every row that was met still is. IMD reads 0.764%,
+   0.852% and 0.870% at typical, slow_cold and fast_hot (0.703, 0.835 and 0.786% before). Runs at
+   fast_hot with one change undone read 0.829% without the geometric-mean follower's change, 0.841%
+   with its 0.5/2 level shift kept (its tune device then at -78 mV), 0.844% with the wells back on the
+   sources and 0.955% with the old shunts and expander level shift. At fast_hot the splitter loops lose
+   up to 13 degrees at rest and at +2 uA, the n loop's unity gain at +2 uA falls from 0.55 MHz to 78
+   kHz, and the least splitter margin is 48.2 degrees (49.1 before). The typical calibration ends at
+   code 23 and 42.50 kHz with a decision offset of 0.72% and a detection lag of 191.3 ns, and the
+   typical startup settles in 42.6 us.
 
    The CMFB sinks cannot be saturated at the peak with stacked diodes. The cascode's source sits at the
    V_GS of the 1/4 mirror diode, up to 0.52 V at 3.8 uA, while x1 and x2 fall to 0.21 to 0.29 V, and a
