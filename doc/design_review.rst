@@ -181,8 +181,9 @@ AC responses of a CI run. Each row names the run that now covers it.
      - The headroom deck was 968 lines of repeated statements, and startup read device currents that
        an extraction renames.
      - low
-     - A loop over a list of stacks; node voltages and bench-source currents only.
-     - headroom and startup decks.
+     - A loop over a list of stacks; node voltages and bench-source currents only. The core's inner
+       nets are named as in its extraction (x1/n becomes x1_n).
+     - headroom and startup at every corner, on the extracted core.
    * - V7
      - The bench's 10 Mohm source at the input's rest level puts about 56 nA of DC into the filter
        once the switch closes.
