@@ -176,6 +176,31 @@ Follower hold margin at full scale (open)
    47.6 uW with the four added bias units in each of the eight holds. The full-scale case needs
    a crossover well above the output devices' zero, with the cascode and shunt poles beyond it.
 
+   A closer look at the low-pass p hold at -2 uA (schematic, typical) shows where the margin goes.
+   The integrator node moves as much as s near 1.1 MHz, and five times more at 100 kHz, so the loop
+   holds the integrator's own pole at full scale (g_m,out / C at about 1.1 MHz) inside it. The bench's
+   figure there is set by the peak of the closed loop below the crossover, where the phase sits
+   near -130 degrees over a decade. Tried in scratch copies of the stability deck (schematic,
+   worktree before commit, low-pass holds, least margin at typical unless stated):
+
+   * a wider shunt (four 4/4 units) raised the crossover but fell to 23 degrees, through the pole at g
+   * a 20/0.5 cascode and a 1/1 shunt with 0.125 pF gave 46.8, but only 43.6 at fast_hot and 43.7 at
+     slow_cold, where the short cascode cut the tune device's V_DS from 0.27 to 0.15 V and the short
+     shunt halved its g_m at 4.9 uA
+   * the dominant capacitor from d to s instead of to vss (a lead through s) gave 31 to 37 degrees,
+     and the bench cannot read that loop, since s then has a second return
+   * a 500 kohm rppd in series with the 0.25 pF capacitor (a lead zero near 1.3 MHz), with a 40/1
+     cascode and a 2/2 shunt, gave 49.8, 49.1 and 49.5 degrees at typical, fast_hot and slow_cold over
+     every hold, and on the extraction 46.6 at typical and 46.1 at fast_hot (runs stopped part way).
+     It was dropped because the resistor is drawn as 16 segments in each hold (196 rppd in the core
+     against 68), which made the extracted core six times slower to simulate (an operating point and
+     two AC sweeps took 105 s against 16.5 s), far beyond the imd and calibrate benches' time limits
+   * a pMOS in triode as the lead resistor (0.3/6 and 0.3/10, gate at vss) gave 46.3 and 45.6
+
+   The lead zero is the one change that brought every hold above 45 degrees. It needs a compact
+   resistor of about 500 kohm with few segments, or a drawing of bent resistors that the extraction
+   keeps as one device.
+
 Headroom on the revised core (open)
    The headroom bench, rewritten as a list of stacks judged on node voltages with each device's own
    saturation, finds 50 of 125 stacks negative at one corner or more on the revised core (least
@@ -303,7 +328,7 @@ Long tracks to a spine field
    column nearest the middle of its net's terminals, which cut those nodes to 106 to 212 fF and the
    lag to -130 ns.
 
-Second operating point with the CMFB's follower saturated (open)
+Second operating point with the CMFB's follower saturated
    On the extraction, two of eight mismatch samples of the ac bench at typical gave a response
    peaking near 540 kHz at most codes. Their DC operating point had every integrator node at 0.70 V
    and R_LP at 1.19 V. The CMFB's source follower had run out of shunt current (its drain at vdd, its
@@ -313,3 +338,13 @@ Second operating point with the CMFB's follower saturated (open)
    a scratch copy of that sample's extraction, four shunt units in the CMFB's follower in place of
    one removed the second state: the DC solution went to the normal state even from a node set at
    the latched values.
+   Four units broke the slow_cold operating point instead. With four (of 4/4, or of 2/2) and with
+   three, the operating point at 1.08 V failed from its default start and ngspice fell back to a
+   transient one, which came up with the whole core off (V_ref 34 mV). The ac bench at slow_cold on
+   the schematic then read f0 = 0.29 kHz. A DC sweep of the supply from 1.2 V down shows the normal
+   state still there at 1.08 V, so only the start is lost. ``fvf_cas`` now takes a number of shunt
+   units, and the CMFB's follower has two. In the same scratch copy of the latching sample two units
+   also remove the second state. On the extraction (worktree before commit) a node set at the
+   latched values now lands in the normal state at every corner and on all eight typical samples,
+   and the ac bench at typical reads every sample normally (f0 at code 32 between 47.2 and 53.0 kHz,
+   where sample 5 read 508.9 kHz before).
