@@ -348,3 +348,6 @@ Second operating point with the CMFB's follower saturated
    latched values now lands in the normal state at every corner and on all eight typical samples,
    and the ac bench at typical reads every sample normally (f0 at code 32 between 47.2 and 53.0 kHz,
    where sample 5 read 508.9 kHz before).
+   The stability bench at typical on the extraction reads the CMFB's follower at 56.1 degrees at
+   least (56.2 before), and the common-mode reading on x2 at +2 and -2 uA at 34.8 and 34.1 degrees
+   (37.0 and 36.4 before), which stays open with that reading.
