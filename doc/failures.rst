@@ -356,10 +356,15 @@ Notch at the corner dummies
 
 Bent resistors drawn thirteen times short
    The first drawing took the rppd's l as its whole length and drew R_LP as a straight 58.7 um bar.
-   LVS read the schematic's R_LP as 789 um (l is one segment of a device with b bends), and the
-   bias resistor as 2473 um against 205 um. Each bent resistor is now drawn as straight segments of
-   about 62 um in series, whose sum lies between the model's effective length and the length the LVS
-   deck reads, within 1% of each. R_LP's two sides alternate segment by segment.
+   LVS read the schematic's R_LP as 789 um (l is one leg of a device with b bends), and the bias
+   resistor as 2473 um against 205 um. They were then drawn as straight segments of about 62 um in
+   series, R_LP's two sides alternating segment by segment, with the drawn length between the model's
+   effective length and the LVS deck's. On the extraction the operating point then often began with
+   "singular matrix" at a node between two segments of R_LP or of the bias resistor, and the ac bench
+   stopped at typical and fast_hot and in 3 of 8 mismatch samples at typical. A lone chain of three
+   segments did not show it, so the cause was not found. Each resistor is now the kit's bent PCell
+   with the schematic's w, l and b, which leaves no node inside it, and R_LP's two sides stand next
+   to each other instead of interleaved. The ac bench then measured at typical and in all 8 samples.
 
 Long tracks to a spine field
    The first wiring put every Metal4 spine in a field at the left edge, so each net's Metal3 tracks

@@ -58,10 +58,9 @@ TRACK_PITCH = 0.6
 SPINE_PITCH = 1.0
 ROW_WIDTH = 330.0
 ROW_GAP = 1.5
-SEGMENT = 62.0
 
-# R_LP's two sides alternate segment by segment
-INTERDIGITATED = ["xrlp", "xrln"]
+# R_LP's two sides, drawn next to each other
+MATCHED_RESISTORS = ["xrlp", "xrln"]
 
 # MIM array
 MIM_SIDE = 31.6
@@ -291,32 +290,41 @@ class Tap:
 
 
 class Resistor:
-    """One straight segment of a kit rppd. The far head turns right on Metal2 and drops beside the body."""
+    """One kit rppd with its bends, as its PCell draws it. A head at the bottom drops straight down;
+    a head at the top turns right on Metal2 and drops beside the body."""
 
-    def __init__(self, device, near, far, length):
-        self.device = {"name": device["name"], "nets": [near, far]}
-        self.w = microns(device["params"]["w"])
-        self.l = length
-        self.height = self.l + 1.0
-        self.width = self.w + 1.2
+    def __init__(self, device, layout, pcells):
+        self.device = device
+        w = microns(device["params"]["w"])
+        l = microns(device["params"]["l"])
+        bends = int(device["params"].get("b", 0))
+        key = ("rppd", w, l, bends)
+        if key not in pcells:
+            pcells[key] = layout.create_cell("rppd", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": str(bends)})
+        self.pcell = pcells[key]
+        outline = self.pcell.dbbox()
+        self.base = -outline.bottom
+        self.heads = sorted((shape.dbox for shape in self.pcell.shapes(layout.layer(8, 2)).each()),
+                            key=lambda head: (head.left, head.bottom))
+        assert len(self.heads) == 2, device["name"]
+        self.height = outline.height() + 0.6
+        self.width = outline.right + 1.2
 
     def draw(self, cell, x, pcells):
-        layout = cell.layout()
-        key = ("rppd", self.w, self.l)
-        if key not in pcells:
-            pcells[key] = layout.create_cell("rppd", "SG13_dev", {"w": f"{self.w}u", "l": f"{self.l}u", "b": "0"})
-        # the PCell's near head sits below its origin
-        base = 0.61
-        cell.insert(db.CellInstArray(pcells[key].cell_index(), db.Trans(round(x * UM), round(base * UM))))
-        near, far = self.device["nets"][:2]
-        centre = x + self.w / 2
-        square(cell, VIA1, centre, base - 0.28, VIA / 2)
-        rect(cell, METAL2, centre - WIRE / 2, base - 0.43, centre + WIRE / 2, base - 0.13)
-        top = base + self.l + 0.28
-        side = x + self.w + 0.6
-        square(cell, VIA1, centre, top, VIA / 2)
-        rect(cell, METAL2, centre - 0.145, top - 0.15, side + WIRE / 2, top + 0.15)
-        return [(centre, base - 0.13, near), (side, top + 0.15, far)]
+        cell.insert(db.CellInstArray(self.pcell.cell_index(), db.Trans(round(x * UM), round(self.base * UM))))
+        stubs = []
+        side = x + self.width - 0.6
+        for head, net in zip(self.heads, self.device["nets"][:2]):
+            centre = snap(x + head.center().x)
+            middle = snap(self.base + head.center().y)
+            square(cell, VIA1, centre, middle, VIA / 2)
+            if middle < 1.0:
+                rect(cell, METAL2, centre - WIRE / 2, middle - 0.15, centre + WIRE / 2, middle + 0.15)
+                stubs.append((centre, middle + 0.15, net))
+            else:
+                rect(cell, METAL2, centre - 0.145, middle - 0.15, side + WIRE / 2, middle + 0.15)
+                stubs.append((side, middle + 0.15, net))
+        return stubs
 
 
 class Capacitor:
@@ -444,7 +452,7 @@ def common_centroid(devices):
     return order
 
 
-def plan_rows(devices):
+def plan_rows(devices, layout, pcells):
     mos = common_centroid([Mos(device) for device in devices if device["model"].startswith("sg13_lv")])
     nmos = [device for device in mos if not device.pmos]
     pmos = [device for device in mos if device.pmos]
@@ -468,35 +476,13 @@ def plan_rows(devices):
             if device.bulk != "vdd":
                 rows.append(Row(f"{group}_{device.device['name'].replace('/', '_')}",
                                 [Tap(device.bulk, device.w, True), device], well=device.bulk))
+    # R_LP's two sides side by side, so that they share their gradients
     resistors = [device for device in devices if device["model"] == "rppd"]
-    chains = {device["name"]: segments(device) for device in resistors}
-    elements = []
-    for device in resistors:
-        if device["name"] not in INTERDIGITATED[1:]:
-            group = [chains[name] for name in INTERDIGITATED] if device["name"] == INTERDIGITATED[0] else [chains[device["name"]]]
-            for parts in zip(*group):
-                elements += parts
-    add("res", elements)
+    resistors.sort(key=lambda device: device["name"] in MATCHED_RESISTORS)
+    add("res", [Resistor(device, layout, pcells) for device in resistors])
     small_caps = [device for device in devices if device["model"] == "cap_cmim" and not is_array_unit(device)]
     add("cap", [Capacitor(device) for device in small_caps])
     return rows
-
-
-def segments(device):
-    """A bent rppd as straight segments in series, of about SEGMENT um each. The drawn length lies
-    between the model's effective length and the one the LVS deck reads off the bent schematic device,
-    within 1% of each."""
-    w = microns(device["params"]["w"])
-    l = microns(device["params"]["l"])
-    bends = int(device["params"].get("b", 0))
-    model = (bends + 1) * l + (2 / 1.85 * (w + 0.006) + 0.18) * bends
-    deck = (bends + 1) * l + (2 * w + 0.18) * bends
-    total = (model + deck) / 2
-    count = max(1, round(total / SEGMENT))
-    length = snap(total / count)
-    near, far = device["nets"][:2]
-    nets = [near] + [f"{device['name']}_{index}" for index in range(1, count)] + [far]
-    return [Resistor(device, nets[index], nets[index + 1], length) for index in range(count)]
 
 
 def is_array_unit(device):
@@ -613,7 +599,7 @@ def draw(layout, schematic):
     top = layout.create_cell("filter_core")
     pcells = {}
 
-    rows = plan_rows(devices)
+    rows = plan_rows(devices, layout, pcells)
     array_units = [device for device in devices if is_array_unit(device)]
     assert len(array_units) == ROWS * COLUMNS, len(array_units)
 

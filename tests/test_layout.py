@@ -42,17 +42,17 @@ def test_undefined_parameter(layout, root, tmp_path):
         layout.flatten(layout.read_subckts(str(deck)), "bad")
 
 
-def test_resistor_segments(layout, devices):
-    # R_LP: 13 segments of 58.7 um with 12 bends of a 1 um wide rppd
-    parts = layout.segments(devices["xr"])
-    total = sum(part.l for part in parts)
-    model = 13 * 58.7 + 12 * (2 / 1.85 * 1.006 + 0.18)
-    deck = 13 * 58.7 + 12 * (2 * 1.0 + 0.18)
-    assert abs(total / model - 1) < 0.01
-    assert abs(total / deck - 1) < 0.01
-    assert parts[0].device["nets"][0] == "qp" and parts[-1].device["nets"][1] == "qn"
-    for first, second in zip(parts, parts[1:]):
-        assert first.device["nets"][1] == second.device["nets"][0]
+def test_bent_resistor(layout, devices):
+    # R_LP as the kit's PCell draws it, 13 legs with a head at each end
+    board = layout.db.Layout()
+    board.dbu = 1 / layout.UM
+    board.technology_name = "sg13g2"
+    resistor = layout.Resistor(devices["xr"], board, {})
+    assert len(resistor.heads) == 2
+    cell = board.create_cell("bench")
+    stubs = resistor.draw(cell, 0.0, {})
+    assert sorted(net for _, _, net in stubs) == ["qn", "qp"]
+    assert len({x for x, _, _ in stubs}) == 2
 
 
 def test_pairs_share_a_centroid(layout, devices):

@@ -99,8 +99,8 @@ places each device as the kit's PCell in rows of like devices: the 80/2 log devi
 the wide pMOS mirrors and the short pMOS, each row with its substrate or well ties at most 14 um from
 any device and a shorted dummy at each end. Each device sits next to its twin on the other side of
 the circuit (xbp/xmap beside xbp/xman), and successive pairs are mirrored, so that the two sides of
-every integrator, splitter and expander share one centroid along the row. The bent resistors are drawn
-as straight segments of about 62 um in series, R_LP's two sides alternating segment by segment. Below
+every integrator, splitter and expander share one centroid along the row. The resistors are the kit's
+bent PCells with the schematic's own bends, and R_LP's two sides stand next to each other. Below
 each row runs a channel with one Metal3 track for each of its nets, every terminal drops straight onto
 its track on Metal2, and each net that leaves a row climbs a Metal4 spine placed near the middle of its
 terminals. The 64 integrating MIM units form an 8 x 8 common-centroid array inside a ring of 36 dummies,
