@@ -351,3 +351,8 @@ Second operating point with the CMFB's follower saturated
    The stability bench at typical on the extraction reads the CMFB's follower at 56.1 degrees at
    least (56.2 before), and the common-mode reading on x2 at +2 and -2 uA at 34.8 and 34.1 degrees
    (37.0 and 36.4 before), which stays open with that reading.
+   The headroom bench at slow_cold on the extraction reads a least margin of -145.1 mV with 54
+   stacks negative, against -136.0 mV and 49 before (the run before was stopped at 498 of 500
+   values). The CMFB follower's feed gains 37 and 40 mV at code 0, but at code 63 the band-pass
+   output mirror falls from +182 to -39 mV and its cascode from -59 to -109 mV. That loss is not
+   traced yet (open).
