@@ -154,7 +154,7 @@ CMFB margin at the tone's extremes read from drift
 Stability bench at 1.2 V at every corner
    The stability deck set ``.param vdd=1.2`` after the corner's own line, so ngspice ran every corner
    at 1.2 V. The line is gone, and the slow_cold and fast_hot runs now use 1.08 and 1.32 V. The
-   startup and lp_offset decks carry the same line.
+   startup, lp_offset and core_q decks carried the same line, which is gone from them too.
 
 Follower hold margin at full scale (open)
    With the new method the integrators' ``fvf_cas`` holds read 23.2 to 49.9 degrees at typical,
@@ -201,7 +201,8 @@ Follower hold margin at full scale (open)
 
    The lead zero is the one change that brought every hold above 45 degrees. It needs a compact
    resistor of about 500 kohm with few segments, or a drawing of bent resistors that the extraction
-   keeps as one device.
+   keeps as one device. The layout now draws every resistor as one bent PCell, so the lead zero is
+   the next attempt; it has not been run on that drawing yet.
 
 Headroom on the revised core (open)
    The headroom bench, rewritten as a list of stacks judged on node voltages with each device's own
