@@ -255,6 +255,17 @@ Headroom on the revised core (open)
    below the node. A level-shifted diode would do that, but the gain of the loop it adds inside the
    mirror follows the sink current over its range of about 190 to 1.
 
+IMD 1.96% at slow_cold with the faster hold
+   The whole run of the drawn core (CI on a clean clone of e03f99b) missed two rows at slow_cold that
+   had been met: IMD read 1.96% and the calibration ended at code 63 (74.3 kHz), every bit voting
+   "f0 too low" with cmp's edges 5 us behind the AC prediction. Scratch imd runs at slow_cold put the
+   cause in the integrators' holds: 1.07% on the schematic with the faster hold (0.5/10 level shift on
+   six bias units, 0.25 pF) before the second shunt unit, 1.57% on the schematic with both, 1.13% on
+   the extraction with the faster hold and one shunt unit, and 0.88% (one unit) and 0.89% (two units)
+   on the extraction with the hold as before (0.5/30 on two bias units, 0.125 pF). The faster hold is
+   therefore taken out again, and the CMFB keeps its two shunt units. The holds' margin at full scale
+   falls back to about 23 degrees, which stays open.
+
 Tuning DAC
 ----------
 
