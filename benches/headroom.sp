@@ -92,9 +92,8 @@ set conditions = ( $conditions tone_code63 tone 63 42k 0 1 1 70u )
 *    9.7  nMOS 4/4 at 7.9 uA, IC 11               11.3  nMOS 4/4 at 12.3 uA, IC 17
 *    6.4  nMOS 1/4 at 437 nA, IC 2.6               9.3  nMOS 1/4 at 1.7 uA, IC 9.6
 *   10.5  nMOS 1/4 at 2.4 uA, IC 14               12.4  nMOS 1/4 at 3.8 uA, IC 22
-*    4.5  nMOS 5/0.5 at 1.9 uA, IC 0.31            4.7  nMOS 5/0.5 at 2.8 uA, IC 0.47
-*    4.9  nMOS 5/0.5 at 3.6 uA, IC 0.61            5.2  nMOS 2.5/0.5 at 2.8 uA, IC 0.98
-*   10.6  nMOS 0.5/6 at 809 nA, IC 14
+*    4.5  nMOS 10/1 at 1.9 uA, IC 0.25             4.6  nMOS 10/1 at 2.8 uA, IC 0.38
+*    4.8  nMOS 10/1 at 3.6 uA, IC 0.50             7.7  nMOS 0.5/2 at 809 nA, IC 5.2
 *    8.7  nMOS 0.5/2 at 1.2 uA, IC 7.7            15.8  nMOS 0.5/30 at 464 nA, IC 40
 *   16.7  nMOS 0.5/40 at 398 nA, IC 46             8.5  pMOS 2/2 at 1.1 uA, IC 7.2
 *    6.8  pMOS 24/2 at 6 uA, IC 3.3                8.7  pMOS 4/1.5 at 3 uA, IC 7.7
@@ -174,10 +173,10 @@ set stacks = ( $stacks lp_output_n full vdd xtop.vlpn 4.3 )
 * (1) or not (0), saturation of the feed, of the shunt and of the level shift. Each gives the tune device,
 * its cascode where it has one, the feed, the follower bias (4/4 units at 200 nA), the shunt and the level
 * shift. The tune devices and cascodes run at I_ref or I_tun, in weak inversion. The expanders' fast
-* followers have eight tune units and six bias units, so their 0.5/7 level shift carries 1.2 uA (IC 25).
+* followers have eight tune units and six bias units, so their 0.5/10 level shift carries 1.2 uA (IC 34).
 set fvfs = ( )
-set fvfs = ( $fvfs xsplit_xhold xsplit_s 0 4.8 4.9 8.7 )
-set fvfs = ( $fvfs xsplit_xgeo xsplit_sa 0 4.8 5.2 10.6 )
+set fvfs = ( $fvfs xsplit_xhold xsplit_s 0 4.8 4.8 8.7 )
+set fvfs = ( $fvfs xsplit_xgeo xsplit_sa 0 4.8 4.6 7.7 )
 set fvfs = ( $fvfs xbp_xholdp xbp_sp 1 5.2 7.6 15.8 )
 set fvfs = ( $fvfs xbp_xholdn xbp_sn 1 5.2 7.6 15.8 )
 set fvfs = ( $fvfs xlp_xholdp xlp_sp 1 5.2 9.7 15.8 )
@@ -186,8 +185,8 @@ set fvfs = ( $fvfs xfbp_xhold xfbp_s 1 5.2 8.2 15.8 )
 set fvfs = ( $fvfs xfbn_xhold xfbn_s 1 5.2 8.2 15.8 )
 set fvfs = ( $fvfs xcm_xhold xcm_s 1 5.2 11.3 15.8 )
 set fvfs = ( $fvfs xrep_xhold xrep_s 1 5.2 5.8 15.8 )
-set fvfs = ( $fvfs xebp_xhold xebp_s 0 4.8 4.5 13.0 )
-set fvfs = ( $fvfs xelp_xhold xelp_s 0 4.8 4.7 13.0 )
+set fvfs = ( $fvfs xebp_xhold xebp_s 0 4.8 4.5 14.7 )
+set fvfs = ( $fvfs xelp_xhold xelp_s 0 4.8 4.6 14.7 )
 set field = 0
 foreach word $fvfs
   if $field = 0

@@ -4,9 +4,9 @@
 * 0.25 pF the expanders' source node moved with the sum of their branch currents near f0, so the
 * branches' product followed the signal and the difference distorted. Eight tune devices at I_ref
 * keep the unit V_GS and raise the g_m. The level shift is the only difference between its uses:
-* 0.5/7 on the expanders, which keeps their tune V_DS near 0.3 V at fast_hot and with it the expander
+* 0.5/10 on the expanders, which keeps their tune V_DS at 0.34 V at fast_hot and with it the expander
 * gain, and 0.5/2 on the compressors, whose follower must be fast.
-.subckt fvf_fast vg s pbias nbias vdd vss shift_length=7u
+.subckt fvf_fast vg s pbias nbias vdd vss shift_length=10u
 XMT1 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, one of eight at I_ref
 XMT2 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u
 XMT3 d vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u
@@ -30,12 +30,12 @@ XMB3 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMB4 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMB5 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMB6 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMS s g vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ shunt, short for V_GS above the bias units' 4.5 Ut at 2 uA, fast_hot
+XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt
 XCD d vss cap_cmim w=5u l=5u $ 40 fF, dominant pole beside the tune devices' drains
 .ends
 
 .subckt expander vp vn vref outp outn iref nbias vdd vss
-Xhold vref s iref nbias vdd vss fvf_fast shift_length=7u
+Xhold vref s iref nbias vdd vss fvf_fast shift_length=10u
 XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMDP qp qp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ mirror input, IC 0.1 at 2 uA
@@ -51,7 +51,7 @@ XMCN outn qn vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u 
 * the comparator. The half unit is two units in series, which carry half of one in weak inversion.
 * Every mirror device is the same 5/0.5 unit, because the kit's currents do not scale with width.
 .subckt expander_tap vp vn vref outp outn tapp tapn iref nbias vdd vss
-Xhold vref s iref nbias vdd vss fvf_fast shift_length=7u
+Xhold vref s iref nbias vdd vss fvf_fast shift_length=10u
 XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 

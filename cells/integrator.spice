@@ -2,14 +2,14 @@
 
 * FVF whose tune device is cascoded from V_b, so that the tune device's V_DS moves with s as the
 * output devices' V_DS does, and not with the follower gate that carries the output currents
-.subckt fvf_cas vg s pbias nbias vb vdd vss shunts=1
+.subckt fvf_cas vg s pbias nbias vb vdd vss
 XMT t vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, matched to every output device on s
 XMK d vb t vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode, tune V_DS = V_b - V_c
 XMF d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ tuning or reference current copy
 XML vdd d g vss sg13_lv_nmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift, keeps the cascode saturated at fast_hot
 XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
-XMS s g vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m={shunts} $ shunt units, each W/L 1 so that g keeps the follower bias saturated at fast_hot
+XMS s g vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ shunt, W/L 1 so that g keeps the follower bias saturated at fast_hot
 XCD d vss cap_cmim w=9.1u l=9.1u $ 0.125 pF, dominant pole of the follower loop, small for little excess phase at f0
 .ends
 

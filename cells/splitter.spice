@@ -20,7 +20,7 @@ XMGN nin qa vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u p
 * hold about 1 pF. The crossover follows the compressors' g_m, from 0.5 MHz at rest to 2.5 MHz at
 * 2 uA, so a lead zero keeps the margin at full-scale. Its output is a port of its own so that the
 * stability bench can open the loop there.
-XMIG orap vss iin vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ common gate, short for a small C_in; well on vdd, so iin sits 0.1 V higher
+XMIG orap vss iin iin sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ common gate, short for a small C_in; V_SG near 0.5 V at 1 uA
 XMIB1 iin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
 XMIB2 iin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
 XMIB3 iin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
@@ -40,7 +40,7 @@ XRIC orap zp vss rppd w=0.5u l=65u $ 33 kohm, a zero near 3 MHz for phase at -2 
 XCIC zp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF beside about 1 pF of compressor gates, 60 degrees at -2 uA with the tone filter on iin
 
 * ORA of the second compressor
-XMNG oran vss nin vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ common gate, matched to the input's so nin sits at iin
+XMNG oran vss nin nin sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ common gate, matched to the input's so nin sits at iin
 XMNB1 nin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
 XMNB2 nin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
 XMNB3 nin iref vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ ORA bias, 1 uA in five units
@@ -71,11 +71,11 @@ XMF1 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=2
 XMF2 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
 XMF3 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
 XMF4 d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ I_ref copy
-XML vdd d g vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift, long for the tune V_DS at fast_hot
+XML vdd d g vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift, short for a fast follower
 XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
 XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
 XMB3 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
 XMB4 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ level shift bias
-XMS s g vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ shunt, narrow for V_GS above the bias units' 4.5 Ut at 0.8 uA, fast_hot
+XMS s g vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ shunt
 XCD d vss cap_cmim w=5u l=5u $ 40 fF
 .ends

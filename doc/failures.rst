@@ -263,8 +263,16 @@ IMD 1.96% at slow_cold with the faster hold
    six bias units, 0.25 pF) before the second shunt unit, 1.57% on the schematic with both, 1.13% on
    the extraction with the faster hold and one shunt unit, and 0.88% (one unit) and 0.89% (two units)
    on the extraction with the hold as before (0.5/30 on two bias units, 0.125 pF). The faster hold is
-   therefore taken out again, and the CMFB keeps its two shunt units. The holds' margin at full scale
-   falls back to about 23 degrees, which stays open.
+   therefore taken out again. The holds' margin at full scale falls back to about 23 degrees, which
+   stays open.
+   With the old hold, the CMFB's two shunt units (see the second operating point, under Layout) cost
+   the calibration at slow_cold (code 29, 44.37 kHz, detection lag 622 ns on the extraction) and IMD
+   at fast_hot (1.04%), where one unit gave code 27 and 42.32 kHz. The second unit is taken out, so
+   the second operating point is open again. With one unit the extraction still gave 1.006% of IMD at
+   fast_hot, against 0.870% on the schematic with the follower and ORA headroom changes (commit
+   d6637da) and 0.79% before them. Those changes, which moved no least margin of the headroom row,
+   are taken out as well, and the fast follower keeps its one definition with the level shift as its
+   parameter (0.5/2 on the compressors, 0.5/10 on the expanders).
 
 Tuning DAC
 ----------
@@ -386,7 +394,7 @@ Long tracks to a spine field
    column nearest the middle of its net's terminals, which cut those nodes to 106 to 212 fF and the
    lag to -130 ns.
 
-Second operating point with the CMFB's follower saturated
+Second operating point with the CMFB's follower saturated (open)
    On the extraction, two of eight mismatch samples of the ac bench at typical gave a response
    peaking near 540 kHz at most codes. Their DC operating point had every integrator node at 0.70 V
    and R_LP at 1.19 V. The CMFB's source follower had run out of shunt current (its drain at vdd, its
@@ -405,7 +413,10 @@ Second operating point with the CMFB's follower saturated
    also remove the second state. On the extraction (worktree before commit) a node set at the
    latched values now lands in the normal state at every corner and on all eight typical samples,
    and the ac bench at typical reads every sample normally (f0 at code 32 between 47.2 and 53.0 kHz,
-   where sample 5 read 508.9 kHz before).
+   where sample 5 read 508.9 kHz before). The second unit was later taken out again, because it
+   cost the calibration at slow_cold and IMD at fast_hot (see the IMD note under Filter core), so
+   this second state is open. With one unit and the resistors drawn as bent PCells, the ac bench at
+   typical on the extraction measured all eight of its samples (Q 0.920 to 1.051).
    The stability bench at typical on the extraction reads the CMFB's follower at 56.1 degrees at
    least (56.2 before), and the common-mode reading on x2 at +2 and -2 uA at 34.8 and 34.1 degrees
    (37.0 and 36.4 before), which stays open with that reading.
