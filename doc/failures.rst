@@ -415,8 +415,9 @@ Second operating point with the CMFB's follower saturated (open)
    and the ac bench at typical reads every sample normally (f0 at code 32 between 47.2 and 53.0 kHz,
    where sample 5 read 508.9 kHz before). The second unit was later taken out again, because it
    cost the calibration at slow_cold and IMD at fast_hot (see the IMD note under Filter core), so
-   this second state is open. With one unit and the resistors drawn as bent PCells, the ac bench at
-   typical on the extraction measured all eight of its samples (Q 0.920 to 1.051).
+   this second state is open. With one unit, the resistors drawn as bent PCells and the follower and
+   ORA changes of commit d6637da still in, the ac bench at typical on the extraction measured all eight
+   of its samples (Q 0.920 to 1.051).
    The stability bench at typical on the extraction reads the CMFB's follower at 56.1 degrees at
    least (56.2 before), and the common-mode reading on x2 at +2 and -2 uA at 34.8 and 34.1 degrees
    (37.0 and 36.4 before), which stays open with that reading.
