@@ -31,7 +31,7 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 | integrator | cells/integrator.spice | GD cells into 24 pF of cap_cmim per node, used twice; every follower on I_tun has its tune device cascoded from V_b |
 | cmfb | cells/cmfb.spice | Cross-coupled common-mode feedback shared by both integrators, cascoded sinks |
 | expander | cells/expander.spice | Band-pass output to ibp with a 3/16 tap of each branch into R_LP, low-pass output into the 200 kohm R_LP pair |
-| filter_core | cells/filter_core.spice | The above, the V_ref diode and V_b, the self sink copied from a replica integrator side, and the I_tun fan-out |
+| filter_core | cells/filter_core.spice | The above, the V_ref diode and V_b, the self sink copied from a replica integrator side, and the I_tun fan-out; the splitter loops leave it as pins (orap/vinp, oran/vinn) and close in the top. Drawn by layout/filter_core.py |
 | tune_dac | cells/tune_dac.spice | I_tun = 72.2 nA + 4.44 nA x (code + h) for a full 1 uA bias, of which a 10 Mohm source loses 2 to 3%; I_ref, the test tone through a 50 ns RC, and the comparator bias |
 | comparator | cells/comparator.spice | pMOS-input pair, common-source stage and inverter, clamped off after done |
 | input_switch | cells/input_switch.spice | Parks the sensor on vss while the test tone runs |
@@ -40,56 +40,54 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 
 ## Results
 
-Every figure below comes from the schematic: the transistor netlists in cells/ with their junction
-areas and estimated wire loads, simulated by `signoff run signoff/aarlogtune.toml` as `.ci/run` ran it
-on a clean clone of commit f7d93a1. The core is not drawn yet, so no figure comes from an extracted
-layout, and no model exists yet. Rows that are not met stand in `signoff/pending` with their reasons.
+The figures below come from `signoff run signoff/aarlogtune.toml` as `.ci/run` ran it on a clean clone
+of commit e106446. The filter core is simulated as extracted from its layout (capacitance only), and
+tune_dac and comparator as their schematics, with junction areas and estimated wire loads; the rows of
+the DAC and the comparator alone are therefore schematic figures. No model exists yet. Rows that are
+not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 41.48 (code 22) | | | met |
-| f0 after calibration (kHz) | 40.32 to 43.68 | 41.48 | 42.33 (code 25) | 42.07 (code 19) | met |
-| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 41.48 | 42.33 | 42.07 | met |
+| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 42.59 (code 25) | | | met |
+| f0 after calibration (kHz) | 40.32 to 43.68 | 42.59 | 42.38 (code 27) | 42.32 (code 21) | met |
+| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 42.59 | 42.38 | 42.32 | met |
 | done after reset release (us) | at most 800 | 718.3 | 718.3 | 718.3 | met |
-| power after done, 1.2 V, 27 C (uW) | at most 60 | 39.6 | | | met |
-| Q | 0.85 to 1.15 | 1.012 | 0.980 | 1.054 | met |
-| two-tone IMD (%) | at most 1 | 0.70 | 0.83 | 0.79 | met |
-| dynamic range, 10 to 100 kHz (dB) | at least 58 | 62.9 | 65.1 | 60.1 | met |
-| comparator delay, 10 mV step (ns) | at most 100 | 30.5 / 40.4 | 31.6 / 37.4 | 31.9 / 44.1 | met |
-| comparator offset, sigma of 30 samples (mV) | at most 2 | 1.54 | | | met |
-| I_tun at code 0 (nA) | at most 80 | 72.8 | 72.0 | 75.6 | met |
-| I_tun at code 63 (nA) | at least 320 | 345.8 | 342.0 | 358.0 | met |
-| headroom, least margin (mV) | at least 0 | -182.2 | -138.1 | -291.0 | open |
-| loop phase margin, least (deg) | at least 45 | -66.4 | -31.4 (two missing) | -39.7 | open |
-| start-up settling (us) | at most 100 | 42.2 | 49.1 | 37.1 | met |
-| comparator ramp delay at 87 mV/us (ns), project row | at most 50 | 32.5 / 41.2 | 33.5 / 37.9 | 33.6 / 45.5 | met |
-| comparator supply with en low (nA), project row | at most 80 | 1.0 | 0.04 | 38.0 | met |
-| low-pass lag at f0 (ns), project row | -80 to 30 | -167.9 | -224.4 | -136.3 | open |
-| decision offset (% of amplitude), project row | -2 to 2 | 0.84 | 0.88 | 0.55 | met |
-| detection lag (ns), project row | 0 to 80 | 214.0 | 303.8 | 198.7 | open |
-| Q over 8 mismatch samples, project row | 0.85 to 1.15 | 0.905 to 1.121 | | | met |
-| low-pass offset under the tone, sigma of 16 samples (nA), project row | at most 42 | 78.3 | | | open |
+| power after done, 1.2 V, 27 C (uW) | at most 60 | 40.9 | | | met |
+| Q | 0.85 to 1.15 | 1.015 | 0.982 | 1.058 | met |
+| two-tone IMD (%) | at most 1 | 0.77 | 0.87 | 0.92 | met |
+| dynamic range, 10 to 100 kHz (dB) | at least 58 | 63.0 | 65.2 | 60.2 | met |
+| comparator delay, 10 mV step (ns), schematic | at most 100 | 30.5 / 40.4 | 31.6 / 37.4 | 31.9 / 44.1 | met |
+| comparator offset, sigma of 30 samples (mV), schematic | at most 2 | 1.54 | | | met |
+| I_tun at code 0 (nA), schematic | at most 80 | 72.8 | 72.0 | 75.6 | met |
+| I_tun at code 63 (nA), schematic | at least 320 | 345.8 | 342.0 | 358.0 | met |
+| headroom, least margin (mV) | at least 0 | -182.3 | -138.1 | -288.3 | open |
+| loop phase margin, least (deg) | at least 45 | 22.6 | not measured | 23.2 | open |
+| start-up settling (us) | at most 100 | 44.9 | 51.8 | 40.3 | met |
+| comparator ramp delay at 87 mV/us (ns), project row, schematic | at most 50 | 32.5 / 41.2 | 33.5 / 37.9 | 33.6 / 45.5 | met |
+| comparator supply with en low (nA), project row, schematic | at most 80 | 1.0 | 0.04 | 38.0 | met |
+| low-pass lag at f0 (ns), project row | -80 to 30 | -121.6 | -188.3 | -80.7 | open |
+| decision offset (% of amplitude), project row | -2 to 2 | 0.87 | 0.91 | 0.58 | met |
+| detection lag (ns), project row | 0 to 80 | 250.2 | 346.1 | 231.0 | open |
+| Q over 8 mismatch samples, project row | 0.85 to 1.15 | 0.943 to 1.159 | | | open |
+| low-pass offset under the tone, sigma of 16 samples (nA), project row | at most 42 | 97.6 | | | open |
+| filter_core alone, Q at I_tun 190 nA (signoff/filter_core.toml) | 0.85 to 1.15 | met at every corner | | | met |
 
 The comparator rows give the rising and then the falling output, timed from the crossing at the
-comparator's own pins; timed from the source current, as the first bench did, the ramp delays are 61
-to 73 ns (see doc/failures.rst). The loop row's negative figures are the bench's CMFB step at the tone's
-x2 extreme, which scratch runs show to read the heavy node's drift rather than a loop resonance; the
-splitter loops hold 52.7, 57.7 and 49.1 degrees at their worst (the p loop at -2 uA while calibrating)
-and 62 degrees or more after done. At slow_cold the operating point at +2 uA after done did not
-converge in that run, so two splitter figures are missing there. The band-pass peaks at about +2 dB
-at typical, a gain error of the expanders (two 0.5 uA tones come out at 0.62 uA), which no row judges.
+comparator's own pins. The loop row is set by the integrators' follower holds at +-2 uA of DC input;
+at slow_cold the stability bench's first operating point fails (gmin and source stepping), so that
+corner has no figure. One of the eight mismatch samples reads Q = 1.159 on the extraction, where the
+schematic's eight read 0.905 to 1.121.
 
-In the calibrations of that run every bit was decided eight votes to none, except bit 0 at typical:
-at trial code 23 both samples of every period read high, the decision sat in the dead band, the votes
-tied and the bit was cleared, so the search ended at 22 (41.48 kHz).
-The calibrate run applies a 0.5 uA, 42 kHz sensor signal at `iin` from the start, which the input
-switch keeps away from the splitter while the tone runs. The ac bench of the same run puts the code
-nearest 42 kHz at 22, 25 and 19 at typical, slow_cold and fast_hot (at typical codes 22 and 23 give
-41.48 and 42.54 kHz), and f0 at the search's first code (32) at 51.6, 48.9 and 56.5 kHz, which is the
-spread before calibration.
+In the calibrations of that run every bit was decided eight votes to none, except bit 2 at slow_cold,
+where both samples of every period at trial code 28 read high: the decision sat in the dead band, the
+votes tied and the bit was cleared. The calibrate run applies a 0.5 uA, 42 kHz sensor signal at `iin`
+from the start, which the input switch keeps away from the splitter while the tone runs. The ac bench
+of the same run puts the code nearest 42 kHz at 24, 27 and 21 at typical, slow_cold and fast_hot, and
+f0 at the search's first code (32) at 49.3, 46.8 and 53.9 kHz, which is the spread before calibration.
 
 The crossed corners (fast and hot at 1.08 V, and the passives at their extremes against the other
-transistors) were run by `make crossed` at commit a3f0301, before the comparator and expander changes;
+transistors) were run by `make crossed` at commit a3f0301, on the schematic core before the comparator
+and expander changes and before the core was drawn; they have not been run on the extraction yet.
 doc/crossed_corners.rst holds the table. No block stopped working there. The rows that miss at the
 crossings are the ones that miss at the locked corners (headroom, loop stability, the low-pass lag),
 and the calibration at ff, 85 C, 1.08 V ended at code 26 with f0 = 41.95 kHz.
@@ -119,7 +117,7 @@ tune_dac and comparator stay schematics.
 
 ![Filter at the calibrated code](doc/plots/response.png)
 
-Both plots are drawn by `tools/plots.py` from the raw files of the typical calibrate run above.
+Both plots are drawn by `tools/plots.py` from the raw files of the typical calibrate run above, on the extracted core.
 
 ![Layout of filter_core](doc/plots/filter_core_layout.png)
 
@@ -127,10 +125,11 @@ The core as `make layout` draws it, pictured by `make layout-plot` (tools/layout
 
 ## CPU time
 
-The whole CI run on a clean clone of f7d93a1 took 7452 s of CPU (7405 s user, 47 s system),
-124 CPU-minutes, and 16 minutes 44 seconds of wall time on 8 cores, measured with `/usr/bin/time -v`
-around `.ci/run`; the spec group took 946 s of that and the planted fault 34 s. The headroom, stability,
-calibrate and lp_offset benches take most of the CPU. A 2-core machine will need about an hour.
+The whole CI run on a clean clone of e106446 took 10246 s of CPU (10173 s user, 73 s system),
+171 CPU-minutes, and 26 minutes 1 second of wall time on 8 cores, measured with `/usr/bin/time -v`
+around `.ci/run`; the spec group of signoff/aarlogtune.toml took 1459 s of that wall time. The
+calibrate, headroom, stability and lp_offset benches take most of the CPU. The last run on the
+schematic core (f7d93a1) took 124 CPU-minutes. A 2-core machine will need about an hour and a half.
 
 ## Using it
 
@@ -222,9 +221,9 @@ capacitance from the splitter loop.
 | rtl/ | `tune_sar`, its d_cosim wrapper and its self-checking testbench |
 | benches/ | ngspice decks (comparator, comparator_offset, dac, headroom, lp_offset, stability, startup) and command benches (calibrate, ac, imd, noise) |
 | aarlogtune/ | Raw-file reader, measurements (f0 and Q, IMD, integrated noise, low-pass lag, sampling at clock edges, the comparator's edges against the sampling edges and the tone's predicted crossing), the code search and the ngspice runner of the command benches |
-| tests/ | pytest tests of the measurements, the raw-file reader, the runner, the logic and the crossed-corner table; inputs the project writes are in tests/cases/, and the planted circuit fault in tests/faults/ |
+| tests/ | pytest tests of the measurements, the raw-file reader, the runner, the logic, the layout's schematic reader and the crossed-corner table; inputs the project writes are in tests/cases/, and the planted circuit and layout faults in tests/faults/ |
 | layout/ | The layout script of the core (`make layout`) |
 | corners/ | The crossed corners (`make crossed`, outside CI), whose results are in doc/crossed_corners.rst |
 | signoff/ | The sign-off configuration, its copy of the locked limits and the list of open items |
 | doc/ | The design review, the design failures met so far, the crossed-corner results and the datasheet plots |
-| tools/ | Set-up script, the plot generator and the crossed-corner table |
+| tools/ | Set-up script, the plot generators (datasheet curves and the layout picture) and the crossed-corner table |
