@@ -42,7 +42,7 @@ def calibration(run, output, vdd):
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="lower left", fontsize=7, ncol=4)
     bottom.grid(alpha=0.3)
-    figure.suptitle("Start-up calibration, whole circuit on transistors, typical")
+    figure.suptitle(f"Start-up calibration, whole circuit on transistors, {run.name}")
     figure.tight_layout()
     figure.savefig(output / "calibration.png")
 
@@ -64,7 +64,7 @@ def response(run, output):
     bottom.set_ylabel("comparator input phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     bottom.grid(alpha=0.3, which="both")
-    figure.suptitle(f"Filter at the calibrated code, typical: f0 {result.f0 / 1e3:.2f} kHz, Q {result.q:.3f}")
+    figure.suptitle(f"Filter at the calibrated code, {run.name}: f0 {result.f0 / 1e3:.2f} kHz, Q {result.q:.3f}")
     figure.tight_layout()
     figure.savefig(output / "response.png")
 
