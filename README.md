@@ -198,7 +198,7 @@ capacitance from the splitter loop.
 
 | Pin | Direction | Description |
 |---|---|---|
-| iin | in | Signal current from the sensor, full-scale 2 uA peak; source up to 10 Mohm and 2 pF. The core's input rests at 0.50 V (typical), 0.55 V (slow_cold) and 0.41 V (fast_hot), so a 10 Mohm source draws about 50 nA of DC from it once the switch closes, which shifts the low-pass branches but not the band-pass output |
+| iin | in | Signal current from the sensor, full-scale 2 uA peak; source up to 10 Mohm and 2 pF. The core's input rests at 0.50 V (typical), 0.55 V (slow_cold) and 0.41 V (fast_hot) on the schematic of f7d93a1 (not measured again on the drawn core), so a 10 Mohm source draws about 50 nA of DC from it once the switch closes, which shifts the low-pass branches but not the band-pass output |
 | ibp | out | Band-pass output current into a load at about vdd/2 (50 kohm and 1 pF in the benches) |
 | ibias | in | 1 uA reference current |
 | code0..code5, trial, tone_p, tone_n, cal_en | in | From `tune_sar`, full-swing CMOS |
