@@ -56,3 +56,12 @@ def test_every_crossed_corner_is_a_new_one():
     locked = set(crossed.corner_names("signoff/aarlogtune.limits.toml"))
     assert locked == {"typical", "slow_cold", "fast_hot"}
     assert set(crossed.corner_names("corners/crossed.toml")).isdisjoint(locked)
+
+
+def test_title_names_the_drawn_core():
+    assert crossed.drawn_cells("corners/crossed.toml") == ["filter_core"]
+    assert crossed.view(["filter_core"]).startswith("with filter_core extracted from the layout")
+
+
+def test_title_without_layout_says_schematic():
+    assert crossed.view([]) == "on the schematic"
