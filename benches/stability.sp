@@ -73,6 +73,11 @@ Icmn2 0 xdut.x2n dc 0 ac 0
 Ecm1 cm1 0 vol='(v(xdut.x1p) + v(xdut.x1n))/2'
 Ecm2 cm2 0 vol='(v(xdut.x2p) + v(xdut.x2n))/2'
 
+* ngspice's own start fails at +2 uA at slow_cold on the drawn core, and its transient fallback ramps
+* the sources up into a state with the core off. The normal state is there (a DC sweep of the input
+* reaches it), so V_ref and the integrator nodes start near their levels at rest.
+.nodeset v(xdut.vref)=0.4 v(xdut.x1p)=0.4 v(xdut.x1n)=0.4 v(xdut.x2p)=0.4 v(xdut.x2n)=0.4
+
 .control
 set num_threads=1
 

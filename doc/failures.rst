@@ -204,6 +204,51 @@ Follower hold margin at full scale (open)
    keeps as one device. The layout now draws every resistor as one bent PCell, so the lead zero is
    the next attempt; it has not been run on that drawing yet.
 
+   With bent resistors drawn as one PCell we tried the lead zero on the present hold (0.5/30 level
+   shift on two bias units, 0.125 pF). Before, the stability bench read 24.1 degrees at least at typical
+   on the schematic (hold 3 at -2 uA, worktree before commit), and 22.6 and 23.2 at typical and
+   fast_hot on the extraction (CI of 9085bb9). Schematic runs below are scratch copies of the deck with
+   cal_en low; the fast_hot ones run at 85 C and 1.32 V. Extraction runs are worktree before commit.
+
+   * the resistor alone: 1 Mohm 41.0 and 1.5 Mohm 39.9 degrees at typical on the schematic. At
+     1.3 Mohm, with the resistor on the vss side of the capacitor, 41.6 at fast_hot on the schematic
+     but 26.2 on the extraction (hold 4 at +2 uA, peak 2.2). IMD on the extraction stayed at 0.865% at
+     slow_cold (code 27). Dropped, since it gains 3 degrees on the drawing
+   * 1 Mohm with a 40/1 cascode and a 2/2 shunt: 49.2 at typical on the schematic
+   * 1.3 Mohm with a 40/1 cascode and a 1.5/1.5 shunt: 45.8 at fast_hot on the extraction (hold 2 at
+     -2 uA, crossover 0.91 MHz). A sweep of the resistor in a copy of that run (holds 1, 2, 3 and 5
+     at +-2 uA) read 46.1, 46.7, 46.8, 46.6 and 44.3 degrees at 0.9, 1.0, 1.1, 1.15 and 1.6 Mohm.
+     With 1.1 Mohm the imd bench read 2.28% at slow_cold on the extraction (code 25), and failed at
+     fast_hot on a singular matrix at the floating node between the resistor and the capacitor.
+     Dropped
+   * 1.1 Mohm, 40/1 cascode, 4/4 shunt: IMD 0.886% at slow_cold on the extraction (code 24), but
+     43.3 degrees at fast_hot on the schematic (hold 3 at -2 uA)
+   * 1.1 Mohm, 80/2 cascode, 2/2 shunt: 47.3 at fast_hot on the schematic. In the imd bench at
+     slow_cold on the extraction the operating point at code 26 fell back to a transient one with the
+     core off, so no figure
+
+   The IMD comes from the shunt. At the same W/L of 1 a shorter shunt needs more V_GS at slow_cold
+   (reverse short-channel effect), and g and d rise with it. In an operating point on the schematic at
+   slow_cold, g at rest is 0.314 V with the 4/4, 0.334 V with 2.5/2 and 0.358 V with 1.5/1.5, and d
+   at +-2 uA reaches 1.019 V (low-pass holds) and 1.058 V (CMFB hold) with the 4/4, and 1.039 and
+   1.072 V with the 1.5/1.5, against 1.08 V of supply, which leaves the 10/4 feed 8 to 41 mV of V_SD.
+   At fast_hot the shunts' g lie within 8 mV of each other. A 0.5/20 level shift with the
+   40/1 cascode and a 2/2 shunt brings d back to 1.015 and 1.055 V at slow_cold, but at fast_hot leaves
+   the cascode 0.109 V and the tune device 0.105 V at full scale (0.131 and 0.135 V with the present
+   hold), so it was not run further. The extraction needs the small shunt gate, which the lead zero
+   alone cannot replace. A shunt with a small gate and the 4/4's V_GS at slow_cold (W/L near 2 at
+   L = 2 um, say), or more room for the feed, is the next thing to try.
+
+   The stability bench's operating point at +2 uA with cal_en low failed at slow_cold on the extraction
+   (gmin and source stepping), and ngspice's transient fallback came up with the core off (x1 at
+   12 mV), where every hold reads 60 degrees with its crossover near 20 kHz. A DC sweep of the input
+   from the point at rest reaches +2 uA in the normal state (x1 at 0.435 V), so the bench was at fault.
+   A node set of V_ref and the integrator nodes at 0.4 V now starts each point there. On the extraction
+   at slow_cold (a copy of the bench with the node set, worktree before commit) every point converges,
+   the holds read 44.0 degrees at least (hold 4 at -2 uA) and the common-mode reading on x2 40.1. At
+   typical and fast_hot the bench with the node set reads 22.6 and 23.2 degrees as before (extraction,
+   worktree before commit).
+
 Headroom on the revised core (open)
    The headroom bench, rewritten as a list of stacks judged on node voltages with each device's own
    saturation, finds 50 of 125 stacks negative at one corner or more on the revised core (least
