@@ -22,6 +22,17 @@ Xdac ibias code0_b code1_b code2_b code3_b code4_b code5_b trial_b tone_p_b tone
 + itun iref iin_core icmp vdd vss tune_dac
 Xcmp vlpp vlpn cmp_out icmp cal_en_b vdd vss comparator
 
+* tone edge lead
+* Each tone edge also puts a charge of 250 fF times vdd into the core input, spread over 0.5 us by
+* 2 Mohm. That advances the tone by about 200 ns and takes back the delay of the DAC's edge filter and
+* steering and the filter's large-signal lag under the tone, which the AC prediction does not see. The
+* - line is inverted so that each charge has the sign of its edge's current step.
+Xbtoneni tone_n_i tone_n_b vdd vss sg13g2_inv_1
+XClp tone_p_b leadp cap_cmim w=13u l=13u ; 250 fF, 300 fC per edge at 1.2 V
+XRlp leadp iin_core vss rppd w=0.5u l=327u b=11 ; 2 Mohm, 0.6 uA at most on top of the tone
+XCln tone_n_i leadn cap_cmim w=13u l=13u ; matched to the + side
+XRln leadn iin_core vss rppd w=0.5u l=327u b=11
+
 * comparator out to the synchroniser
 Xbcmp cmp cmp_out vdd vss sg13g2_buf_1
 
@@ -36,4 +47,5 @@ Cwicmp icmp vss 10f
 Cwlpp vlpp vss 10f
 Cwlpn vlpn vss 10f
 Cwcmp cmp_out vss 3f
+Cwtonei tone_n_i vss 3f
 .ends aarlogtune

@@ -45,17 +45,17 @@ XMCN outn qn vdd vdd sg13_lv_pmos w=40u l=0.5u ng=1 ad=13.6p as=13.6p pd=80.68u 
 
 .ends
 
-* Band-pass expander with taps for the comparator. Three sixteenths of each branch join the low-pass
-* branch of the same side in R_LP, so the comparator input leads the low-pass output by atan(3/16)
-* at f0 and takes back the detection lag of the splitter, the mirrors, R_LP, the tone's edges and
-* the comparator. The half unit is two units in series, which carry half of one in weak inversion.
+* Band-pass expander with taps for the comparator. Five thirty-seconds of each branch join the low-pass
+* branch of the same side in R_LP, so the comparator input leads the low-pass output by atan(5/32)
+* at f0 and takes back the AC lag of the splitter, the mirrors and R_LP. The quarter unit is four
+* units in series, which carry a quarter of one in weak inversion.
 * Every mirror device is the same 5/0.5 unit, because the kit's currents do not scale with width.
 .subckt expander_tap vp vn vref outp outn tapp tapn iref nbias vdd vss
 Xhold vref s iref nbias vdd vss fvf_fast shift_length=10u
 XMP qp vp s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 XMN qn vn s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ expander device, matched to the reference device
 
-* positive branch mirror, eight units in, eight out, one and a half to the tap
+* positive branch mirror, eight units in, eight out, one and a quarter to the tap
 XMDP0 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ mirror input unit, IC 0.1 at 2 uA in eight
 XMDP1 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMDP2 qp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -73,10 +73,12 @@ XMCP5 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps
 XMCP6 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCP7 outp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMTP0 tapp qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, one unit
-XMTP1 tph qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, half unit
-XMTP2 tapp qp tph vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTP1 tp1 qp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, quarter unit
+XMTP2 tp2 qp tp1 vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTP3 tp3 qp tp2 vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTP4 tapp qp tp3 vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* negative branch mirror, eight units in, eight out, one and a half to the tap
+* negative branch mirror, eight units in, eight out, one and a quarter to the tap
 XMDN0 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ mirror input unit, IC 0.1 at 2 uA in eight
 XMDN1 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMDN2 qn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -94,7 +96,9 @@ XMCN5 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps
 XMCN6 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMCN7 outn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMTN0 tapn qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, one unit
-XMTN1 tnh qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, half unit
-XMTN2 tapn qn tnh vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTN1 tn1 qn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ tap, quarter unit
+XMTN2 tn2 qn tn1 vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTN3 tn3 qn tn2 vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMTN4 tapn qn tn3 vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 .ends

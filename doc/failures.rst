@@ -126,6 +126,51 @@ Calibration 7 to 8% high, then 3 to 4% low
    settles in about 3 us. A quarter tap with 50 ns edges overshot to 40.4, 40.4 and 40.9 kHz. The
    tap is now three sixteenths (a unit and a half of eight). The lag itself is still open.
 
+Detection lag traced to the integrators' charge mirrors
+   We held a trial code with the tone on in a scratch deck (schematic, worktree before commit) and
+   timed the crossings of x1p - x1n, x2p - x2n, vlpp - vlpn and cmp against the AC prediction, with
+   the DAC's tone and with ideal current tones of +-1.5 and +-0.15 uA (10 ns edges) into the core
+   input. With the three-sixteenths tap, cmp came 201.5 ns late at typical (code 23), 293.1 ns at
+   slow_cold (code 28) and 173.9 ns at fast_hot (code 20). At typical, 36 ns of that is the
+   comparator, 72 ns the DAC's edge filter and steering (DAC tone against the ideal +-1.5 uA one) and
+   85 ns the large signal (+-1.5 against +-0.15 uA, which reads 9 ns). At slow_cold the parts are
+   37, 73 and 175 ns. The splitter is not where the large-signal part arises. vinn does settle over
+   about 3 us after the + edge (349 to 296 mV), but the charge that the n loop holds back is C times
+   the step of vinn, which is no larger for the full tone than for a small one, and the AC prediction
+   already carries it. The large-signal shift of x1, which would show any splitter delay, is 14 ns at
+   typical and 95 ns at slow_cold (code 24), and with the charge mirrors of both integrators made
+   ideal it falls to 4 ns, while that of x2 falls from 189 to 120 ns and that of vlpp - vlpn from 172
+   to 108 ns. The large-signal lag therefore comes from the charge mirrors, whose pole falls with the
+   term current that the tone swings over more than a decade, and from the rest of the low-pass
+   integrator. Ideal CMFB mirrors made it larger (295 ns at slow_cold, code 24), so the CMFB's own
+   delay is not the cause. Neither block was changed here.
+
+Tone edge lead, with the tap at five thirty-seconds
+   The delay of the DAC's edge filter and steering and the large-signal lag above do not show in the
+   AC prediction, and the three-sixteenths tap only took them out of the calibrated f0 by leading
+   every signal, which left the AC lag at -121.6, -188.3 and -80.7 ns (extraction, CI of 9085bb9).
+   Each tone edge now also puts 250 fF times vdd of charge into the core input, through 2 Mohm so that
+   it arrives over about 0.5 us and adds at most 0.6 uA to the tone. The - line drives its capacitor
+   through an inverter, so each charge has the sign of its edge. In the held-code deck (schematic)
+   the lead moved cmp's edges 198 ns earlier at typical and the compressor gates swung 5 mV further.
+   Back at one eighth, the tap gave an AC lag of +136.6 ns at typical (extraction, worktree before
+   commit), so it is now five thirty-seconds, one unit and a quarter unit of four in series.
+   On the extraction (worktree before commit) the detection lag reads 57.9 and 156.4 ns at typical and
+   slow_cold with this tap, and 47.1 ns at fast_hot in a run with the one-eighth tap (55.6 and
+   154.2 ns at typical and slow_cold with that tap, so the tap barely moves it). The AC lag reads
+   +11.8, -53.7 and +47.7 ns, and the calibration ends at 41.64 kHz (code 24), 42.44 kHz (code 27) and,
+   with the one-eighth tap, 42.33 kHz (code 21). The lead is kept. Two rows stay open. At slow_cold the
+   integrators' large-signal lag is about twice that at typical, and a fixed lead cannot span that
+   spread inside an 80 ns window. The lead's charge, C times vdd, is even smallest at slow_cold.
+   The AC lag spreads over 101 ns across the corners against a 110 ns window, so no tap fits all three
+   with margin. Now that the crossings sit near their sampling edges, the decision offset (about 1% of
+   the amplitude, or 37 ns of crossing) leaves one trial inside the dead band: bit 0 tied at typical
+   (trial code 25) and bit 1 at fast_hot (trial code 22), until the offset trim is built.
+   The stability bench at typical on the extraction (worktree before commit) reads the splitter loops
+   at 64.6 to 92.3 degrees after done and 50.4 degrees for the p loop at -2 uA while calibrating,
+   below the plan's 60. That bench leaves out the top cell and so the lead, and the tap is outside
+   the splitter loop, but no run before the change was made to compare.
+
 Floating tone filter after done
    The first edge filter floated once ``cal_en`` fell. The operating point then failed without an
    error and ngspice fell back to a transient one, so every input level of the stability bench gave
