@@ -274,6 +274,38 @@ IMD 1.96% at slow_cold with the faster hold
    are taken out as well, and the fast follower keeps its one definition with the level shift as its
    parameter (0.5/2 on the compressors, 0.5/10 on the expanders).
 
+Low-pass offset and Q over mismatch (open)
+   The lp_offset row read a sigma of 97.6 nA over 16 samples on the extraction and 78.3 nA on the
+   schematic (CI of 9085bb9), against 42 nA, and quality_factor_mismatch read Q = 1.159 in one of
+   8 samples on the extraction. The kit's mismatch models draw one threshold shift a device,
+   3.9 mV (nMOS) and 2.2 mV (pMOS) over sqrt(WL in um2), with a small mobility and an absolute
+   W and L term, so a 1/4 nMOS unit carries 1.95 mV. We found the contributors with a scratch
+   copy of the schematic at typical without mismatch: a 1 mV source in series with the gate of
+   each device, or of each group of parallel units, one at a time, read against the DC at the
+   comparator input (held code 22 during a trial, tone off) and against the AC Q at code 22.
+   Scaled by each device's sigma, the rest offset adds up to 43.9 nA, of which the CMFB's 1/4
+   sink mirrors give 28 nA (about 11 nA a device on integrator 1 and 9 nA on integrator 2), the
+   splitter's ORA bias sinks and sources 18 nA, the 1/4 self sinks 11 nA, the integrators' 50/0.5
+   charge mirrors 11 nA (band-pass) and 8.5 nA (low-pass), the CMFB's pMOS mirrors 14 nA and the
+   tune devices and current copies of the fvf_cas holds about 13 nA. Q's sigma adds up to 0.051,
+   0.040 of it from the self sink mirror and 0.018 from the replica's 50/0.5 mirror.
+   First attempt: self sink units 1/4 to 4/16, CMFB sink mirror units 1/4 to 2/8,
+   both at the same W/L and V_GS, and the replica's mirror 50/0.5 to 100/1, which carries no
+   signal. The schematic's sigma fell from 78.3 to 62.6 nA (lp_offset, typical, 16 samples). On
+   the extraction the 8 samples of the ac bench at typical read Q = 1.035 to 1.142 (sigma 0.034),
+   against 0.943 to 1.159 before, but the nominal Q rose from 1.015 to 1.065 and the low-pass lag
+   moved from -121.6 to -106.8 ns. The rise is most likely the longer self sink, whose output
+   conductance no longer adds the few percent of damping that the 1/4 unit gave at x1's V_DS, and
+   the next step is a self sink length that brings Q back to 1.0, or a replica diode at x1's V_DS.
+   At fast_hot (ac, extraction, no mismatch) Q read 1.124 against 1.058 before, outside the plan's
+   aim of 0.95 to 1.05, so the change was taken out again (tried and dropped). lp_offset and imd
+   were not run on the extraction with it.
+   What limits the offset: with every device of these cells at zero mismatch the splitter and the
+   fvf_cas holds still give 22 nA at rest, and the tone scales the rest figure by about 1.8, so
+   the 42 nA budget cannot be met by matching in the expander, CMFB and integrator cells alone.
+   The splitter's ORA bias sinks (five 4/4 units) are the largest single term at about 12 nA per
+   side.
+
 Tuning DAC
 ----------
 
