@@ -36,10 +36,10 @@ Xfbn x2p x1n itun nbias vb vdd vss gd_term
 * The sink copies a replica of one integrator side at rest, so it carries what the GD terms carry
 * at their own V_DS, at every corner and code.
 Xrep vref tself itun nbias vb vdd vss gd_replica
-XMNS1 tself tself vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ sink mirror input, two units for the replica's two terms
-XMNS2 tself tself vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ W/L of the 1/4 unit for its V_GS, 64 um2 because its mismatch sets Q
-XMSP x1p tself vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ self sink on x1p, no cascode room below x1 at fast_hot
-XMSN x1n tself vss vss sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ self sink on x1n
+XMNS1 tself tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sink mirror input, two units for the replica's two terms
+XMNS2 tself tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ V_GS 0.18 V at 200 nA, fast_hot
+XMSP x1p tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ self sink on x1p, no cascode room below x1 at fast_hot
+XMSN x1n tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ self sink on x1n
 
 * low-pass integrator and common-mode feedback
 Xlp x1p x1n x2p x2n itun vref nbias vb vdd vss integrator

@@ -26,8 +26,8 @@ XMC vc q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7
 Xhold vref s itun nbias vb vdd vss fvf_cas
 XMA q vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the input term
 XMR q vref s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ matches the common-mode source term
-XMD q q vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u $ charge mirror's W/L at four times its area, since it carries no signal
-XMC out q vdd vdd sg13_lv_pmos w=100u l=1u ng=1 ad=34p as=34p pd=200.7u ps=200.7u
+XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror input
+XMC out q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror output
 .ends
 
 .subckt integrator ap an vcp vcn itun vref nbias vb vdd vss
