@@ -289,12 +289,12 @@ Low-pass offset and Q over mismatch (open)
    charge mirrors 11 nA (band-pass) and 8.5 nA (low-pass), the CMFB's pMOS mirrors 14 nA and the
    tune devices and current copies of the fvf_cas holds about 13 nA. Q's sigma adds up to 0.051,
    0.040 of it from the self sink mirror and 0.018 from the replica's 50/0.5 mirror.
-   First attempt: self sink units 1/4 to 4/16, CMFB sink mirror units 1/4 to 2/8,
+   First attempt (commit 5f7c502): self sink units 1/4 to 4/16, CMFB sink mirror units 1/4 to 2/8,
    both at the same W/L and V_GS, and the replica's mirror 50/0.5 to 100/1, which carries no
    signal. The schematic's sigma fell from 78.3 to 62.6 nA (lp_offset, typical, 16 samples). On
    the extraction the 8 samples of the ac bench at typical read Q = 1.035 to 1.142 (sigma 0.034),
    against 0.943 to 1.159 before, but the nominal Q rose from 1.015 to 1.065 and the low-pass lag
-   moved from -121.6 to -106.8 ns. The rise is most likely the longer self sink, whose output
+   moved from -121.6 to -106.8 ns. The rise is not yet isolated. Our guess is the longer self sink, whose output
    conductance no longer adds the few percent of damping that the 1/4 unit gave at x1's V_DS, and
    the next step is a self sink length that brings Q back to 1.0, or a replica diode at x1's V_DS.
    At fast_hot (ac, extraction, no mismatch) Q read 1.124 against 1.058 before, outside the plan's
