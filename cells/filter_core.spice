@@ -36,10 +36,10 @@ Xfbn x2p x1n itun nbias vb vdd vss gd_term
 * The sink copies a replica of one integrator side at rest, so it carries what the GD terms carry
 * at their own V_DS, at every corner and code.
 Xrep vref tself itun nbias vb vdd vss gd_replica
-XMNS1 tself tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sink mirror input, two units for the replica's two terms
-XMNS2 tself tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ V_GS 0.18 V at 200 nA, fast_hot
-XMSP x1p tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ self sink on x1p, no cascode room below x1 at fast_hot
-XMSN x1n tself vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ self sink on x1n
+XMNS1 tself tself vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sink mirror input, two units for the replica's two terms
+XMNS2 tself tself vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ V_GS 0.18 V at 240 nA, fast_hot
+XMSP x1p tself vss vss sg13_lv_nmos w=2.04u l=8u ng=1 ad=0.6936p as=0.6936p pd=4.76u ps=4.76u $ self sink on x1p, no cascode room below x1 at fast_hot; 2% wide for the damping that the 1/4 unit's g_ds gave
+XMSN x1n tself vss vss sg13_lv_nmos w=2.04u l=8u ng=1 ad=0.6936p as=0.6936p pd=4.76u ps=4.76u $ self sink on x1n, 16 um2 for matching
 
 * low-pass integrator and common-mode feedback
 Xlp x1p x1n x2p x2n itun vref nbias vb vdd vss integrator
