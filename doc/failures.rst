@@ -294,17 +294,50 @@ Low-pass offset and Q over mismatch (open)
    signal. The schematic's sigma fell from 78.3 to 62.6 nA (lp_offset, typical, 16 samples). On
    the extraction the 8 samples of the ac bench at typical read Q = 1.035 to 1.142 (sigma 0.034),
    against 0.943 to 1.159 before, but the nominal Q rose from 1.015 to 1.065 and the low-pass lag
-   moved from -121.6 to -106.8 ns. The rise is not yet isolated. Our guess is the longer self sink, whose output
-   conductance no longer adds the few percent of damping that the 1/4 unit gave at x1's V_DS, and
-   the next step is a self sink length that brings Q back to 1.0, or a replica diode at x1's V_DS.
-   At fast_hot (ac, extraction, no mismatch) Q read 1.124 against 1.058 before, outside the plan's
-   aim of 0.95 to 1.05, so the change was taken out again (tried and dropped). lp_offset and imd
-   were not run on the extraction with it.
+   moved from -121.6 to -106.8 ns. At fast_hot (ac, extraction, no mismatch) Q read 1.124 against
+   1.058 before, outside the plan's aim of 0.95 to 1.05, so the change was taken out again (tried
+   and dropped). lp_offset and imd were not run on the extraction with it.
+   Second attempt: the CMFB sink mirror at 2/8 and the replica mirror at 100/1, with the self sink
+   left at 1/4. On the extraction (ac, no mismatch, worktree before commit) Q read 1.059 at typical
+   and 1.107 at fast_hot, so most of the rise came from these two (tried and dropped; lp_offset
+   was not run with it).
+   Cause of the rise: in scratch copies of the schematic at code 22 (typical) and 21 (fast_hot), a
+   1% rise in the self sink current lowers Q by about 0.01. The replica's 50/0.5 mirror copies
+   about 3% high by channel-length modulation, its output at tself sitting 0.5 V below its diode,
+   and the GD terms' charge mirrors carry a like excess into x1. A 100/1 replica mirror copies 3%
+   less (200.0 against 206.2 nA in the sink's input at typical) and moved Q from 1.012 to 1.044,
+   and a 100/0.5 or 200/0.5 one did the same (1.042, 1.046). The replica mirror must therefore
+   keep the charge mirror's size. The self sink itself moves Q little. At 4/16 its output copies
+   4.5% above its input at x1's V_DS (the 1/4 unit 4.3%), and Q moved by +0.001 at typical and
+   +0.009 at fast_hot, which fits the lower g_ds at x1 (0.072 against 0.101 uS at typical, on
+   24 pF). So the guess of lost damping was right, but it is the smaller term. At 2/8 (0.087 uS)
+   the move is +0.000 and +0.005, and the CMFB sink mirror at 2/8 adds +0.003 at both corners.
+   Third attempt (kept, commit fda4fdf): CMFB sink mirror units 2/8 and self sink units 2/8, with
+   the replica mirror left at 50/0.5. With equal sinks the extraction read Q = 1.031 at typical
+   and 1.082 at fast_hot (ac, no mismatch, worktree before commit), more than the schematic
+   copies gave. The two output sinks are therefore 2.04/8, 2% above their mirror input, which
+   makes up for the damping of the 1/4 unit's g_ds and centres Q. The width was set from these
+   two extraction figures and the 0.01 per 1% found above. The sinks add equal current on both
+   sides, which the CMFB takes up, so to first order they leave the differential offset alone.
+   Results of fda4fdf on the extraction (ac without mismatch): Q = 1.005, 0.962 and 1.056 at
+   typical, slow_cold and fast_hot, against 1.015 (CI of 9085bb9), 0.982 (e0c713e, in a scratch copy
+   of the tree) and 1.058 before. The low-pass lag at typical is -114.3 ns against -121.6 ns. The ac
+   bench's 8 samples at typical read Q = 0.933 to 1.070 (sigma 0.047) against 0.943 to 1.159, with
+   sample 6 at 1.034. lp_offset at typical reads 65.4 nA over 16 samples against 97.6 nA (limit 42
+   nA) and 64.4 nA on the schematic against 78.3 nA. imd at typical reads 0.835% (limit 1%), and its
+   waveform repeats every 250 us from the first beat on. In the worst lp_offset sample (16, 126 nA)
+   the low-pass difference rests at 10.5 mV and the tone swings it between -301 and +339 mV, with no
+   turn larger than 1 mV between the tone's peaks. Every Q sample is now within 0.85 to 1.15 on the
+   extraction, while lp_offset still misses. Slow_cold's Q moved by -0.020, the most of the three
+   corners.
    What limits the offset: with every device of these cells at zero mismatch the splitter and the
    fvf_cas holds still give 22 nA at rest, and the tone scales the rest figure by about 1.8, so
    the 42 nA budget cannot be met by matching in the expander, CMFB and integrator cells alone.
    The splitter's ORA bias sinks (five 4/4 units) are the largest single term at about 12 nA per
    side.
+   Outside the splitter and the fvf_cas holds, the CMFB's 50/0.5 pMOS mirrors (14 nA) and the
+   integrators' 50/0.5 charge mirrors (11 and 8.5 nA) are the largest. They are not yet changed,
+   because a charge mirror's length sets its copy error and with it Q, as the replica showed.
 
 Tuning DAC
 ----------
