@@ -5,15 +5,15 @@ comparator bench: step and ramp delay at the decision common mode, idle current 
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 
-* low-pass side: expander currents into the core's 200 kohm R_LP pair. With the three-sixteenths band-pass
-* tap each side carries 650 nA when the comparator decides, so the inputs rest at 130 mV (the crossings of
-* vlpp and vlpn in the calibrate run sit at 131 mV at typical and 126 mV at slow_cold).
+* low-pass side: expander currents into the core's 200 kohm R_LP pair. With the five-thirty-seconds band-pass
+* tap each side carries 625 nA when the comparator decides, so the inputs rest at 125 mV (the crossings of
+* vlpp and vlpn in the calibrate run sit at 125 mV at typical and 120 mV at slow_cold).
 * Steps of +-5 mV at 15 us and 20 us, ramps of 87 mV/us differential through zero at 30.6 us and 36.6 us,
 * then both sides equal from 40.5 us, where the comparator must sit still at its balance.
-Ip 0 inp PWL(0 625n 15u 625n 15.005u 675n 20u 675n 20.005u 625n 25u 625n 25.5u 519.5n
-+ 30u 519.5n 31.2u 780.5n 36u 780.5n 37.2u 519.5n 40u 519.5n 40.5u 650n)
-In 0 inn PWL(0 650n 25u 650n 25.5u 780.5n 30u 780.5n 31.2u 519.5n 36u 519.5n 37.2u 780.5n
-+ 40u 780.5n 40.5u 650n)
+Ip 0 inp PWL(0 600n 15u 600n 15.005u 650n 20u 650n 20.005u 600n 25u 600n 25.5u 494.5n
++ 30u 494.5n 31.2u 755.5n 36u 755.5n 37.2u 494.5n 40u 494.5n 40.5u 625n)
+In 0 inn PWL(0 625n 25u 625n 25.5u 755.5n 30u 755.5n 31.2u 494.5n 36u 494.5n 37.2u 755.5n
++ 40u 755.5n 40.5u 625n)
 XRp inp 0 0 rppd w=1u l=58.7u b=12
 XRn inn 0 0 rppd w=1u l=58.7u b=12
 

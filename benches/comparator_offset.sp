@@ -1,13 +1,13 @@
-comparator offset: slow differential ramp up and down about the 130 mV decision common mode
+comparator offset: slow differential ramp up and down about the 125 mV decision common mode
 
 .include cells/comparator.spice
 
 Vdd vdd 0 {vdd}
 
-* expander currents into the core's R_LP pair, 650 nA a side at the crossing,
+* expander currents into the core's R_LP pair, 625 nA a side at the crossing,
 * differential -12 mV to +12 mV and back at 0.24 mV/us
-Ip 0 inp PWL(0 620n 5u 620n 105u 680n 205u 620n)
-In 0 inn PWL(0 680n 5u 680n 105u 620n 205u 680n)
+Ip 0 inp PWL(0 595n 5u 595n 105u 655n 205u 595n)
+In 0 inn PWL(0 655n 5u 655n 105u 595n 205u 655n)
 XRp inp 0 0 rppd w=1u l=58.7u b=12
 XRn inn 0 0 rppd w=1u l=58.7u b=12
 

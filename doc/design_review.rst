@@ -226,8 +226,9 @@ Review of the revised plan
    * - W4
      - With the 1/8 tap the comparator decides at a 66 mV common mode, while its benches ran at 40 mV.
      - low
-     - The comparator benches run at the decision common mode, which the 3/16 tap has since moved
-       to about 130 mV (the median of the crossings in a typical calibrate run).
+     - The comparator benches run at the decision common mode, which the band-pass tap has since
+       moved to about 125 mV with the 5/32 tap (the median of the crossings in a typical calibrate
+       run on the extracted core).
      - comparator and comparator_offset benches.
    * - W5
      - A 35-minute CI budget eased the specification's 30-minute aim.
