@@ -14,7 +14,7 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 ```
                  input_switch                 filter_core
  iin (sensor) --o/ o--[100k]--+--> splitter --> integrator x1 --+--> expander_bp -----------------> ibp
-                              |   (ORA, lead zero)  ^   |  ^     |        | 3/16 tap
+                              |   (ORA, lead zero)  ^   |  ^     |        | 5/32 tap
                               |                     |   v  +-- self sink (replica GD side)
                               |                     +-- integrator x2 --> expander_lp --> R_LP pair
                               |              cmfb, shared by both; V_ref diode, V_b      | vlpp, vlpn
@@ -30,12 +30,12 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 | splitter | cells/splitter.spice | Class-AB input: I_inp - I_inn = I_in with I_inp I_inn = I_ref^2, iin held by an ORA with a lead zero, fast followers on the log source nodes |
 | integrator | cells/integrator.spice | GD cells into 24 pF of cap_cmim per node, used twice; every follower on I_tun has its tune device cascoded from V_b |
 | cmfb | cells/cmfb.spice | Cross-coupled common-mode feedback shared by both integrators, cascoded sinks |
-| expander | cells/expander.spice | Band-pass output to ibp with a 3/16 tap of each branch into R_LP, low-pass output into the 200 kohm R_LP pair |
+| expander | cells/expander.spice | Band-pass output to ibp with a 5/32 tap of each branch into R_LP, low-pass output into the 200 kohm R_LP pair |
 | filter_core | cells/filter_core.spice | The above, the V_ref diode and V_b, the self sink copied from a replica integrator side, and the I_tun fan-out; the splitter loops leave it as pins (orap/vinp, oran/vinn) and close in the top. Drawn by layout/filter_core.py |
 | tune_dac | cells/tune_dac.spice | I_tun = 72.2 nA + 4.44 nA x (code + h) for a full 1 uA bias, of which a 10 Mohm source loses 2 to 3%; I_ref, the test tone through a 50 ns RC, and the comparator bias |
 | comparator | cells/comparator.spice | pMOS-input pair, common-source stage and inverter, clamped off after done |
 | input_switch | cells/input_switch.spice | Parks the sensor on vss while the test tone runs |
-| aarlogtune | cells/aarlogtune.spice | Analog top, with kit buffers on every logic input |
+| aarlogtune | cells/aarlogtune.spice | Analog top, with kit buffers on every logic input and the tone edge lead into the core input |
 | tune_sar | rtl/tune_sar.sv | Tone divider and the search |
 
 ## Results
@@ -171,12 +171,17 @@ the code is held and `done` rises, 182 clocks (722 us) after reset release.
 
 The comparator input is not the bare low-pass output. The splitter, the mirrors, R_LP, the tone's
 edges and the comparator delay the detected zero crossing, and the search reads any delay as a low f0
-(0.013% of f0 per ns at Q = 1). Three sixteenths of each band-pass branch are therefore added to the
-low-pass branch of the same side in R_LP. The band-pass state leads the low-pass state by exactly 90
-degrees at every frequency, so the comparator input leads the low-pass output by atan(3/16) = 10.6
-degrees, about 700 ns at 42 kHz. The first choice, one eighth, left the calibration 7 to 8% high at
-every corner, because the comparator's edges come 210 to 290 ns later than an AC run at the same
-code predicts (the detection lag, below) on top of the filter's own AC lag.
+(0.013% of f0 per ns at Q = 1). Five thirty-seconds of each band-pass branch are therefore added to
+the low-pass branch of the same side in R_LP. The band-pass state leads the low-pass state by exactly
+90 degrees at every frequency, so the comparator input leads the low-pass output by atan(5/32) = 8.9
+degrees, about 590 ns at 42 kHz, which takes out the filter's own AC lag. One eighth left an AC lag
+of +137 ns at typical on the extracted core.
+
+The full tone adds a lag that no AC run shows. The integrators' charge mirrors, whose pole falls with
+a term current that the tone swings over more than a decade, and the tone's own edge filter put
+cmp's edges 170 to 290 ns behind the AC prediction. Each tone edge therefore also puts 250 fF times
+vdd of charge into the core's input through 2 Mohm, which advances the tone by about 200 ns (the
+tone edge lead in the analog top).
 
 Both tone currents reach the core's input through one 100 kohm and 0.5 pF RC, so that every edge has
 the same 50 ns shape and the steering charge arrives spread out. The edge adds a delay but no offset.
