@@ -249,6 +249,55 @@ Follower hold margin at full scale (open)
    typical and fast_hot the bench with the node set reads 22.6 and 23.2 degrees as before (extraction,
    worktree before commit).
 
+   Next we looked for a shunt with a small gate and the 4/4's V_GS at slow_cold. Operating points of
+   the schematic with the 40/1 cascode and the series resistor (worktree before commit) give the shunt's
+   gate at rest on hold 1 and the feed's V_SD at +2 uA on hold 4 and on the CMFB hold:
+
+   =====  ========================  =================  ====================  =====================  ================================
+   Shunt  g at rest, slow_cold (V)  Feed, hold 4 (mV)  Feed, CMFB hold (mV)  Least g, fast_hot (V)  Least cascode V_DS, fast_hot (V)
+   =====  ========================  =================  ====================  =====================  ================================
+   4/4    0.309                     60                 21                    0.139                  0.144
+   4/2    0.305                     67                 35                    0.116                  0.112
+   4/1.5  0.306                     70                 40                    0.109                  0.102
+   4/1    0.310                     70                 44                    0.102                  0.090
+   3/2    0.320                     56                 22                    0.134                  0.138
+   3/1.5  0.320                     57                 26                    0.126                  0.128
+   2/1    0.342                     44                 15                    0.140                  0.149
+   =====  ========================  =================  ====================  =====================  ================================
+
+   At fast_hot g is taken at rest and the cascode at rest and at +2 uA. At L = 2 um the 4/4's V_GS at
+   slow_cold needs a W/L near 1.8, but at fast_hot a W/L of 2 sits 23 mV lower, and the shorter and
+   wider the shunt, the more its V_GS spreads between the corners. There is no small gate that matches
+   the 4/4 at both, so the fast_hot cascode room is what a small shunt costs.
+
+   Margins in scratch copies of the stability deck (schematic, cal_en low, worktree before commit),
+   with 1.1 Mohm and 0.125 pF: the 4/2 read 42.6 degrees at fast_hot, the 4/1.5 45.5, the 3/1.5 47.1 at
+   fast_hot but 41.4 at typical, and the 4/1 48.4 at fast_hot and 40.4 at typical (crossover 3.9 MHz).
+   The 2/2 with 1 Mohm read 44.6 at typical with the resistor on the vss side. The wider shunts' g_m
+   raises the crossover into the poles at t, g and s. A larger capacitor with a smaller resistor brings
+   it down again. With 0.26 pF and 0.55 Mohm the 4/1 read 52.6 and 51.8 degrees at typical and fast_hot,
+   the 3/1.5 51.2 and 50.4 (47.7 at slow_cold on the points that ran), and the 4/4 44.9 at typical.
+
+   On the extraction the 3/1.5 with 0.26 pF and 0.55 Mohm gave 0.864% of IMD at slow_cold (code 25),
+   but only 43.9 and 43.8 degrees at fast_hot and typical (hold 4 at +2 uA, crossover 1.1 MHz). The
+   drawing puts 98 fF of wiring on hold 4's d, 40 fF of it to the CMFB hold's d, and 37 fF on g. The
+   wiring on d is not behind the resistor, so with 0.26 pF it adds a pole near 4 MHz. Copies of the
+   fast_hot run with only the values changed (holds 3 and 4 at +-2 uA) read 44.6 with 0.8 Mohm and 42.7
+   with 0.4 Mohm, 46.4 with 0.37 pF (47.1 with 0.7 Mohm), and 48.6 at both corners with 0.49 pF.
+
+   The 3/1.5 shunt, the 40/1 cascode and 0.49 pF in series with 0.55 Mohm (zero near 0.6 MHz) were then
+   run on the extraction (worktree before commit). The stability bench reads 47.2 degrees at least at
+   fast_hot (hold 1 at +2 uA) and 46.4 at typical, where the least hold is 49.7 and the figure is set
+   by the common-mode reading on x2. IMD at slow_cold reads 0.834% (code 24), against 0.886% with the
+   4/4 shunt in the first round, and the headroom bench's least margin at slow_cold is -139.2 mV (CMFB
+   cascode on x2p, as before). But IMD at fast_hot rose to 1.205% (code 18, product at 84 kHz), against
+   0.916% (code 21) with the hold of main's head on the same bench. The imd bench's AC sweeps give Q =
+   1.139 at fast_hot there, against 1.058 before, so the hold now adds phase to the integrators near
+   f0. The likely causes are the lower loop gain at f0 with the larger capacitor and the cascode's 16
+   mV less room at fast_hot. Dropped. Stability at slow_cold and the ac bench were not run on it. A
+   next attempt would keep the shunt and the series resistor and look for loop gain at f0, for example
+   with the wiring on d kept short and away from the CMFB hold, so that a smaller capacitor serves.
+
 Headroom on the revised core (open)
    The headroom bench, rewritten as a list of stacks judged on node voltages with each device's own
    saturation, finds 50 of 125 stacks negative at one corner or more on the revised core (least
