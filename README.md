@@ -86,11 +86,15 @@ of the same run puts the code nearest 42 kHz at 24, 27 and 21 at typical, slow_c
 f0 at the search's first code (32) at 49.3, 46.8 and 53.9 kHz, which is the spread before calibration.
 
 The crossed corners (fast and hot at 1.08 V, and the passives at their extremes against the other
-transistors) were run by `make crossed` at commit a3f0301, on the schematic core before the comparator
-and expander changes and before the core was drawn; they have not been run on the extraction yet.
-doc/crossed_corners.rst holds the table. No block stopped working there. The rows that miss at the
-crossings are the ones that miss at the locked corners (headroom, loop stability, the low-pass lag),
-and the calibration at ff, 85 C, 1.08 V ended at code 26 with f0 = 41.95 kHz.
+transistors) were run with the two commands of `make crossed`, side by side, at commit dda0f15 on the
+extracted core; the core has not changed since, and the comparator benches then still ran at the
+130 mV common mode of the three-sixteenths tap. doc/crossed_corners.rst holds the table. No block
+stopped working there. The calibration at ff, 85 C, 1.08 V with the passives at bcs ended at code 30
+with f0 = 42.87 kHz, every bit decided eight votes to none, which meets the 4% row and misses the 2%
+stretch by 0.03 kHz (listed in signoff/pending). Its detection lag reads 95.0 ns. The other rows that
+miss at the crossings are the ones that miss at the locked corners: headroom (-289.2 mV at least),
+loop stability (19.3 degrees at tt with the passives at bcs) and the low-pass lag (+46.0 ns at ff,
+85 C, 1.32 V with the passives at wcs).
 
 The core is drawn. `make layout` runs layout/filter_core.py, which reads the core's schematic and
 places each device as the kit's PCell in rows of like devices: the 80/2 log devices, the short nMOS,
