@@ -66,7 +66,9 @@ First review
      - high
      - Devices whose mismatch reaches the low-pass output have at least 160 um2, the tone is
        +-1.5 uA with matched sources, R_LP = 200 kohm. The model carries each seed's offset.
-     - Open: the model bench (f0_calibrated_mismatch) is not built yet; comparator_offset runs.
+     - lp_offset (16 samples) and comparator_offset. Open: the CMFB and self sink mirrors have grown
+       from 4 to 16 um2 a unit, but the 160 um2 rule is not met everywhere and lp_offset still misses;
+       the model bench (f0_calibrated_mismatch) is not built yet.
    * - R7
      - Gating the comparator's bias after done left its inverter input floating, which in silicon
        drifts to mid-supply and draws tens of microamps.
@@ -152,7 +154,8 @@ AC responses of a CI run. Each row names the run that now covers it.
        trtol = 1.
      - calibrate at every corner: decision_offset and detection_lag rows from cmp's own edges, and
        each bit's votes in its log; stability; lp_offset; one crossed-corner calibrate. Open: the
-       detection lag (222 to 313 ns) and the stability bench's CMFB figure at the tone's extremes.
+       detection lag at slow_cold (156 ns with the tone edge lead), the integrators' follower holds
+       at +-2 uA and the stability bench's CMFB figure at the tone's extremes.
    * - V2
      - No band-pass at fast_hot: V_ref fell to 0.215 V and the 40/1 nMOS mirrors sat in triode.
      - high
