@@ -26,33 +26,26 @@ class TableError(RuntimeError):
     """A run folder or configuration that cannot be turned into the table."""
 
 
-def limits(config):
-    """Every [[spec]] row of a configuration and of the files it includes, by name."""
-    rows = {}
+def chain(config):
+    """A configuration and the files it includes, each as read."""
     path = ROOT / config
     while path is not None:
         if not path.is_file():
             raise TableError(f"{path} does not exist")
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
-        for spec in data.get("spec", []):
-            rows[spec["name"]] = spec
+        yield data
         path = ROOT / data["include"] if "include" in data else None
-    return rows
+
+
+def limits(config):
+    """Every [[spec]] row of a configuration and of the files it includes, by name."""
+    return {spec["name"]: spec for data in chain(config) for spec in data.get("spec", [])}
 
 
 def drawn_cells(config):
     """Names of the cells that a configuration and its includes simulate from their layout."""
-    drawn = []
-    path = ROOT / config
-    while path is not None:
-        if not path.is_file():
-            raise TableError(f"{path} does not exist")
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-        drawn += [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
-        path = ROOT / data["include"] if "include" in data else None
-    return drawn
+    return [cell["name"] for data in chain(config) for cell in data.get("cell", []) if "layout" in cell]
 
 
 def view(drawn):
