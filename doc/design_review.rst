@@ -154,7 +154,8 @@ AC responses of a CI run. Each row names the run that now covers it.
        trtol = 1.
      - calibrate at every corner: decision_offset and detection_lag rows from cmp's own edges, and
        each bit's votes in its log; stability; lp_offset; one crossed-corner calibrate. Open: the
-       detection lag at slow_cold (156 ns with the tone edge lead), the integrators' follower holds
+       detection lag at typical and slow_cold (97.9 and 176.5 ns with the tone edge lead, CI of
+       3b5c5ac), the integrators' follower holds
        at +-2 uA and the stability bench's CMFB figure at the tone's extremes.
    * - V2
      - No band-pass at fast_hot: V_ref fell to 0.215 V and the 40/1 nMOS mirrors sat in triode.

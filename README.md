@@ -41,49 +41,50 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 ## Results
 
 The figures below come from `signoff run signoff/aarlogtune.toml` as `.ci/run` ran it on a clean clone
-of commit e106446. The filter core is simulated as extracted from its layout (capacitance only), and
+of commit 3b5c5ac. The filter core is simulated as extracted from its layout (capacitance only), and
 tune_dac and comparator as their schematics, with junction areas and estimated wire loads; the rows of
 the DAC and the comparator alone are therefore schematic figures. No model exists yet. Rows that are
 not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 42.59 (code 25) | | | met |
-| f0 after calibration (kHz) | 40.32 to 43.68 | 42.59 | 42.38 (code 27) | 42.32 (code 21) | met |
-| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 42.59 | 42.38 | 42.32 | met |
+| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 42.10 (code 25) | | | met |
+| f0 after calibration (kHz) | 40.32 to 43.68 | 42.10 | 41.98 (code 27) | 42.73 (code 22) | met |
+| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 42.10 | 41.98 | 42.73 | met |
 | done after reset release (us) | at most 800 | 718.3 | 718.3 | 718.3 | met |
-| power after done, 1.2 V, 27 C (uW) | at most 60 | 40.9 | | | met |
-| Q | 0.85 to 1.15 | 1.015 | 0.982 | 1.058 | met |
-| two-tone IMD (%) | at most 1 | 0.77 | 0.87 | 0.92 | met |
-| dynamic range, 10 to 100 kHz (dB) | at least 58 | 63.0 | 65.2 | 60.2 | met |
-| comparator delay, 10 mV step (ns), schematic | at most 100 | 30.5 / 40.4 | 31.6 / 37.4 | 31.9 / 44.1 | met |
-| comparator offset, sigma of 30 samples (mV), schematic | at most 2 | 1.54 | | | met |
+| power after done, 1.2 V, 27 C (uW) | at most 60 | 40.8 | | | met |
+| Q | 0.85 to 1.15 | 1.004 | 0.961 | 1.056 | met |
+| two-tone IMD (%) | at most 1 | 0.85 | 0.92 | 0.99 | met |
+| dynamic range, 10 to 100 kHz (dB) | at least 58 | 63.2 | 65.5 | 60.4 | met |
+| comparator delay, 10 mV step (ns), schematic | at most 100 | 30.6 / 40.4 | 31.7 / 37.4 | 32.0 / 44.2 | met |
+| comparator offset, sigma of 30 samples (mV), schematic | at most 2 | 1.55 | | | met |
 | I_tun at code 0 (nA), schematic | at most 80 | 72.8 | 72.0 | 75.6 | met |
 | I_tun at code 63 (nA), schematic | at least 320 | 345.8 | 342.0 | 358.0 | met |
-| headroom, least margin (mV) | at least 0 | -182.3 | -138.1 | -288.3 | open |
-| loop phase margin, least (deg) | at least 45 | 22.6 | not measured | 23.2 | open |
-| start-up settling (us) | at most 100 | 44.9 | 51.8 | 40.3 | met |
-| comparator ramp delay at 87 mV/us (ns), project row, schematic | at most 50 | 32.5 / 41.2 | 33.5 / 37.9 | 33.6 / 45.5 | met |
+| headroom, least margin (mV) | at least 0 | -180.6 | -133.3 | -295.7 | open |
+| loop phase margin, least (deg) | at least 45 | 22.2 | 40.5 | 23.4 | open |
+| start-up settling (us) | at most 100 | 44.8 | 51.7 | 40.1 | met |
+| comparator ramp delay at 87 mV/us (ns), project row, schematic | at most 50 | 32.5 / 41.2 | 33.5 / 38.0 | 33.7 / 45.6 | met |
 | comparator supply with en low (nA), project row, schematic | at most 80 | 1.0 | 0.04 | 38.0 | met |
-| low-pass lag at f0 (ns), project row | -80 to 30 | -121.6 | -188.3 | -80.7 | open |
-| decision offset (% of amplitude), project row | -2 to 2 | 0.87 | 0.91 | 0.58 | met |
-| detection lag (ns), project row | 0 to 80 | 250.2 | 346.1 | 231.0 | open |
-| Q over 8 mismatch samples, project row | 0.85 to 1.15 | 0.943 to 1.159 | | | open |
-| low-pass offset under the tone, sigma of 16 samples (nA), project row | at most 42 | 97.6 | | | open |
+| low-pass lag at f0 (ns), project row | -80 to 30 | 16.1 | -58.7 | 39.7 | open |
+| decision offset (% of amplitude), project row | -2 to 2 | 1.12 | 1.15 | 0.72 | met |
+| detection lag (ns), project row | 0 to 80 | 97.9 | 176.5 | 52.0 | open |
+| Q over 8 mismatch samples, project row | 0.85 to 1.15 | 0.976 to 1.060 | | | met |
+| low-pass offset under the tone, sigma of 16 samples (nA), project row | at most 42 | 60.6 | | | open |
 | filter_core alone, Q at I_tun 190 nA (signoff/filter_core.toml) | 0.85 to 1.15 | met at every corner | | | met |
 
 The comparator rows give the rising and then the falling output, timed from the crossing at the
-comparator's own pins. The loop row is set by the integrators' follower holds at +-2 uA of DC input;
-at slow_cold the stability bench's first operating point fails (gmin and source stepping), so that
-corner has no figure. One of the eight mismatch samples reads Q = 1.159 on the extraction, where the
-schematic's eight read 0.905 to 1.121.
+comparator's own pins. The loop row is set by the integrators' follower holds at +-2 uA of DC input.
+The stretch row of the dynamic range (64 dB) is missed at fast_hot (60.4 dB); the specification does
+not require it.
 
-In the calibrations of that run every bit was decided eight votes to none, except bit 2 at slow_cold,
-where both samples of every period at trial code 28 read high: the decision sat in the dead band, the
-votes tied and the bit was cleared. The calibrate run applies a 0.5 uA, 42 kHz sensor signal at `iin`
-from the start, which the input switch keeps away from the splitter while the tone runs. The ac bench
-of the same run puts the code nearest 42 kHz at 24, 27 and 21 at typical, slow_cold and fast_hot, and
-f0 at the search's first code (32) at 49.3, 46.8 and 53.9 kHz, which is the spread before calibration.
+In the calibrations of that run every bit was decided eight votes to none, except one trial at
+typical (code 26) and one at slow_cold (code 28), where both samples of every period read high: the
+decision sat in the dead band, the votes tied and the bit was cleared. The comparator input is a
+centred sine of about 300 to 410 mV amplitude in the last trials at all three corners, and its mean
+over a tone period has a median of 4 to 6 mV through the search. The calibrate run applies a 0.5 uA, 42 kHz sensor signal at `iin` from the start,
+which the input switch keeps away from the splitter while the tone runs. The ac bench of the same run
+puts the code nearest 42 kHz at 25, 27 and 21 at typical, slow_cold and fast_hot, and f0 at the
+search's first code (32) at 48.7, 46.3 and 52.9 kHz, which is the spread before calibration.
 
 The crossed corners (fast and hot at 1.08 V, and the passives at their extremes against the other
 transistors) were run with the two commands of `make crossed`, side by side, at commit dda0f15 on the
@@ -129,11 +130,17 @@ The core as `make layout` draws it, pictured by `make layout-plot` (tools/layout
 
 ## CPU time
 
-The whole CI run on a clean clone of e106446 took 10246 s of CPU (10173 s user, 73 s system),
-171 CPU-minutes, and 26 minutes 1 second of wall time on 8 cores, measured with `/usr/bin/time -v`
-around `.ci/run`; the spec group of signoff/aarlogtune.toml took 1459 s of that wall time. The
-calibrate, headroom, stability and lp_offset benches take most of the CPU. The last run on the
-schematic core (f7d93a1) took 124 CPU-minutes. A 2-core machine will need about an hour and a half.
+The whole CI run on a clean clone of 3b5c5ac took 13267 s of CPU (13173 s user, 95 s system),
+221 CPU-minutes, and 30 minutes 54 seconds of wall time on 8 cores, measured with `/usr/bin/time -v`
+around `.ci/run`; the spec group of signoff/aarlogtune.toml took 1736 s of that wall time. That is over
+the 180 CPU-minute limit, which stands open in signoff/pending. Read from the run folders' times, each a
+single-thread ngspice run, the calibrate benches (about 1300 s a corner), the headroom benches (about
+1090 s), the stability benches (590 to 745 s) and the 16 lp_offset samples (about 100 s each) take
+most of it. The run before, on e106446, took 171
+CPU-minutes; since then the stability bench at slow_cold converges and runs in full, and the core
+has grown. A profile of one lp_offset sample shows why the extracted core is slow: 2629 time points
+over two tone periods, most of them set by the truncation error at trtol = 1 rather than by the 50 ns
+maximum step, at about 40 ms each. A 2-core machine will need about two hours.
 
 ## Using it
 
