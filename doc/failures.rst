@@ -170,6 +170,10 @@ Tone edge lead, with the tap at five thirty-seconds
    at 64.6 to 92.3 degrees after done and 50.4 degrees for the p loop at -2 uA while calibrating,
    below the plan's 60. That bench leaves out the top cell and so the lead, and the tap is outside
    the splitter loop, but no run before the change was made to compare.
+   With the larger CMFB and self sinks of the offset work merged as well, the CI run of 3b5c5ac on a
+   clean clone reads a detection lag of 97.9, 176.5 and 52.0 ns at typical, slow_cold and fast_hot
+   and an AC lag of +16.1, -58.7 and +39.7 ns. The sinks had not been run in the calibrate bench
+   before the merge, and the 40 ns they added at typical is not traced yet (open).
 
 Floating tone filter after done
    The first edge filter floated once ``cal_en`` fell. The operating point then failed without an
