@@ -140,7 +140,9 @@ most of it. The run before, on e106446, took 171
 CPU-minutes; since then the stability bench at slow_cold converges and runs in full, and the core
 has grown. A profile of one lp_offset sample shows why the extracted core is slow: 2629 time points
 over two tone periods, most of them set by the truncation error at trtol = 1 rather than by the 50 ns
-maximum step, at about 40 ms each. A 2-core machine will need about two hours.
+maximum step, at about 40 ms each. ngspice uses its Sparse 1.3 solver here; the same sample with
+`.option klu` took 80 s against 108 s and gave the same offset within 0.07 nA (a scratch run, not yet
+tried on the other benches). A 2-core machine will need about two hours.
 
 ## Using it
 
