@@ -141,8 +141,9 @@ CPU-minutes; since then the stability bench at slow_cold converges and runs in f
 has grown. A profile of one lp_offset sample shows why the extracted core is slow: 2629 time points
 over two tone periods, most of them set by the truncation error at trtol = 1 rather than by the 50 ns
 maximum step, at about 40 ms each. ngspice uses its Sparse 1.3 solver here; the same sample with
-`.option klu` took 80 s against 108 s and gave the same offset within 0.07 nA (a scratch run, not yet
-tried on the other benches). A 2-core machine will need about two hours.
+`.option klu` took 80 s against 108 s and gave the same offset within 0.07 nA (a scratch run), but
+in a scratch copy of the stability deck each KLU operating point warned of a singular matrix during
+gmin stepping, which the project's runner treats as an error. A 2-core machine will need about two hours.
 
 ## Using it
 
