@@ -10,7 +10,7 @@ RTL   := rtl/tune_sar.sv
 COSIM := rtl/tune_sar_cosim.sv
 BENCH := rtl/tune_sar_tb.sv
 
-.PHONY: all setup rtl logic pytest calibrate plots test crossed layout layout-plot clean
+.PHONY: all setup rtl logic flow pytest calibrate plots test crossed layout layout-plot clean
 
 all: rtl
 
@@ -32,6 +32,10 @@ $(BUILD):
 logic: $(BUILD)/tune_sar_tb.vvp
 	$(VVP) -n $<
 
+# tune_sar through the stock OpenROAD flow, with slack at each Liberty corner
+flow:
+	flow/run.sh
+
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
@@ -47,7 +51,7 @@ calibrate: setup rtl layout
 
 # Datasheet plots from the typical calibration run
 plots: calibrate
-	$(PYTHON) tools/plots.py build/signoff/aarlogtune.sim.calibrate/spec/calibrate/typical
+	$(PYTHON) tools/plots.py calibrate build/signoff/aarlogtune.sim.calibrate
 
 # Crossed corners, outside CI: each block's shortest bench, and one calibration whose code lies far
 # from the search's start. A bench that fails to run leaves its cells empty in the table.
