@@ -17,7 +17,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Tracks on the cells' own grid
-export MAKE_TRACKS  = $(FLOW_PROJECT)/flow/make_tracks.tcl
+export MAKE_TRACKS   = $(FLOW_PROJECT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_PROJECT)/flow/fastroute.tcl
 
 # Fillers without decap cells, placed before detailed routing

@@ -17,8 +17,8 @@ if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
   exit 1
 fi
 
-# The flow's own report holds the worst slack over both corners loaded together, where a
-# divided clock mixes their latencies, so each corner is timed again in its own session.
+# The flow's own report gives the worst slack over both corners loaded together, so each
+# corner is timed again in a session of its own, with the committed SDC.
 for corner in slow fast; do
   variable=${corner^^}_LIB_FILES
   libraries=$("${orfs[@]}" --no-print-directory print-"$variable" | sed -n "s/^$variable: //p")
