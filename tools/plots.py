@@ -274,8 +274,8 @@ def draw_mismatch(arguments):
     for corner, values in samples.items():
         axes.hist(values, bins=edges, histtype="step", linewidth=1.5, color=COLOURS.get(corner),
                   label=f"{corner}: mean {np.mean(values):.2f}, sigma {np.std(values, ddof=1):.3f} kHz")
-    for limit in (low, high):
-        axes.axvline(limit, color="black", linestyle="--", linewidth=0.8)
+    axes.axvline(low, color="black", linestyle="--", linewidth=0.8, label=f"limits {low} and {high} kHz")
+    axes.axvline(high, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("f0 after calibration (kHz)")
     axes.set_ylabel("samples")
     axes.legend(fontsize=8)
