@@ -15,7 +15,9 @@ SENSOR = "SIN(0 0.5u 42k)"
 TONE_HZ = CLOCK_HZ / 6
 PERIODS_PER_BIT = 5
 MAJORITY = 5
-OUTPUTS = ["code5", "code4", "code3", "code2", "code1", "code0", "trial", "tone_p", "tone_n", "cal_en", "done"]
+OUTPUTS = (["code5", "code4", "code3", "code2", "code1", "code0"]
+           + [f"trim{bit}" for bit in reversed(range(tb.TRIM_BITS))]
+           + ["trial", "tone_p", "tone_n", "cal_en", "done"])
 
 
 def logic(vdd):

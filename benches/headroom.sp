@@ -45,9 +45,17 @@ Rtrial trial vss 1k
 Rtonep tone_p_drive tone_p 1k
 Rtonen tone_n_drive tone_n 1k
 Rcal cal_en_drive cal_en 1k
+Rtrim0 trim0 vss 1k
+Rtrim1 trim1 vss 1k
+Rtrim2 trim2 vss 1k
+Rtrim3 trim3 vss 1k
+Rtrim4 trim4 vss 1k
+Rtrim5 trim5 vss 1k
+Rtrim6 trim6 vss 1k
 Ccmp cmp vss 5f
 
-Xtop iin ibp ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en cmp vdd vss aarlogtune
+Xtop iin ibp ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd vss aarlogtune
 
 * temperature, for Ut
 Btemp tsense vss v = temper

@@ -17,7 +17,8 @@ Vmid mid 0 dc {vdd/2}
 XRload ibp mid 0 rppd w=0.5u l=98u
 Cload ibp mid 1p
 
-* Held code 22, the one nearest 42 kHz at typical, during a trial; logic pins through 1 kohm
+* Held code 22, the one nearest 42 kHz at typical, during a trial, with the trim at zero; logic pins
+* through 1 kohm
 Vhi hi 0 dc {vdd}
 Rc0 code0 0 1k
 Rc1 code1 hi 1k
@@ -27,6 +28,13 @@ Rc4 code4 hi 1k
 Rc5 code5 0 1k
 Rtrial trial hi 1k
 Rcal cal_en hi 1k
+Rtrim0 trim0 0 1k
+Rtrim1 trim1 0 1k
+Rtrim2 trim2 0 1k
+Rtrim3 trim3 0 1k
+Rtrim4 trim4 0 1k
+Rtrim5 trim5 0 1k
+Rtrim6 trim6 0 1k
 Ccmp cmp 0 5f
 
 * tone 0,+,+,0,-,- at one clock a state, 10 ns edges as tune_sar's registers give them
@@ -35,7 +43,8 @@ Vtonen tone_n_drive 0 pulse(0 {vdd} {4*tclk} 10n 10n {2*tclk-10n} {6*tclk})
 Rtonep tone_p_drive tone_p 1k
 Rtonen tone_n_drive tone_n 1k
 
-Xtop iin ibp ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en cmp vdd 0 aarlogtune
+Xtop iin ibp ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp vdd 0 aarlogtune
 
 .save v(xtop.vlpp) v(xtop.vlpn) v(xtop.iin_core) v(tone_p) v(tone_n)
 

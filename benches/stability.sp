@@ -23,9 +23,17 @@ Rc5 code5 0 1k
 Rtrial trial 0 1k
 Rtonep tone_p 0 1k
 Rtonen tone_n 0 1k
+Rtrim0 trim0 0 1k
+Rtrim1 trim1 0 1k
+Rtrim2 trim2 0 1k
+Rtrim3 trim3 0 1k
+Rtrim4 trim4 0 1k
+Rtrim5 trim5 0 1k
+Rtrim6 trim6 0 1k
 Vcal cal_drive 0 dc 0
 Rcal cal_en cal_drive 1k
-Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun iref iin vdd vdd 0 tune_dac
+Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 itun iref iin vdd vlpp vlpn vdd 0 tune_dac
 
 * input, Norton source of 10 Mohm || 2 pF behind the input switch. The switch is closed after done
 * and open during the calibration, when the tone's edge filter hangs on iin instead. The loop levels

@@ -10,9 +10,12 @@ from aarlogtune import Corner, bandpass, log, nearest_code, run_deck  # noqa: E4
 
 TOP = ROOT / "cells" / "aarlogtune.spice"
 CODE_BITS = 6
+TRIM_BITS = 7
+TRIM_LSB_NA = 4.44
 F_TARGET = 42e3
-TOP_INSTANCE = ("Xtop iin ibp ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en cmp"
-                " vdd 0 aarlogtune")
+TRIM_PINS = " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
+TOP_INSTANCE = ("Xtop iin ibp ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en "
+                f"{TRIM_PINS} cmp vdd 0 aarlogtune")
 
 
 def supply(vdd, ramp_us=None):
@@ -42,9 +45,13 @@ def output_load(vdd):
     ])
 
 
-def held_logic(vdd, code, trial=0, tone_p=0, tone_n=0, cal_en=0):
-    """Logic pins held through 1 kohm, as the register outputs hold them after done."""
+def held_logic(vdd, code, trial=0, tone_p=0, tone_n=0, cal_en=0, trim=0):
+    """Logic pins held through 1 kohm, as the register outputs hold them after done.
+
+    trim is the sign-magnitude word as tune_sar drives it (bit 6 the side, 0 into vlpp).
+    """
     levels = {f"code{bit}": (code >> bit) & 1 for bit in range(CODE_BITS)}
+    levels.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(TRIM_BITS)})
     levels.update(trial=trial, tone_p=tone_p, tone_n=tone_n, cal_en=cal_en)
     lines = []
     for name, level in levels.items():
@@ -74,7 +81,13 @@ def ac_response(name, vdd, code):
     return plot.scale, plot["i(vsense)"], plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]
 
 
-def calibration_response(name, vdd, code, trial=0):
+def trim_na(word):
+    """Signed trim current of a sign-magnitude trim word, positive into vlpp."""
+    magnitude = (word & 0x3F) * TRIM_LSB_NA
+    return -magnitude if word & 0x40 else magnitude
+
+
+def calibration_response(name, vdd, code, trial=0, trim=0):
     """Band-pass current and the comparator's input as the calibration sees them.
 
     The blocks are placed one by one so that the AC current enters the core's input node behind
@@ -86,11 +99,11 @@ def calibration_response(name, vdd, code, trial=0):
         "Iac 0 core DC 0 AC 1",
         input_source("DC 0"),
         output_load(vdd),
-        held_logic(vdd, code, trial=trial, cal_en=1),
+        held_logic(vdd, code, trial=trial, cal_en=1, trim=trim),
         "Xswitch iin core cal_en vdd 0 input_switch",
         "Xcore core ibp vlpp vlpn itun iref vdd 0 vinp vinp vinn vinn filter_core",
-        "Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en itun iref core icmp"
-        " vdd 0 tune_dac",
+        "Xdac ibias code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en "
+        f"{TRIM_PINS} itun iref core icmp vlpp vlpn vdd 0 tune_dac",
         "Xcomparator vlpp vlpn cmp icmp cal_en vdd 0 comparator",
         ".save i(Vsense) v(vlpp) v(vlpn)",
         ".ac dec 40 100 1Meg",

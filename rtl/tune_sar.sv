@@ -11,6 +11,7 @@ module tune_sar (
     input  logic       rst_n,
     input  logic       cmp,
     output logic [5:0] code,
+    output logic [6:0] trim,
     output logic       trial,
     output logic       tone_p,
     output logic       tone_n,
@@ -128,6 +129,7 @@ module tune_sar (
 
     // The comparator and the tone sources stay off while reset is held, so the
     // comparator does not sit at zero input, where it chatters on its own kickback.
+    assign trim   = 7'd0;
     assign trial  = !done;
     assign cal_en = rst_sync_n && !done;
 

@@ -3,7 +3,7 @@
 
 module tune_sar_cosim (
     input  logic [2:0]  din,
-    output logic [10:0] dout
+    output logic [17:0] dout
 );
 
     logic clk;
@@ -19,7 +19,8 @@ module tune_sar_cosim (
         .clk   (clk),
         .rst_n (rst_n),
         .cmp   (cmp),
-        .code  (dout[10:5]),
+        .code  (dout[17:12]),
+        .trim  (dout[11:5]),
         .trial (dout[4]),
         .tone_p(dout[3]),
         .tone_n(dout[2]),

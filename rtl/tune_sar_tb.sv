@@ -15,18 +15,20 @@ module tune_sar_tb;
     logic       rst_n = 1'b1;
     logic       cmp = 1'b0;
     logic [5:0] code;
+    logic [6:0] trim;
     logic       trial;
     logic       tone_p;
     logic       tone_n;
     logic       cal_en;
     logic       done;
-    wire [10:0] outputs = {code, trial, tone_p, tone_n, cal_en, done};
+    wire [17:0] outputs = {code, trim, trial, tone_p, tone_n, cal_en, done};
 
     tune_sar dut (
         .clk   (clk),
         .rst_n (rst_n),
         .cmp   (cmp),
         .code  (code),
+        .trim  (trim),
         .trial (trial),
         .tone_p(tone_p),
         .tone_n(tone_n),
@@ -52,7 +54,7 @@ module tune_sar_tb;
     int  failures      = 0;
     int  case_errors   = 0;
     int  cases         = 0;
-    logic [10:0] unknown_seen = '0;
+    logic [17:0] unknown_seen = '0;
     bit  checking      = 1'b0;
 
     // Tone checker state
@@ -124,10 +126,10 @@ module tune_sar_tb;
     end
 
     // Unknown outputs after the first reset
-    always @(code or trial or tone_p or tone_n or cal_en or done or posedge clk)
+    always @(code or trim or trial or tone_p or tone_n or cal_en or done or posedge clk)
         if (checking) begin
             #(0.001);
-            for (int i = 0; i < 11; i++)
+            for (int i = 0; i < 18; i++)
                 if ($isunknown(outputs[i]))
                     unknown_seen[i] = 1'b1;
         end

@@ -13,10 +13,13 @@ Vcmp cmp 0 0
 * Logic
 abridge_in [clk rst_n cmp] [clk_d rst_n_d cmp_d] to_logic
 asar [clk_d rst_n_d cmp_d]
-+ [code5_d code4_d code3_d code2_d code1_d code0_d trial_d tone_p_d tone_n_d cal_en_d done_d]
++ [code5_d code4_d code3_d code2_d code1_d code0_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ trial_d tone_p_d tone_n_d cal_en_d done_d]
 + tune_sar
-abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d trial_d tone_p_d tone_n_d cal_en_d done_d]
-+ [code5 code4 code3 code2 code1 code0 trial tone_p tone_n cal_en done] to_analog
+abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ trial_d tone_p_d tone_n_d cal_en_d done_d]
++ [code5 code4 code3 code2 code1 code0 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ trial tone_p tone_n cal_en done] to_analog
 
 .model to_logic adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
 .model tune_sar d_cosim(simulation="ivlng" sim_args=["build/rtl/tune_sar_cosim.vvp"] delay=500p)
@@ -24,5 +27,6 @@ abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d trial_d tone_p_d to
 
 .save v(clk) v(rst_n) v(tone_p) v(tone_n) v(trial) v(cal_en) v(done)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .tran 20n 780u
 .end
