@@ -1,5 +1,6 @@
 """Measurements and ngspice runs for the aarlogtune benches."""
 
+from .logic import LogicLogError, LogicResult, parse_logic_log
 from .measure import (FULL_SCALE_PEAK, BandPass, Intermodulation, MeasurementError, Product,
                       bandpass, dynamic_range_db, integrated_noise, intermodulation,
                       lowpass_lag, sample_at_edges)
@@ -14,4 +15,5 @@ __all__ = [
     "Plot", "RawFile", "RawFileError", "read_raw",
     "PROJECT_ROOT", "Corner", "SimulationError", "log", "print_figure", "run_deck",
     "CodeSearch", "nearest_code",
+    "LogicLogError", "LogicResult", "parse_logic_log",
 ]

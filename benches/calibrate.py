@@ -48,18 +48,27 @@ def logic(vdd):
     return "\n".join(lines)
 
 
-def code_at(plot, times, vdd):
-    """The code on the register outputs at each of the given times."""
+def word_at(plot, name, bits, times, vdd):
+    """A register word on the outputs at each of the given times."""
     time = plot.scale
-    return [sum(int(np.interp(at, time, plot[f"v(code{bit}_drive)"].real) > vdd / 2) << bit
-                for bit in range(tb.CODE_BITS)) for at in times]
+    return [sum(int(np.interp(at, time, plot[f"v({name}{bit}_drive)"].real) > vdd / 2) << bit
+                for bit in range(bits)) for at in times]
+
+
+def code_at(plot, times, vdd):
+    return word_at(plot, "code", tb.CODE_BITS, times, vdd)
+
+
+def trim_at(plot, times, vdd):
+    return word_at(plot, "trim", tb.TRIM_BITS, times, vdd)
 
 
 def search_record(plot, vdd):
-    """Sampling edges, samples and trial codes of every tone period of the search.
+    """Sampling edges, samples, trial codes and trims of every tone period of the search.
 
     A tone period starts with tone_p; its + sampling edge is the clock edge that
-    follows, and its - sampling edge the clock edge after tone_n rises.
+    follows, and its - sampling edge the clock edge after tone_n rises. The trim
+    steps two clock edges after the - sampling edge, so it is read half a clock later.
     """
     time = plot.scale
     threshold = vdd / 2
@@ -74,17 +83,20 @@ def search_record(plot, vdd):
     cmp = plot["v(cmp)"].real
     high_plus = np.interp(plus, time, cmp) > threshold
     high_minus = np.interp(minus, time, cmp) > threshold
-    return plus, minus, high_plus, high_minus, code_at(plot, plus, vdd)
+    trims = trim_at(plot, minus + 2.5 / CLOCK_HZ, vdd)
+    return plus, minus, high_plus, high_minus, code_at(plot, plus, vdd), trims
 
 
-def log_votes(high_plus, high_minus, codes):
-    """Each bit's votes for 'f0 too low', as the search counts them, into the log."""
+def log_votes(high_plus, high_minus, codes, trims):
+    """Each bit's votes for 'f0 too low', as the search counts them, and the trim after each
+    of its vote periods, into the log."""
     for bit in reversed(range(6)):
         periods = range((5 - bit) * PERIODS_PER_BIT + 1, (6 - bit) * PERIODS_PER_BIT)
         votes = sum(int(not high_plus[k]) + int(high_minus[k]) for k in periods)
         samples = " ".join(f"{'+' if high_plus[k] else '-'}{'+' if high_minus[k] else '-'}" for k in periods)
+        trim = " ".join(f"{tb.trim_na(trims[k]):+.1f}" for k in periods)
         verdict = "kept" if votes >= MAJORITY else ("cleared on a tie" if votes == 4 else "cleared")
-        log(f"bit {bit}: trial code {codes[periods[0]]}, samples {samples}, "
+        log(f"bit {bit}: trial code {codes[periods[0]]}, samples {samples}, trim after each period {trim} nA, "
             f"{votes} of 8 votes for f0 too low, {verdict}")
 
 
@@ -116,27 +128,31 @@ def main():
 
     final = time >= time[-1] - 1e-6
     code = sum(int(np.mean(plot[f"v(code{bit}_drive)"].real[final]) > vdd / 2) << bit for bit in range(6))
+    trim = sum(int(np.mean(plot[f"v(trim{bit}_drive)"].real[final]) > vdd / 2) << bit
+               for bit in range(tb.TRIM_BITS))
 
     window = (time >= t_done + 20e-6) & (time <= t_done + 70e-6)
     supply_power = -vdd * plot["i(vdd)"].real
     power_uw = np.trapezoid(supply_power[window], time[window]) / (time[window][-1] - time[window][0]) * 1e6
 
-    log(f"code {code}, done {done_us:.1f} us after reset release, power {power_uw:.2f} uW")
+    log(f"code {code}, trim {trim:07b} ({tb.trim_na(trim):+.1f} nA into vlpp), done {done_us:.1f} us "
+        f"after reset release, power {power_uw:.2f} uW")
     print_figure("done_us", done_us)
     print_figure("power_uw", power_uw)
     print_figure("code", code)
+    print_figure("trim_na", tb.trim_na(trim))
 
     # The comparator's edges in the vote periods of the last trial against their sampling edges,
     # and the crossing that the linear response at the same code and trial state predicts
-    plus, minus, high_plus, high_minus, codes = search_record(plot, vdd)
-    log_votes(high_plus, high_minus, codes)
+    plus, minus, high_plus, high_minus, codes, trims = search_record(plot, vdd)
+    log_votes(high_plus, high_minus, codes, trims)
     last = slice(len(plus) - PERIODS_PER_BIT + 1, len(plus))
     trial_code = codes[last.start]
     cmp = plot["v(cmp)"].real
     window = 1 / CLOCK_HZ
     result = decision(edge_errors(crossings(time, cmp, vdd / 2, "rising"), plus[last], window),
                       edge_errors(crossings(time, cmp, vdd / 2, "falling"), minus[last], window), TONE_HZ)
-    frequency, _, lowpass = tb.calibration_response("trial", vdd, trial_code, trial=1)
+    frequency, _, lowpass = tb.calibration_response("trial", vdd, trial_code, trial=1, trim=trim)
     shift = tone_crossing_shift(frequency, lowpass, TONE_HZ)
     lag = result.mean_error - shift
     log(f"last trial at code {trial_code}: rising edges {result.rising * 1e9:.1f} ns and falling edges "

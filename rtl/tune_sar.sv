@@ -1,9 +1,10 @@
-// tune_sar sets the filter's 6-bit tuning code at start-up by successive approximation.
-// It divides the clock by six into the test tone (0, +, +, 0, -, -) and samples the
-// comparator on the low-pass output at the start of the second + and the second - state.
-// Each bit, MSB first, is tried for five tone periods, and the eight samples of the last
-// four vote on it, so that it is kept when five or more say f0 is too low.
-// After the sixth bit the tone stops, the code is held and done rises.
+// tune_sar sets the filter's 6-bit tuning code at start-up by successive approximation and trims the
+// DC offset at the comparator input in the same 182 clocks. It runs the test tone (0, +, +, 0, -, -) at a
+// sixth of the clock, samples the comparator at the start of the second + and second - state, and keeps
+// each bit, MSB first, when five of the eight samples of its last four tone periods say f0 is too low.
+// A vote period whose two samples agree shows the sign of the offset, so the signed trim steps against it,
+// by 32 units at first and by half as much after each change of direction. After the sixth bit the
+// tone stops, the code and the trim are held and done rises.
 `timescale 1ns/1ps
 
 module tune_sar (
@@ -30,6 +31,10 @@ module tune_sar (
     localparam logic [2:0] LAST_PERIOD = 3'd4;
     localparam logic [3:0] MAJORITY    = 4'd5;
 
+    // Trim walk, in units of the DAC's LSB, signed as the current into vlpp
+    localparam logic [5:0]        FIRST_STEP = 6'd32;
+    localparam logic signed [7:0] TRIM_END   = 8'sd63;
+
     logic       rst_sync_n;
     logic [2:0] step;
     logic [2:0] period;
@@ -38,6 +43,10 @@ module tune_sar (
     logic [5:0] probe;
     logic       sample_meta;
     logic       sample;
+    logic       plus_high;
+    logic [5:0] trim_step;
+    logic       trim_moved;
+    logic       trim_down;
 
     logic [2:0] step_next;
     logic       voting;
@@ -46,6 +55,14 @@ module tune_sar (
     logic [3:0] total;
     logic [5:0] code_decided;
     logic       finishing;
+
+    logic              agree;
+    logic              reversal;
+    logic [5:0]        step_size;
+    logic signed [7:0] trim_now;
+    logic signed [7:0] trim_sum;
+    logic signed [7:0] trim_held;
+    logic [6:0]        trim_next;
 
     // Reset release
     // Release passes one flop only. The search first moves a whole clock later,
@@ -82,6 +99,29 @@ module tune_sar (
 
     assign finishing = running && step == ZERO_2 && period == LAST_PERIOD && probe[0];
 
+    // Offset trim
+    // Both samples high put the comparator input above zero at both edges, so the trim steps down.
+    // The step halves when the direction reverses, and the walk saturates at either end.
+    assign agree     = voting && step == ZERO_2 && sample == plus_high;
+    assign reversal  = trim_moved && sample != trim_down;
+    assign step_size = (reversal && trim_step != 6'd1) ? trim_step >> 1 : trim_step;
+    assign trim_now  = trim[6] ? -$signed({2'b00, trim[5:0]}) : $signed({2'b00, trim[5:0]});
+    assign trim_sum  = sample ? trim_now - $signed({2'b00, step_size})
+                              : trim_now + $signed({2'b00, step_size});
+
+    always_comb begin
+        if (trim_sum > TRIM_END)
+            trim_held = TRIM_END;
+        else if (trim_sum < -TRIM_END)
+            trim_held = -TRIM_END;
+        else
+            trim_held = trim_sum;
+        if (trim_held < 0)
+            trim_next = {1'b1, 6'(-trim_held)};
+        else
+            trim_next = {1'b0, 6'(trim_held)};
+    end
+
     // Sequencer
     // The reset state is the tone-off step before the first + state, with the
     // MSB already on trial, so the DAC settles to it while reset is held.
@@ -94,9 +134,24 @@ module tune_sar (
             code    <= 6'b100000;
             probe   <= 6'b100000;
             done    <= 1'b0;
+            plus_high  <= 1'b0;
+            trim       <= 7'd0;
+            trim_step  <= FIRST_STEP;
+            trim_moved <= 1'b0;
+            trim_down  <= 1'b0;
         end else if (!done) begin
             if (vote_plus)
                 votes <= votes + 4'd1;
+
+            if (step == ZERO_1)
+                plus_high <= sample;
+
+            if (agree) begin
+                trim       <= trim_next;
+                trim_step  <= step_size;
+                trim_moved <= 1'b1;
+                trim_down  <= sample;
+            end
 
             if (step == ZERO_2) begin
                 if (!running) begin
@@ -129,7 +184,6 @@ module tune_sar (
 
     // The comparator and the tone sources stay off while reset is held, so the
     // comparator does not sit at zero input, where it chatters on its own kickback.
-    assign trim   = 7'd0;
     assign trial  = !done;
     assign cal_en = rst_sync_n && !done;
 

@@ -1,4 +1,4 @@
-// Self-checking testbench of tune_sar around a behavioural filter stand-in
+// Self-checking testbench of tune_sar around a behavioural model of the filter and comparator
 `timescale 1ns/1ps
 
 module tune_sar_tb;
@@ -10,6 +10,11 @@ module tune_sar_tb;
     localparam real PI           = 3.14159265358979323846;
     localparam real QUALITY      = 1.0;
     localparam int  MAX_CLOCKS   = 260;
+
+    // Comparator input as a current into R_LP: the tone's low-pass amplitude at f0, the trim's unit
+    localparam real AMPLITUDE_NA = 1650.0;
+    localparam real TRIM_LSB_NA  = 4.44;
+    localparam real TRIM_LEFT_NA = 40.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -36,14 +41,15 @@ module tune_sar_tb;
         .done  (done)
     );
 
-    // Stand-in settings
+    // Model settings
     real ideal_code    = 32.0;
-    real cmp_offset    = 0.0;
+    real offset_na     = 0.0;
+    real lag_ns        = 0.0;
     bit  scripted      = 1'b0;
     int  settle_mask   = 0;
     int  vote_mask     = 0;
 
-    // Stand-in state
+    // Model state
     real tone_centre   = 0.0;
     bit  tone_seen     = 1'b0;
     bit  last_tone_p   = 1'b0;
@@ -66,20 +72,32 @@ module tune_sar_tb;
         case_errors++;
     endfunction
 
-    // Low-pass output at the tone frequency, in units of its amplitude at f0
+    // Signed trim current into vlpp
+    function automatic real trim_current(input logic [6:0] word);
+        real magnitude;
+        if ($isunknown(word))
+            return 0.0;
+        magnitude = word[5:0] * TRIM_LSB_NA;
+        return word[6] ? -magnitude : magnitude;
+    endfunction
+
+    // Comparator input in units of the low-pass amplitude at f0: the tone's response at the
+    // code on the DAC, delayed by the detection lag, and the DC offset less the trim
     function automatic real lowpass(input real t);
         real units;
         real ratio;
         real phase;
         real magnitude;
+        real dc;
+        dc = (offset_na + trim_current(trim)) / AMPLITUDE_NA;
         if (!tone_seen)
-            return cmp_offset;
+            return dc;
         units     = code + (trial ? 0.0 : 0.5);
         ratio     = (72.0 + 4.35 * ideal_code) / (72.0 + 4.35 * units);
         phase     = -$atan2(ratio / QUALITY, 1.0 - ratio * ratio);
         magnitude = 1.0 / $sqrt((1.0 - ratio * ratio) ** 2 + (ratio / QUALITY) ** 2);
-        return magnitude * $sin(2.0 * PI * (t - tone_centre) / (6.0 * CLOCK_PERIOD) + phase + PI / 2.0)
-               + cmp_offset;
+        return magnitude * $sin(2.0 * PI * (t - lag_ns - tone_centre) / (6.0 * CLOCK_PERIOD) + phase + PI / 2.0)
+               + dc;
     endfunction
 
     // Scripted samples of the first bit (two to settle, eight votes), then f0 high enough
@@ -104,7 +122,7 @@ module tune_sar_tb;
     always @(negedge rst_n or posedge done)
         tone_seen = 1'b0;
 
-    // Clock, with cmp set just before each rising edge to the stand-in's value at that
+    // Clock, with cmp set just before each rising edge to the model's value at that
     // edge. cmp is unknown through the low half of each clock, which no correct sampler sees.
     initial forever begin
         bit plus_edge;
@@ -174,6 +192,8 @@ module tune_sar_tb;
         #(0.1);
         if (tone_p !== 1'b0 || tone_n !== 1'b0)
             complain("tone not off in reset");
+        if (trim !== 7'd0)
+            complain($sformatf("trim %b in reset", trim));
         if (done !== 1'b0 || code !== 6'b100000 || trial !== 1'b1 || cal_en !== 1'b0)
             complain($sformatf("reset state shows code %b trial %b cal_en %b done %b",
                                code, trial, cal_en, done));
@@ -209,14 +229,35 @@ module tune_sar_tb;
                                done_after / 1000.0, BUDGET / 1000.0));
     endtask
 
-    // Code held and everything quiet for a while after done
+    // Code and trim held and everything quiet for a while after done
     task automatic check_hold(input logic [5:0] held);
+        logic [6:0] trim_held;
+        trim_held = trim;
         repeat (12) begin
             @(posedge clk);
             #(0.5);
-            if (code !== held || !done)
-                complain("code or done changed after done");
+            if (code !== held || trim !== trim_held || !done)
+                complain("code, trim or done changed after done");
         end
+    endtask
+
+    // The trim word as a signed count of units
+    function automatic int trim_units(input logic [6:0] word);
+        return word[6] ? -int'(word[5:0]) : int'(word[5:0]);
+    endfunction
+
+    task automatic check_trim_word(input int expected);
+        if (trim_units(trim) != expected)
+            complain($sformatf("trim %0d units, expected %0d", trim_units(trim), expected));
+    endtask
+
+    // What the trim leaves of the offset, against the residual of a half-LSB code error at mid-range
+    task automatic check_trim_left();
+        real left;
+        left = offset_na + trim_current(trim);
+        if (left > TRIM_LEFT_NA || left < -TRIM_LEFT_NA)
+            complain($sformatf("trim %0d units leaves %0.1f nA of the %0.1f nA offset, more than %0.1f nA",
+                               trim_units(trim), left, offset_na, TRIM_LEFT_NA));
     endtask
 
     task automatic report(input string name, input int expected, input real done_after);
@@ -224,10 +265,10 @@ module tune_sar_tb;
         if (code !== expected[5:0])
             complain($sformatf("code %0d, expected %0d", code, expected));
         if (case_errors == 0)
-            $display("case %s: pass, code %0d expected %0d, done %0.2f us after release",
-                     name, code, expected, done_after / 1000.0);
+            $display("case %s: pass, code %0d expected %0d, trim %0d units (%0.1f nA against %0.1f nA), done %0.2f us after release",
+                     name, code, expected, trim_units(trim), trim_current(trim), offset_na, done_after / 1000.0);
         else begin
-            $display("case %s: FAIL, code %0d expected %0d", name, code, expected);
+            $display("case %s: FAIL, code %0d expected %0d, trim %0d units", name, code, expected, trim_units(trim));
             failures++;
         end
         case_errors = 0;
@@ -241,28 +282,53 @@ module tune_sar_tb;
         return result < 0 ? 0 : (result > 63 ? 63 : result);
     endfunction
 
-    task automatic run_search(input string name, input real ideal, input real offset,
-                              input int expected, input real delay = 1.0);
-        real done_after;
+    task automatic start_search(input real ideal, input real offset, input real lag, input real delay,
+                                output real done_after);
         ideal_code = ideal;
-        cmp_offset = offset;
+        offset_na  = offset;
+        lag_ns     = lag;
         scripted   = 1'b0;
         assert_reset();
         #(3.0 * CLOCK_PERIOD);
         release_and_search(delay, done_after);
+    endtask
+
+    // Without an offset the samples of a period never agree, so the trim must stay at zero.
+    // With one, the trim must take it out to within the residual of a half-LSB code error.
+    task automatic run_search(input string name, input real ideal, input real offset,
+                              input int expected, input real delay = 1.0, input real lag = 0.0);
+        real done_after;
+        start_search(ideal, offset, lag, delay, done_after);
         check_hold(expected[5:0]);
+        if (offset == 0.0)
+            check_trim_word(0);
+        else
+            check_trim_left();
+        report(name, expected, done_after);
+    endtask
+
+    // Offsets beyond the trim's range: the trim must end at the given word
+    task automatic run_trim_end(input string name, input real ideal, input real offset,
+                                input int expected, input int expected_trim);
+        real done_after;
+        start_search(ideal, offset, 0.0, 1.0, done_after);
+        check_hold(expected[5:0]);
+        check_trim_word(expected_trim);
         report(name, expected, done_after);
     endtask
 
     task automatic run_script(input string name, input int settle, input int votes,
-                              input int expected);
+                              input int expected, input int expected_trim);
         real done_after;
+        offset_na   = 0.0;
+        lag_ns      = 0.0;
         scripted    = 1'b1;
         settle_mask = settle;
         vote_mask   = votes;
         assert_reset();
         #(3.0 * CLOCK_PERIOD);
         release_and_search(1.0, done_after);
+        check_trim_word(expected_trim);
         report(name, expected, done_after);
         scripted = 1'b0;
     endtask
@@ -272,7 +338,8 @@ module tune_sar_tb;
                                    input real width);
         real done_after;
         ideal_code = ideal;
-        cmp_offset = 0.0;
+        offset_na  = 0.0;
+        lag_ns     = 0.0;
         assert_reset();
         #(3.0 * CLOCK_PERIOD);
         rst_n = 1'b1;
@@ -287,6 +354,7 @@ module tune_sar_tb;
         assert_reset();
         #(width);
         release_and_search(0.2 * CLOCK_PERIOD, done_after);
+        check_trim_word(0);
         report(name, nearest_code(ideal), done_after);
     endtask
 
@@ -294,7 +362,8 @@ module tune_sar_tb;
     task automatic run_again(input string name, input real first, input real second);
         real done_after;
         ideal_code = first;
-        cmp_offset = 0.0;
+        offset_na  = 0.0;
+        lag_ns     = 0.0;
         assert_reset();
         #(3.0 * CLOCK_PERIOD);
         release_and_search(1.0, done_after);
@@ -306,13 +375,64 @@ module tune_sar_tb;
         assert_reset();
         #(2.5 * CLOCK_PERIOD);
         release_and_search(0.7 * CLOCK_PERIOD, done_after);
+        check_trim_word(0);
         report(name, nearest_code(second), done_after);
+    endtask
+
+    // Reset at a given clock of a search whose trim walks from the first trial on. The search
+    // that follows must end exactly as an undisturbed one does.
+    localparam real RESTART_IDEAL  = 31.6;
+    localparam real RESTART_OFFSET = 200.0;
+
+    task automatic run_reset_at(input string name, input int clocks, input logic [5:0] reference_code,
+                                input logic [6:0] reference_trim);
+        real done_after;
+        real phase;
+        real width;
+        ideal_code = RESTART_IDEAL;
+        offset_na  = RESTART_OFFSET;
+        lag_ns     = 0.0;
+        assert_reset();
+        #(3.0 * CLOCK_PERIOD);
+        @(posedge clk);
+        #(1.0);
+        rst_n = 1'b1;
+        repeat (clocks) @(posedge clk);
+
+        // the edge of reset walks through the clock period, and its width from a fraction of a
+        // clock to two clocks
+        phase = (0.05 + 0.9 * ((clocks * 7) % 10) / 10.0) * CLOCK_PERIOD;
+        width = (0.1 + 1.9 * ((clocks * 3) % 8) / 8.0) * CLOCK_PERIOD;
+        #(phase);
+        assert_reset();
+        #(width);
+        check_reset_state();
+        release_and_search(0.2 * CLOCK_PERIOD, done_after);
+        if (trim !== reference_trim)
+            complain($sformatf("trim %0d units, an undisturbed search gives %0d",
+                               trim_units(trim), trim_units(reference_trim)));
+        report(name, reference_code, done_after);
     endtask
 
     initial begin
         real ideal;
         string name;
+        logic [5:0] reference_code;
+        logic [6:0] reference_trim;
 
+        // Power-up: every output is unknown until the first reset, which must clear them all at once,
+        // with cmp unknown and the clock running
+        #(0.37 * CLOCK_PERIOD);
+        if (!$isunknown(outputs))
+            $display("note: outputs known before the first reset");
+        rst_n = 1'b0;
+        #(0.1);
+        for (int i = 0; i < 18; i++)
+            if ($isunknown(outputs[i]))
+                unknown_seen[i] = 1'b1;
+        checking = 1'b1;
+        #(2.0 * CLOCK_PERIOD);
+        rst_n = 1'b1;
         #(1.0);
 
         // The ideal code of the design review rounds to 25
@@ -362,30 +482,68 @@ module tune_sar_tb;
             run_search(name, ideal, 0.0, k);
         end
 
-        // A constant comparator offset gives one vote each way per period, so it
-        // cancels, and inside the dead band the tie clears the bit for either sign
-        run_search("offset_40_5_plus", 40.5, 0.01, 40);
-        run_search("offset_40_5_minus", 40.5, -0.01, 40);
-        run_search("offset_25_7_plus", 25.7, 0.02, 25);
-        run_search("offset_25_7_minus", 25.7, -0.02, 25);
-        run_search("offset_dead_band_plus", 25.45, 0.05, 24);
-        run_search("offset_dead_band_minus", 25.45, -0.05, 24);
+        // A constant offset gives one vote each way per period, so it cancels. Inside the dead band
+        // (the last case pair) both samples of a period read its sign, and the trim takes it out.
+        run_search("offset_40_5_plus", 40.5, 16.5, 40);
+        run_search("offset_40_5_minus", 40.5, -16.5, 40);
+        run_search("offset_25_7_plus", 25.7, 33.0, 25);
+        run_search("offset_25_7_minus", 25.7, -33.0, 25);
+        run_search("offset_dead_band_plus", 25.45, 82.5, 25);
+        run_search("offset_dead_band_minus", 25.45, -82.5, 25);
 
-        // Majority of the eight votes, settle period ignored
-        run_script("votes_3_settle_low", 2'b11, 8'b0000_0111, 0);
-        run_script("votes_4_tie", 2'b11, 8'b0000_1111, 0);
-        run_script("votes_5_keep", 2'b00, 8'b0001_1111, 32);
-        run_script("votes_minus_edges_and_one_plus", 2'b00, 8'b1010_1011, 32);
-        run_script("votes_plus_edges_only", 2'b11, 8'b0101_0101, 0);
-        run_script("votes_minus_edges_only", 2'b11, 8'b1010_1010, 0);
-        run_script("votes_all", 2'b00, 8'b1111_1111, 32);
-        run_script("votes_none", 2'b11, 8'b0000_0000, 0);
+        // Offset trim. Below about 36 nA the residual of the last trials decides and the trim stays
+        // at zero; above it the trim walks. An offset that ties only the last trial leaves the trim
+        // four periods to walk in (trim_fine_plus).
+        run_search("trim_zero_offset", 25.45, 0.0, 25);
+        run_search("trim_outside_dead_band_plus", 25.45, 20.0, 25);
+        run_search("trim_outside_dead_band_minus", 25.45, -20.0, 25);
+        run_search("trim_inside_dead_band_plus", 25.45, 100.0, 25);
+        run_search("trim_inside_dead_band_minus", 25.45, -100.0, 25);
+        run_search("trim_sigma_3_5_plus", 40.3, 273.0, 40);
+        run_search("trim_sigma_3_5_minus", 10.7, -273.0, 10);
+        run_search("trim_fine_plus", 25.1, 61.0, 25);
+        run_search("trim_fine_minus", 52.9, -61.0, 52);
+        run_search("trim_near_32_plus", 31.6, 150.0, 31);
+        run_search("trim_near_32_minus", 32.4, -150.0, 32);
+
+        // Ends of the trim's range: just inside, just beyond (the trim holds at its end and the
+        // 20 nA left fits the dead band) and far beyond, where the 400 nA left ties the trials at
+        // 24 and 20, within 6 LSB of the ideal code, and clears them
+        run_search("trim_end_plus", 25.45, 275.0, 25);
+        run_search("trim_end_minus", 25.45, -275.0, 25);
+        run_trim_end("trim_beyond_end_plus", 25.45, 300.0, 25, -63);
+        run_trim_end("trim_beyond_end_minus", 25.45, -300.0, 25, 63);
+        run_trim_end("trim_far_beyond_end_plus", 25.45, 680.0, 19, -63);
+        run_trim_end("trim_far_beyond_end_minus", 25.45, -680.0, 19, 63);
+
+        // The detection lag reads as a low f0; 80 ns moves the code by about 0.45 LSB at code 25
+        run_search("lag_80ns", 25.2, 0.0, 25, 1.0, 80.0);
+        run_search("lag_80ns_offset_plus", 25.2, 120.0, 25, 1.0, 80.0);
+        run_search("lag_80ns_offset_minus", 25.2, -120.0, 25, 1.0, 80.0);
+
+        // Majority of the eight votes, settle period ignored. A period whose two samples agree
+        // (both low or both high) steps the trim, up or down.
+        run_script("votes_3_settle_low", 2'b11, 8'b0000_0111, 0, 32);
+        run_script("votes_4_tie", 2'b11, 8'b0000_1111, 0, 0);
+        run_script("votes_5_keep", 2'b00, 8'b0001_1111, 32, 32);
+        run_script("votes_minus_edges_and_one_plus", 2'b00, 8'b1010_1011, 32, -63);
+        run_script("votes_plus_edges_only", 2'b11, 8'b0101_0101, 0, 63);
+        run_script("votes_minus_edges_only", 2'b11, 8'b1010_1010, 0, -63);
+        run_script("votes_all", 2'b00, 8'b1111_1111, 32, 0);
+        run_script("votes_none", 2'b11, 8'b0000_0000, 0, 0);
 
         // Reset in the middle of a search
         run_interrupted("reset_during_plus", 40.3, 1'b0, 2000.0);
         run_interrupted("reset_during_minus_short", 21.6, 1'b1, 150.0);
         run_interrupted("reset_during_minus_long", 55.2, 1'b1, 5.5 * CLOCK_PERIOD);
         run_again("reset_after_done", 12.4, 44.8);
+
+        // Reset at every clock of a search with a walking trim, and a few clocks after done
+        run_search("restart_reference", RESTART_IDEAL, RESTART_OFFSET, 31);
+        reference_code = code;
+        reference_trim = trim;
+        for (int k = 0; k < 186; k++)
+            run_reset_at($sformatf("reset_at_clock_%0d", k), k, reference_code, reference_trim);
 
         $display("cases run %0d, failed %0d", cases, failures);
         $display("failures = %0d", failures);

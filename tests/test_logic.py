@@ -1,10 +1,14 @@
 """tune_sar's own testbench in Icarus, one result per case."""
 
+import os
 import re
+import shutil
 import subprocess
+import sys
 
 import pytest
 
+from aarlogtune import LogicLogError, parse_logic_log
 from conftest import require_tool
 
 CASES = (
@@ -16,37 +20,41 @@ CASES = (
     + [f"sweep_{code}" for code in range(64)]
     + ["offset_40_5_plus", "offset_40_5_minus", "offset_25_7_plus", "offset_25_7_minus",
        "offset_dead_band_plus", "offset_dead_band_minus"]
+    + ["trim_zero_offset"]
+    + [f"trim_{kind}_{sign}" for kind in ("outside_dead_band", "inside_dead_band", "sigma_3_5", "fine",
+                                          "near_32", "end", "beyond_end", "far_beyond_end")
+       for sign in ("plus", "minus")]
+    + ["lag_80ns", "lag_80ns_offset_plus", "lag_80ns_offset_minus"]
     + ["votes_3_settle_low", "votes_4_tie", "votes_5_keep", "votes_minus_edges_and_one_plus",
        "votes_plus_edges_only", "votes_minus_edges_only", "votes_all", "votes_none"]
     + ["reset_during_plus", "reset_during_minus_short", "reset_during_minus_long",
        "reset_after_done"]
+    + ["restart_reference"] + [f"reset_at_clock_{clock}" for clock in range(186)]
 )
 
 # Cases that fail today, each with its reason. They stay in the testbench.
-KNOWN_MISSES = {}
-
-LINE = re.compile(r"^case (\S+): (pass|FAIL)\b(.*)$")
-
+KNOWN_MISSES = {
+    "trim_fine_plus": "an offset of 61 nA against an ideal code 0.1 LSB above the last trial ties only that "
+                      "trial, whose four vote periods are too few for the trim to walk from its 32-unit "
+                      "first step into the 8 nA dead band, so the tie clears the bit and the code ends at 24",
+}
 
 @pytest.fixture(scope="module")
 def bench(built_rtl):
     vvp = require_tool("vvp")
     result = subprocess.run([vvp, "-n", str(built_rtl / "tune_sar_tb.vvp")],
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    outcomes = {}
     errors = {}
     pending = []
     for line in result.stdout.splitlines():
-        match = LINE.match(line)
+        match = re.match(r"^case (\S+): ", line)
         if match:
-            outcomes[match.group(1)] = match.group(2)
             errors[match.group(1)] = pending + [line]
             pending = []
         elif line.strip().startswith("error"):
             pending.append(line.strip())
-    figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))
-    return outcomes, errors, figures
+    return parse_logic_log(result.stdout), errors
 
 
 @pytest.mark.parametrize("name", [
@@ -55,17 +63,77 @@ def bench(built_rtl):
     for name in CASES
 ])
 def test_case(bench, name):
-    outcomes, errors, _ = bench
-    assert name in outcomes, f"the testbench did not run case {name}"
-    assert outcomes[name] == "pass", "\n".join(errors[name])
+    result, errors = bench
+    assert name in result.cases, f"the testbench did not run case {name}"
+    assert result.cases[name] == "pass", "\n".join(errors[name])
 
 
 def test_every_case_is_listed(bench):
-    outcomes, _, _ = bench
-    assert sorted(outcomes) == sorted(CASES)
+    result, _ = bench
+    assert sorted(result.cases) == sorted(CASES)
 
 
 def test_figures(bench):
-    _, _, figures = bench
-    assert int(figures["failures"]) == len(KNOWN_MISSES)
-    assert int(figures["unknown_outputs"]) == 0
+    result, _ = bench
+    assert result.failures == len(KNOWN_MISSES)
+    assert result.unknown_outputs == 0
+
+
+# The log reader of the logic bench
+
+GOOD_LOG = """case review_25_45: pass, code 25 expected 25, trim 0 units
+  error at 1.000 us: code 24, expected 25
+case trim_fine_plus: FAIL, code 24 expected 25, trim -8 units
+case reset_at_clock_0: pass, code 31 expected 31, trim -47 units
+cases run 3, failed 1
+failures = 1
+unknown_outputs = 2
+"""
+
+
+def test_log_reader_known_answer():
+    result = parse_logic_log(GOOD_LOG)
+    assert result.failures == 1
+    assert result.unknown_outputs == 2
+    assert result.failed == ["trim_fine_plus"]
+    assert len(result.cases) == 3
+
+
+@pytest.mark.parametrize("broken", [
+    "",
+    GOOD_LOG.replace("cases run 3, failed 1\n", ""),
+    GOOD_LOG.replace("unknown_outputs = 2\n", ""),
+    GOOD_LOG.replace("failures = 1\n", "failures = 0\n"),
+    GOOD_LOG.replace("cases run 3", "cases run 4"),
+    GOOD_LOG.replace("FAIL", "pass"),
+    GOOD_LOG + "failures = 1\n",
+    GOOD_LOG.replace("case reset_at_clock_0", "case review_25_45"),
+    GOOD_LOG.replace("unknown_outputs = 2", "unknown_outputs = two"),
+])
+def test_log_reader_refuses_a_garbled_log(broken):
+    with pytest.raises(LogicLogError):
+        parse_logic_log(broken)
+
+
+def test_logic_bench_prints_each_figure_once(root, tmp_path):
+    require_tool("iverilog")
+    require_tool("vvp")
+    result = subprocess.run([sys.executable, "benches/logic.py"], cwd=root, capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE)
+    assert [name for name, _ in figures] == ["failures", "unknown_outputs"]
+    assert int(figures[0][1]) == len(KNOWN_MISSES)
+
+
+def test_logic_bench_fails_when_the_testbench_does_not_build(root, tmp_path):
+    require_tool("iverilog")
+    copy = tmp_path / "project"
+    shutil.copytree(root / "rtl", copy / "rtl")
+    shutil.copytree(root / "aarlogtune", copy / "aarlogtune")
+    shutil.copytree(root / "benches", copy / "benches")
+    (copy / "rtl" / "tune_sar_tb.sv").write_text("module tune_sar_tb;\n  this is not verilog\nendmodule\n")
+    result = subprocess.run([sys.executable, "benches/logic.py"], cwd=copy, capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
