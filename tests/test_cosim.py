@@ -45,7 +45,7 @@ def test_reset_state(waves):
     held = (waves.scale > 1e-6) & (waves.scale < release)
     high = {"code5": True, "trial": True}
     for name in ("code5", "code4", "code3", "code2", "code1", "code0", "trial", "tone_p",
-                 "tone_n", "cal_en", "done"):
+                 "tone_n", "cal_en", "done") + tuple(f"trim{bit}" for bit in range(7)):
         level = waves[f"v({name})"][held]
         if high.get(name, False):
             assert np.all(level > THRESHOLD), name
@@ -69,3 +69,20 @@ def test_done_rises_with_the_code_held(waves):
     # With cmp tied low every bit votes four to four, and a tie clears it
     for bit in range(6):
         assert np.all(waves[f"v(code{bit})"][after] < THRESHOLD), bit
+
+
+def test_trim_walks_to_its_end(waves):
+    # Both samples of every period are low, so the trim steps up in each vote period and
+    # holds at +63 units, into vlpp
+    done = edges(waves, "done")[0]
+    after = waves.scale > done + 1e-6
+    for bit in range(6):
+        assert np.all(waves[f"v(trim{bit})"][after] > THRESHOLD), bit
+    assert np.all(waves["v(trim6)"] < THRESHOLD)
+    # one step of 32 units after the first vote period of the MSB trial
+    first_vote_end = edges(waves, "tone_p")[2]
+    before = waves.scale < first_vote_end - 1e-6
+    assert np.all(waves["v(trim5)"][before] < THRESHOLD)
+    level = {bit: np.interp(first_vote_end + 2e-6, waves.scale, waves[f"v(trim{bit})"].real) for bit in range(7)}
+    assert level[5] > THRESHOLD
+    assert all(level[bit] < THRESHOLD for bit in (0, 1, 2, 3, 4, 6))

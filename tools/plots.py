@@ -15,17 +15,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from aarlogtune import bandpass, read_raw  # noqa: E402
 
 CODE_BITS = 6
+TRIM_BITS = 7
+TRIM_LSB_NA = 4.44
 
 
 def calibration(run, output, vdd):
     plot = read_raw(run / "calibrate.raw").plot("tran")
     time = plot.scale * 1e6
     code = sum((plot[f"v(code{bit}_drive)"].real > vdd / 2).astype(int) << bit for bit in range(CODE_BITS))
+    trim = sum((plot[f"v(trim{bit}_drive)"].real > vdd / 2).astype(int) << bit for bit in range(TRIM_BITS))
+    trim_na = np.where(trim & 64, -(trim & 63), trim & 63) * TRIM_LSB_NA
     lowpass = (plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]).real * 1e3
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 6), dpi=100)
     top.step(time, code, where="post", color="tab:blue")
     top.set_ylabel("code")
     top.grid(alpha=0.3)
+    trim_axis = top.twinx()
+    trim_axis.step(time, trim_na, where="post", color="tab:orange")
+    trim_axis.set_ylabel("trim (nA)", color="tab:orange")
     middle.plot(time, lowpass, color="tab:red", linewidth=0.6)
     middle.set_ylabel("vlpp - vlpn (mV)")
     middle.set_xlabel("time (us)")
