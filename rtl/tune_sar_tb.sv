@@ -493,7 +493,7 @@ module tune_sar_tb;
 
         // Offset trim. Below about 36 nA the residual of the last trials decides and the trim stays
         // at zero; above it the trim walks. An offset that ties only the last trial leaves the trim
-        // four periods to walk in (trim_fine_plus).
+        // four periods to walk in (trim_fine_*), where its step is held to 8 units.
         run_search("trim_zero_offset", 25.45, 0.0, 25);
         run_search("trim_outside_dead_band_plus", 25.45, 20.0, 25);
         run_search("trim_outside_dead_band_minus", 25.45, -20.0, 25);
@@ -503,6 +503,10 @@ module tune_sar_tb;
         run_search("trim_sigma_3_5_minus", 10.7, -273.0, 10);
         run_search("trim_fine_plus", 25.1, 61.0, 25);
         run_search("trim_fine_minus", 52.9, -61.0, 52);
+        run_search("trim_fine_45_plus", 25.1, 45.0, 25);
+        run_search("trim_fine_45_minus", 24.9, -45.0, 24);
+        run_search("trim_fine_75_plus", 25.1, 75.0, 25);
+        run_search("trim_fine_75_minus", 24.9, -75.0, 24);
         run_search("trim_near_32_plus", 31.6, 150.0, 31);
         run_search("trim_near_32_minus", 32.4, -150.0, 32);
 

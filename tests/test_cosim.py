@@ -72,15 +72,15 @@ def test_done_rises_with_the_code_held(waves):
 
 
 def test_trim_walks_to_its_end(waves):
-    # Both samples of every period are low, so the trim steps up in each vote period and
+    # Both samples of every period are low, so the trim steps up in each tone period and
     # holds at +63 units, into vlpp
     done = edges(waves, "done")[0]
     after = waves.scale > done + 1e-6
     for bit in range(6):
         assert np.all(waves[f"v(trim{bit})"][after] > THRESHOLD), bit
     assert np.all(waves["v(trim6)"] < THRESHOLD)
-    # one step of 32 units after the first vote period of the MSB trial
-    first_vote_end = edges(waves, "tone_p")[2]
+    # one step of 32 units after the settle period of the MSB trial
+    first_vote_end = edges(waves, "tone_p")[1]
     before = waves.scale < first_vote_end - 1e-6
     assert np.all(waves["v(trim5)"][before] < THRESHOLD)
     level = {bit: np.interp(first_vote_end + 2e-6, waves.scale, waves[f"v(trim{bit})"].real) for bit in range(7)}

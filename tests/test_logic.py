@@ -24,6 +24,7 @@ CASES = (
     + [f"trim_{kind}_{sign}" for kind in ("outside_dead_band", "inside_dead_band", "sigma_3_5", "fine",
                                           "near_32", "end", "beyond_end", "far_beyond_end")
        for sign in ("plus", "minus")]
+    + [f"trim_fine_{size}_{sign}" for size in (45, 75) for sign in ("plus", "minus")]
     + ["lag_80ns", "lag_80ns_offset_plus", "lag_80ns_offset_minus"]
     + ["votes_3_settle_low", "votes_4_tie", "votes_5_keep", "votes_minus_edges_and_one_plus",
        "votes_plus_edges_only", "votes_minus_edges_only", "votes_all", "votes_none"]
@@ -33,11 +34,7 @@ CASES = (
 )
 
 # Cases that fail today, each with its reason. They stay in the testbench.
-KNOWN_MISSES = {
-    "trim_fine_plus": "an offset of 61 nA against an ideal code 0.1 LSB above the last trial ties only that "
-                      "trial, whose four vote periods are too few for the trim to walk from its 32-unit "
-                      "first step into the 8 nA dead band, so the tie clears the bit and the code ends at 24",
-}
+KNOWN_MISSES = {}
 
 @pytest.fixture(scope="module")
 def bench(built_rtl):
