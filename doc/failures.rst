@@ -517,6 +517,27 @@ Tone levels 2 to 3% apart at fast_hot
    follower. The enables now sit above the cascodes, and every cascode on the bias line has the
    follower's length and density.
 
+Calibration logic
+-----------------
+
+Trim overshoot when the offset shows only in the last trial
+   The first trim search stepped 32 units (142 nA) at its first move and halved only when the
+   direction reversed. In tune_sar's testbench an offset of 61 nA against an ideal code 0.1 LSB
+   above the last trial (case trim_fine_plus) agrees only in that trial's four vote periods. The
+   trim went to -32, -16, 0 and -8 units, never came within the 8 nA that the residual of that
+   trial leaves, so all four periods tied and the code ended at 24 instead of 25 (about -2.6% of
+   f0). In the typical calibrate run of the same logic on the extracted core the trim walked
+   -142, -71, 0 and -35.5 nA through bit 1's trial. A search that halved at every move cured that
+   case but lost its reach: offsets beyond the range stopped at 60 units, and six cases failed.
+   The step is now held to 16 units in the second-last trial and to 8 in the last, where an offset
+   that first shows is smaller than what the earlier trials' residual hid. Once the walk has
+   reversed, the step halves at every move, so a bracketed offset is found in two or three periods.
+   The settle period of each trial steps the trim too, since its samples are not counted as votes.
+   Without the settle-period step, a fine case at 45 nA (trim_fine_45_plus) still failed. All 325
+   cases now pass, including four more fine cases at 45 and 75 nA. The minus pair of those
+   four was first written with the wrong expected code (25 for an ideal of 24.9, where 24 is
+   nearest), which the testbench's own nearest-code rule gives as 24.
+
 Comparator
 ----------
 
