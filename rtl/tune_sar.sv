@@ -2,10 +2,9 @@
 // DC offset at the comparator input in the same 182 clocks. It runs the test tone (0, +, +, 0, -, -) at a
 // sixth of the clock, samples the comparator at the start of the second + and second - state, and keeps
 // each bit, MSB first, when five of the eight samples of its last four tone periods say f0 is too low.
-// A tone period whose two samples agree shows the sign of the offset, so the signed trim steps against it,
-// by 32 units at first (16 and 8 if it first moves in the last two trials), and once it has changed
-// direction by half as much at every step. After the sixth bit the tone stops, the code and the trim are
-// held and done rises.
+// A vote period whose two samples agree shows the sign of the offset, so the signed trim steps against it,
+// by 32 units at first (16 and 8 in the last two trials) and by half as much after each change of
+// direction. After the sixth bit the tone stops, the code and the trim are held and done rises.
 `timescale 1ns/1ps
 
 module tune_sar (
@@ -48,7 +47,6 @@ module tune_sar (
     logic [5:0] trim_step;
     logic       trim_moved;
     logic       trim_down;
-    logic       bracketed;
 
     logic [2:0] step_next;
     logic       voting;
@@ -105,17 +103,16 @@ module tune_sar (
 
     // Offset trim
     // Both samples high put the comparator input above zero at both edges, so the trim steps down.
-    // It keeps its step while it walks one way, and halves it at every step once it has reversed,
-    // so a bracketed offset is found in a few periods; the walk saturates at either end. An offset
-    // that first shows in the last two trials is smaller than their residual at the sampling edges,
-    // so the step there is held to 16 and 8 units: a 32-unit first step would overshoot by more than
-    // the periods left can take back. The settle period steps the trim too, since its samples are
-    // not counted as votes.
-    assign agree     = running && step == ZERO_2 && sample == plus_high;
+    // The step halves when the direction reverses, and the walk saturates at either end. An offset
+    // that first shows in the last two trials is smaller than what the earlier trials' residual at
+    // the sampling edges hid, so the step there is held to 16 and 8 units: a 32-unit first step would
+    // overshoot by more than the four periods left can take back. Settle periods never step the
+    // trim, because their samples still carry the transient of the code change.
+    assign agree     = voting && step == ZERO_2 && sample == plus_high;
     assign reversal  = trim_moved && sample != trim_down;
     assign step_cap  = probe[0] ? 6'd8 : (probe[1] ? 6'd16 : FIRST_STEP);
     assign step_base = (trim_step > step_cap) ? step_cap : trim_step;
-    assign step_size = ((reversal || bracketed) && step_base != 6'd1) ? step_base >> 1 : step_base;
+    assign step_size = (reversal && step_base != 6'd1) ? step_base >> 1 : step_base;
     assign trim_now  = trim[6] ? -$signed({2'b00, trim[5:0]}) : $signed({2'b00, trim[5:0]});
     assign trim_sum  = sample ? trim_now - $signed({2'b00, step_size})
                               : trim_now + $signed({2'b00, step_size});
@@ -150,7 +147,6 @@ module tune_sar (
             trim_step  <= FIRST_STEP;
             trim_moved <= 1'b0;
             trim_down  <= 1'b0;
-            bracketed  <= 1'b0;
         end else if (!done) begin
             if (vote_plus)
                 votes <= votes + 4'd1;
@@ -163,7 +159,6 @@ module tune_sar (
                 trim_step  <= step_size;
                 trim_moved <= 1'b1;
                 trim_down  <= sample;
-                bracketed  <= bracketed || reversal;
             end
 
             if (step == ZERO_2) begin

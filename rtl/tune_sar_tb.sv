@@ -493,7 +493,7 @@ module tune_sar_tb;
 
         // Offset trim. Below about 36 nA the residual of the last trials decides and the trim stays
         // at zero; above it the trim walks. An offset that ties only the last trial leaves the trim
-        // four periods to walk in (trim_fine_*), where its step is held to 8 units.
+        // four vote periods to walk in (trim_fine_*), where its step is held to 8 units.
         run_search("trim_zero_offset", 25.45, 0.0, 25);
         run_search("trim_outside_dead_band_plus", 25.45, 20.0, 25);
         run_search("trim_outside_dead_band_minus", 25.45, -20.0, 25);

@@ -72,17 +72,17 @@ def test_done_rises_with_the_code_held(waves):
 
 
 def test_trim_walks_to_its_end(waves):
-    # Both samples of every period are low, so the trim steps up in each tone period and
+    # Both samples of every period are low, so the trim steps up in each vote period and
     # holds at +63 units, into vlpp
     done = edges(waves, "done")[0]
     after = waves.scale > done + 1e-6
     for bit in range(6):
         assert np.all(waves[f"v(trim{bit})"][after] > THRESHOLD), bit
     assert np.all(waves["v(trim6)"] < THRESHOLD)
-    # one step of 32 units after the settle period of the MSB trial
-    settle_end = edges(waves, "tone_p")[1]
-    before = waves.scale < settle_end - 1e-6
+    # one step of 32 units after the first vote period of the MSB trial
+    first_vote_end = edges(waves, "tone_p")[2]
+    before = waves.scale < first_vote_end - 1e-6
     assert np.all(waves["v(trim5)"][before] < THRESHOLD)
-    level = {bit: np.interp(settle_end + 2e-6, waves.scale, waves[f"v(trim{bit})"].real) for bit in range(7)}
+    level = {bit: np.interp(first_vote_end + 2e-6, waves.scale, waves[f"v(trim{bit})"].real) for bit in range(7)}
     assert level[5] > THRESHOLD
     assert all(level[bit] < THRESHOLD for bit in (0, 1, 2, 3, 4, 6))

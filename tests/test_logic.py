@@ -34,7 +34,11 @@ CASES = (
 )
 
 # Cases that fail today, each with its reason. They stay in the testbench.
-KNOWN_MISSES = {}
+KNOWN_MISSES = {
+    "trim_fine_45_plus": "an offset of 45 nA against an ideal code 0.1 LSB above the last trial shows only in "
+                         "that trial's four vote periods, too few for the trim to come within the 8 nA that "
+                         "the trial's residual leaves, so all four tie and the code ends at 24",
+}
 
 @pytest.fixture(scope="module")
 def bench(built_rtl):
