@@ -520,23 +520,34 @@ Tone levels 2 to 3% apart at fast_hot
 Calibration logic
 -----------------
 
-Trim overshoot when the offset shows only in the last trial
+Trim overshoot when the offset shows only in the last trial (open)
    The first trim search stepped 32 units (142 nA) at its first move and halved only when the
    direction reversed. In tune_sar's testbench an offset of 61 nA against an ideal code 0.1 LSB
    above the last trial (case trim_fine_plus) agrees only in that trial's four vote periods. The
    trim went to -32, -16, 0 and -8 units, never came within the 8 nA that the residual of that
    trial leaves, so all four periods tied and the code ended at 24 instead of 25 (about -2.6% of
    f0). In the typical calibrate run of the same logic on the extracted core the trim walked
-   -142, -71, 0 and -35.5 nA through bit 1's trial. A search that halved at every move cured that
-   case but lost its reach: offsets beyond the range stopped at 60 units, and six cases failed.
-   The step is now held to 16 units in the second-last trial and to 8 in the last, where an offset
-   that first shows is smaller than what the earlier trials' residual hid. Once the walk has
-   reversed, the step halves at every move, so a bracketed offset is found in two or three periods.
-   The settle period of each trial steps the trim too, since its samples are not counted as votes.
-   Without the settle-period step, a fine case at 45 nA (trim_fine_45_plus) still failed. All 325
-   cases now pass, including four more fine cases at 45 and 75 nA. The minus pair of those
-   four was first written with the wrong expected code (25 for an ideal of 24.9, where 24 is
-   nearest), which the testbench's own nearest-code rule gives as 24.
+   -142, -71, 0 and -35.5 nA through bit 1's trial (code 25, 42.04 kHz, decision offset -0.74%).
+   Three other schedules were tried in the testbench and, for the last, on transistors:
+
+   - halving at every move: trim_fine_plus passed, but offsets beyond the range stopped at 60
+     units and six cases failed;
+   - the first step held to 16 units in the second-last trial and 8 in the last: trim_fine_plus
+     passed, and a new case at 45 nA (trim_fine_45_plus) failed;
+   - the same, halving at every move once the walk had reversed, with the settle period of each
+     trial stepping the trim too: all 325 cases passed, but the calibrate run at typical on the
+     extracted core (scratch worktree) stepped the trim 32 units in the settle period of bit 2's
+     trial, whose samples still carried the transient of the code change from 24 to 28. The
+     halving then left steps of one or two units, the trim ended at +66.6 nA and the decision
+     offset read 4.61% against the 2% row. The same logic at slow_cold ended well (code 27,
+     41.95 kHz, trim -17.8 nA, decision offset -0.06%).
+
+   The design keeps the held first step (16 and 8 units in the last two trials) with halving at
+   each reversal, in vote periods only. trim_fine_45_plus stays in the testbench as a known miss.
+   Four vote periods of sign-only samples cannot bring the trim within 8 nA of an offset that
+   shows first in the last trial, unless the trim gets more periods, which done's budget does not
+   leave. The minus pair of the new fine cases was first written with the wrong expected code (25
+   for an ideal of 24.9, where the testbench's own nearest-code rule gives 24).
 
 Comparator
 ----------
