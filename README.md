@@ -18,11 +18,14 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
                               |                     |   v  +-- self sink (replica GD side)
                               |                     +-- integrator x2 --> expander_lp --> R_LP pair
                               |              cmfb, shared by both; V_ref diode, V_b      | vlpp, vlpn
-                              | itest (0,+,+,0,-,-) through a 50 ns RC                   v
-                              +------------------ tune_dac <-- ibias 1 uA          comparator
-                                      itun, iref ^   ^ icmp ------------------------>|  cmp
-                                                 |                                   v
-                      code[5:0] trial tone_p tone_n cal_en ---- tune_sar <-- clk 252 kHz, rst_n --> done
+                              | itest (0,+,+,0,-,-) through a 50 ns RC    itrimp, itrimn |
+                              +------------------ tune_dac ------------------------------+
+                                      itun, iref ^   ^ ibias 1 uA   icmp                 v
+                                                 |   +---------------------------> comparator --> cmp
+                                                 |                                                  |
+      code[5:0] trial tone_p tone_n cal_en trim[6:0] ---- tune_sar <-------------------------------+
+                                                           ^    |
+                                          clk 252 kHz, rst_n    +--> done
 ```
 
 | Block | File | What it does |
@@ -32,11 +35,12 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 | cmfb | cells/cmfb.spice | Cross-coupled common-mode feedback shared by both integrators, cascoded sinks |
 | expander | cells/expander.spice | Band-pass output to ibp with a 5/32 tap of each branch into R_LP, low-pass output into the 200 kohm R_LP pair |
 | filter_core | cells/filter_core.spice | The above, the V_ref diode and V_b, the self sink copied from a replica integrator side, and the I_tun fan-out; the splitter loops leave it as pins (orap/vinp, oran/vinn) and close in the top. Drawn by layout/filter_core.py |
-| tune_dac | cells/tune_dac.spice | I_tun = 72.2 nA + 4.44 nA x (code + h) for a full 1 uA bias, of which a 10 Mohm source loses 2 to 3%; I_ref, the test tone through a 50 ns RC, and the comparator bias |
+| tune_dac | cells/tune_dac.spice | I_tun = 72.2 nA + 4.44 nA x (code + h) for a full 1 uA bias, of which a 10 Mohm source loses 2 to 3%; I_ref, the test tone through a 50 ns RC, the comparator bias, and the offset trim (up to 63 units of 4.44 nA into either side of R_LP) |
 | comparator | cells/comparator.spice | pMOS-input pair, common-source stage and inverter, clamped off after done |
 | input_switch | cells/input_switch.spice | Parks the sensor on vss while the test tone runs |
 | aarlogtune | cells/aarlogtune.spice | Analog top, with kit buffers on every logic input and the tone edge lead into the core input |
-| tune_sar | rtl/tune_sar.sv | Tone divider and the search |
+| tune_sar | rtl/tune_sar.sv | Tone divider, the search and the offset trim |
+| model | model/filter.va | Verilog-A model of the filter, DAC, trim and comparator, fitted per corner and seed by the model bench |
 
 ## Results
 
