@@ -213,6 +213,18 @@ same code and trial state predicts for the ideal three-level tone, is the detect
 is the budget). The bench's log lists each bit's eight samples and votes, so a reader can see which
 bits were decided and which tied.
 
+A DC error at the comparator input (mismatch in the GD terms under the tone, the expander, the
+tone levels and the comparator) moves the signs of both samples of a period the same way. Where it is
+larger than what the code's residual leaves at the sampling edges, both samples agree, one vote goes
+each way, and a trial that should be kept ties and is cleared, which pulls f0 low. Those periods are
+exactly the ones that show the sign of the offset, so `tune_sar` steps a signed trim current into the
+R_LP pair in every vote period whose two samples agree: both high step it down, both low step it up.
+The trim has 63 units of 4.44 nA on either side (about +-280 nA), saturates at its ends and is cleared
+by reset. Its first step is 32 units, held to 16 and 8 units in the last two trials, where an offset
+that first shows is small, and the step halves at each reversal. Settle periods never step the trim,
+because their samples still carry the transient of the code change. The trim is held with the code
+after done.
+
 While `cal_en` is high, an input switch parks the sensor on vss, so a signal from a running machine
 does not mistune the filter. A 100 kohm resistor in series with the switch hides the source's
 capacitance from the splitter loop.
@@ -225,15 +237,16 @@ capacitance from the splitter loop.
 | ibp | out | Band-pass output current into a load at about vdd/2 (50 kohm and 1 pF in the benches) |
 | ibias | in | 1 uA reference current |
 | code0..code5, trial, tone_p, tone_n, cal_en | in | From `tune_sar`, full-swing CMOS |
+| trim0..trim5, trim6 | in | Offset trim from `tune_sar`: magnitude in units of 4.44 nA, and the side (low: into vlpp, high: into vlpn) |
 | cmp | out | Comparator decision to `tune_sar`, low when `cal_en` is low |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 | Logic port of tune_sar | Description |
 |---|---|
 | clk | 252 kHz clock |
-| rst_n | Asynchronous reset, active low; restarts the search with the tone off |
+| rst_n | Asynchronous reset, active low; restarts the search with the tone off and the trim cleared |
 | cmp | Comparator decision, synchronised inside |
-| code[5:0], trial, tone_p, tone_n, cal_en | To the analog top |
+| code[5:0], trial, tone_p, tone_n, cal_en, trim[6:0] | To the analog top |
 | done | High once the code is held |
 
 ## Files
