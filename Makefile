@@ -10,7 +10,7 @@ RTL   := rtl/tune_sar.sv
 COSIM := rtl/tune_sar_cosim.sv
 BENCH := rtl/tune_sar_tb.sv
 
-.PHONY: all setup rtl logic pytest calibrate plots test crossed layout layout-plot clean
+.PHONY: all setup rtl model logic pytest calibrate plots test crossed layout layout-plot clean
 
 all: rtl
 
@@ -29,6 +29,15 @@ $(BUILD)/tune_sar_tb.vvp: $(RTL) $(BENCH) | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# Verilog-A model of the filter, compiled for ngspice
+OPENVAF ?= openvaf
+
+model: build/model/filter.osdi
+
+build/model/filter.osdi: model/filter.va
+	mkdir -p build/model
+	$(OPENVAF) model/filter.va -o $@
+
 logic: $(BUILD)/tune_sar_tb.vvp
 	$(VVP) -n $<
 
@@ -38,7 +47,7 @@ export PDK_ROOT ?= /opt/pdk
 setup:
 	tools/setup.sh
 
-pytest: setup rtl
+pytest: setup rtl model
 	$(PYTHON) -m pytest -q tests
 
 # The calibration at the typical corner on transistors
@@ -78,7 +87,7 @@ layout-plot: layout
 	$(KLAYOUT) -zz -r tools/layout_png.py -rd gds=build/layout/filter_core.gds -rd png=doc/plots/filter_core_layout.png
 
 # What CI runs: the tests, then every sign-off configuration whole, then the open items
-test: pytest layout
+test: pytest layout model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending || status=1; exit $$status
 

@@ -4,7 +4,8 @@ from .measure import (FULL_SCALE_PEAK, BandPass, Intermodulation, MeasurementErr
                       bandpass, dynamic_range_db, integrated_noise, intermodulation,
                       lowpass_lag, sample_at_edges)
 from .rawfile import Plot, RawFile, RawFileError, read_raw
-from .runner import (PROJECT_ROOT, Corner, SimulationError, log, print_figure, run_deck)
+from .runner import (PROJECT_ROOT, Corner, SimulationError, log, print_figure, run_deck,
+                     run_session)
 from .search import CodeSearch, nearest_code
 
 __all__ = [
@@ -12,6 +13,6 @@ __all__ = [
     "bandpass", "dynamic_range_db", "integrated_noise", "intermodulation", "lowpass_lag",
     "sample_at_edges",
     "Plot", "RawFile", "RawFileError", "read_raw",
-    "PROJECT_ROOT", "Corner", "SimulationError", "log", "print_figure", "run_deck",
+    "PROJECT_ROOT", "Corner", "SimulationError", "log", "print_figure", "run_deck", "run_session",
     "CodeSearch", "nearest_code",
 ]

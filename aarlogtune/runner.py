@@ -82,7 +82,7 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def spiceinit_text(environ=None):
+def spiceinit_text(environ=None, models=()):
     environ = os.environ if environ is None else environ
     pdk_root = environ.get("PDK_ROOT")
     if not pdk_root:
@@ -93,6 +93,11 @@ def spiceinit_text(environ=None):
         path = osdi / model
         if not path.is_file():
             raise SimulationError(f"OSDI model {path} does not exist")
+        lines.append(f"osdi '{path}'")
+    for path in models:
+        path = Path(path).resolve()
+        if not path.is_file():
+            raise SimulationError(f"OSDI model {path} does not exist: build it with make")
         lines.append(f"osdi '{path}'")
     lines.append(f"setcs sourcepath = ( $sourcepath {PROJECT_ROOT} )")
     return "\n".join(lines) + "\n"
@@ -109,13 +114,14 @@ def deck_text(title, body, corner, includes=()):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(name, title, body, timeout, includes=(), corner=None, tail_lines=30):
+def run_deck(name, title, body, timeout, includes=(), corner=None, tail_lines=30, osdi=()):
     """Write NAME.sp into the corner's folder, run ngspice on it and read its raw file.
 
     The deck is the title, the signoff header and netlist, the extra includes and
     body, which holds the analyses as dot commands so that ngspice writes each
-    of them as one plot of NAME.raw (no .control section and no .meas, which batch
-    mode skips). A .spiceinit is written beside the deck.
+    of them as one plot of NAME.raw (no .meas, which batch mode skips), or a
+    .control section that writes NAME.raw itself (see run_session). A .spiceinit,
+    which also loads the OSDI files in osdi, is written beside the deck.
     timeout is in seconds. Raises SimulationError with the log's tail when ngspice
     fails, reports an error, times out or leaves no readable raw file.
     """
@@ -127,11 +133,15 @@ def run_deck(name, title, body, timeout, includes=(), corner=None, tail_lines=30
     raw = directory / f"{name}.raw"
     log_path = directory / f"{name}.log"
 
-    (directory / ".spiceinit").write_text(spiceinit_text())
+    (directory / ".spiceinit").write_text(spiceinit_text(models=osdi))
     deck.write_text(deck_text(title, body, corner, includes))
     raw.unlink(missing_ok=True)
 
-    command = ["ngspice", "-b", "-r", raw.name, deck.name]
+    # a .control section writes the raw file itself, and -r would overwrite it at the end
+    if re.search(r"^\.control\b", body, re.IGNORECASE | re.MULTILINE):
+        command = ["ngspice", "-b", deck.name]
+    else:
+        command = ["ngspice", "-b", "-r", raw.name, deck.name]
     with open(log_path, "w") as output:
         process = subprocess.Popen(command, cwd=directory, stdout=output,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
@@ -156,6 +166,27 @@ def run_deck(name, title, body, timeout, includes=(), corner=None, tail_lines=30
         return read_raw(raw)
     except RawFileError as error:
         raise SimulationError(f"{error}\n{_tail(log_path, tail_lines)}") from None
+
+
+def run_session(name, title, circuit, commands, timeout, plots, includes=(), corner=None, osdi=()):
+    """One ngspice session that runs several analyses on one circuit, with alter between them.
+
+    commands are .control lines; each analysis whose result is wanted is followed by a line
+    'write' or 'write VECTORS', which writes the current plot's vectors into NAME.raw.
+    The session must leave exactly `plots` plots, since a failed analysis can leave the previous
+    plot current and write it again.
+    """
+    lines = ["set appendwrite"]
+    for command in commands:
+        words = command.split()
+        if words and words[0] == "write":
+            command = " ".join(["write", f"{name}.raw", *words[1:]])
+        lines.append(command)
+    body = "\n".join([circuit.strip("\n"), ".control", *lines, ".endc"])
+    raw = run_deck(name, title, body, timeout, includes=includes, corner=corner, osdi=osdi)
+    if len(raw) != plots:
+        raise SimulationError(f"{raw.path}: {len(raw)} plots, not the {plots} that the session runs")
+    return raw
 
 
 def _tail(path, count):

@@ -1,0 +1,296 @@
+"""The filter model fitted to this corner and seed, its calibration with tune_sar, and its check on transistors."""
+
+import math
+import resource
+from dataclasses import replace
+
+import numpy as np
+
+import calibrate
+import topbench as tb
+from aarlogtune import MeasurementError, SimulationError, bandpass, log, print_figure, run_deck, run_session
+from aarlogtune.measure import crossings, edge_errors
+from aarlogtune.model import (CLOCK_HZ, MINUS_EDGE_CLOCKS, PLUS_EDGE_CLOCKS, TONE_SEGMENTS, band_centre, fit,
+                              initial_voltages, match_edges, nearest_code, responses, tone_state)
+
+OSDI = tb.ROOT / "build" / "model" / "filter.osdi"
+# Codes of the fit, either side of the codes that the corners and seeds calibrate to
+FIT_CODES = (16, 36)
+NODES = ("x1p", "x1n", "x2p", "x2n")
+CORE = "xtop.xcore"
+# AC points: the fit's band, and a finer grid about f0 for the -3 dB points
+FIT_SWEEP = "dec 20 5k 200k"
+FINAL_SWEEP = "dec 80 20k 90k"
+# The tone run starts this many clocks ahead of the period that is read
+SETTLE_CLOCKS = 1.0
+R_LP = 200e3
+TRIM_BITS = 7
+
+
+class Timer:
+    """CPU seconds of this process and its children, per part of the run."""
+
+    def __init__(self):
+        self.parts = []
+        self.last = self._now()
+
+    @staticmethod
+    def _now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def mark(self, part):
+        now = self._now()
+        self.parts.append((part, now - self.last))
+        self.last = now
+
+    def report(self):
+        total = sum(seconds for _, seconds in self.parts)
+        log("CPU seconds: " + ", ".join(f"{part} {seconds:.1f}" for part, seconds in self.parts)
+            + f", total {total:.1f}")
+
+
+# Transistor sessions. Every session places the same elements in the same order, so that a
+# mismatch sample draws the same devices in each; only source values differ.
+
+def tone_wave(vdd, sign):
+    """PWL of one tone line over the tone run, which starts SETTLE_CLOCKS ahead of the model's period."""
+    clock = 1.0 / CLOCK_HZ
+    states = []
+    time = 0.0
+    for clocks, level in TONE_SEGMENTS:
+        states.append((time, level == sign))
+        time += clocks
+    # the run's own time: states of the period before, from the lead on, then the period itself
+    lead = SETTLE_CLOCKS
+    events = [(start - 6.0 + lead, high) for start, high in states if start - 6.0 + lead > 0.0]
+    events += [(start + lead, high) for start, high in states]
+    level = [high for start, high in states if start <= 6.0 - lead][-1]
+    points = [(0.0, level)]
+    for start, high in events:
+        if high != level:
+            points += [(start * clock, level), (start * clock + 10e-9, high)]
+            level = high
+    return "PWL(" + " ".join(f"{at:.9g} {vdd if high else 0}" for at, high in points) + ")"
+
+
+def logic_pins(vdd, code, trial, cal_en, tone):
+    levels = {f"code{bit}": (code >> bit) & 1 for bit in range(tb.CODE_BITS)}
+    levels.update(trial=trial, cal_en=cal_en)
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"V{name} {name}_drive 0 {vdd * level}")
+        lines.append(f"R{name} {name}_drive {name} 1k")
+    for name, sign in (("tone_p", 1.0), ("tone_n", -1.0)):
+        lines.append(f"V{name} {name}_drive 0 {tone_wave(vdd, sign) if tone else 0}")
+        lines.append(f"R{name} {name}_drive {name} 1k")
+    lines.append("Ccmpload cmp 0 5f")
+    return "\n".join(lines)
+
+
+def circuit(vdd, code, trial=0, cal_en=0, tone=False, ac=True):
+    return "\n".join([
+        tb.supply(vdd),
+        tb.bias_source(),
+        tb.input_source("DC 0", ac=1 if ac else None),
+        tb.output_load(vdd),
+        "Hsense sense 0 Vsense 1",
+        logic_pins(vdd, code, trial, cal_en, tone),
+        tb.TOP_INSTANCE,
+    ])
+
+
+def set_code(vdd, code):
+    return [f"alter vcode{bit} = {vdd * ((code >> bit) & 1)}" for bit in range(tb.CODE_BITS)]
+
+
+def ac_vectors(plot):
+    return plot.scale, plot["i(vsense)"], plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]
+
+
+def fit_session(vdd):
+    """AC at the two fit codes, the rest voltages of the capacitor nodes, and the output noise."""
+    saves = "i(vsense) v(xtop.vlpp) v(xtop.vlpn) " + " ".join(f"v({CORE}.{node})" for node in NODES)
+    body = "\n".join([circuit(vdd, FIT_CODES[0]), ".option noopiter"])
+    commands = ["op", f"write {saves}", f"ac {FIT_SWEEP}", f"write {saves}"]
+    commands += set_code(vdd, FIT_CODES[1]) + [f"ac {FIT_SWEEP}", f"write {saves}"]
+    commands += ["noise v(sense) Iin dec 5 10k 100k", "setplot previous", "write onoise_spectrum"]
+    raw = run_session("fit", "aarlogtune model fit", body, commands, 600, plots=4, includes=[tb.TOP])
+    rest = {node: float(raw[0][f"v({CORE}.{node})"][0].real) for node in NODES}
+    runs = {FIT_CODES[0]: ac_vectors(raw[1]), FIT_CODES[1]: ac_vectors(raw[2])}
+    nodes = {code: {node: plot[f"v({CORE}.{node})"] for node in NODES}
+             for code, plot in zip(FIT_CODES, (raw[1], raw[2]))}
+    noise = raw[3]
+    return runs, rest, nodes, (noise.scale, noise["onoise_spectrum"].real)
+
+
+def node_gains(parameters, runs, nodes, band=(30e3, 60e3)):
+    """Each capacitor node's volts per ampere of its pair's model state, about f0."""
+    code = FIT_CODES[0]
+    frequency = runs[code][0]
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    _, _, x1, x2 = responses(parameters, parameters.w0(code), frequency[inside])
+    state = {"x1": x1, "x2": x2}
+    return {node: float(np.mean((nodes[code][node][inside] / state[node[:2]]).real)) for node in NODES}
+
+
+def noise_density(parameters, spectrum):
+    """Input-referred white noise that gives the band-pass output's noise at the fit's first code."""
+    frequency, density = spectrum
+    gain = np.abs(responses(parameters, parameters.w0(FIT_CODES[0]), frequency)[0])
+    return float(np.sqrt(np.mean((density / gain) ** 2)))
+
+
+def tone_run(vdd, parameters, code, rest, gains):
+    """The tone at a held code during a trial, from the model's steady state, over one settled period."""
+    clock = 1.0 / CLOCK_HZ
+    period = 6 * clock
+    lead = SETTLE_CLOCKS * clock
+    voltages = initial_voltages(parameters, code, rest, gains, trial=True, at=period - lead)
+    ic = " ".join(f"v({CORE}.{node})={voltages[node]:.6f}" for node in NODES)
+    body = "\n".join([
+        circuit(vdd, code, trial=1, cal_en=1, tone=True, ac=False),
+        f".ic {ic}",
+        # trtol = 1 so that gear does not damp a ringing loop; reltol as in the calibration run
+        ".option noopiter trtol=1 reltol=1e-3",
+        ".save v(xtop.vlpp) v(xtop.vlpn) v(cmp)",
+        f".tran 10n {lead + period:.9g} 0 50n",
+    ])
+    plot = tb.run("tone", body, 900).plot("tran")
+    time = plot.scale
+    vd = (plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]).real
+    window = (time >= lead - 1e-12)
+    if time[-1] < lead + period * (1 - 1e-6):
+        raise SimulationError(f"the tone run stopped at {time[-1] * 1e6:.2f} us")
+    # one whole period, with the window's ends interpolated
+    grid = np.linspace(lead, lead + period, 6001)
+    dc = float(np.trapezoid(np.interp(grid, time, vd), grid) / period)
+    amplitude = float((vd[window].max() - vd[window].min()) / 2)
+    cmp = plot["v(cmp)"].real
+    rising = edge_errors(crossings(time, cmp, vdd / 2, "rising"), [lead + PLUS_EDGE_CLOCKS * clock], clock)
+    falling = edge_errors(crossings(time, cmp, vdd / 2, "falling"), [lead + MINUS_EDGE_CLOCKS * clock],
+                          clock)
+    return dc / R_LP, amplitude / R_LP, float(rising[0]), float(falling[0])
+
+
+def final_session(vdd, code):
+    body = "\n".join([circuit(vdd, code), ".option noopiter"])
+    commands = [f"ac {FINAL_SWEEP}", "write i(vsense) v(xtop.vlpp) v(xtop.vlpn)"]
+    raw = run_session("final", "aarlogtune at the model's code", body, commands, 600,
+                      plots=1, includes=[tb.TOP])
+    return ac_vectors(raw[0])
+
+
+# Model sessions: the Verilog-A model alone, without the kit
+
+def model_corner(corner):
+    header = corner.directory / "model_header.spice"
+    header.write_text(f"* model\n.temp {corner.temp}\n.option method=gear reltol=1e-4\n")
+    netlist = corner.directory / "model_cells.spice"
+    netlist.write_text("* the model needs no cells\n")
+    return replace(corner, header=header, netlist=netlist)
+
+
+MODEL_PINS = ("iin ibp vlpp vlpn cmp code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en "
+              + " ".join(f"trim{bit}" for bit in range(TRIM_BITS)) + " vdd 0")
+
+
+def model_calibration(corner, parameters):
+    """tune_sar in d_cosim around the model, from reset to done; the code and trim that it holds."""
+    vdd = corner.vdd
+    lines = [
+        f"Vdd vdd 0 {vdd}",
+        "Iin 0 iin DC 0",
+        "Vsense ibp 0 0",
+        calibrate.logic(vdd),
+        f"Nfilter {MODEL_PINS} filter",
+        parameters.card(),
+    ]
+    lines += [f"Vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS)]
+    saves = " ".join(f"v({name}_drive)" for name in calibrate.OUTPUTS)
+    lines += [f".save {saves} v(cmp) v(vlpp) v(vlpn)", f".tran 20n {calibrate.STOP_US}u 0 100n"]
+    plot = run_deck("model_calibration", "aarlogtune model calibration", "\n".join(lines), 600,
+                    corner=model_corner(corner), osdi=[OSDI]).plot("tran")
+    time = plot.scale
+    done = plot["v(done_drive)"].real
+    if not np.any((time > calibrate.RESET_US * 1e-6) & (done > vdd / 2)):
+        raise SimulationError(f"the model's calibration never raised done by {calibrate.STOP_US} us")
+    code = calibrate.code_at(plot, [time[-1]], vdd)[0]
+    return code, 0
+
+
+def model_f0(corner, parameters, code):
+    vdd = corner.vdd
+    lines = [
+        f"Vdd vdd 0 {vdd}",
+        "Iin 0 iin DC 0 AC 1",
+        "Vsense ibp 0 0",
+        f"Nfilter {MODEL_PINS} filter",
+        parameters.card(),
+        "Rcmp cmp 0 1Meg",
+    ]
+    levels = {f"code{bit}": (code >> bit) & 1 for bit in range(tb.CODE_BITS)}
+    levels.update(trial=0, tone_p=0, tone_n=0, cal_en=0, **{f"trim{bit}": 0 for bit in range(TRIM_BITS)})
+    lines += [f"V{name} {name} 0 {vdd * level}" for name, level in levels.items()]
+    lines += [".save i(Vsense)", f".ac {FINAL_SWEEP}"]
+    plot = run_deck("model_ac", "aarlogtune model at its code", "\n".join(lines), 120,
+                    corner=model_corner(corner), osdi=[OSDI]).plot("ac")
+    return bandpass(plot.scale, plot["i(vsense)"])
+
+
+def main():
+    corner = tb.corner()
+    vdd = corner.vdd
+    timer = Timer()
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI} is missing: build the model with make model")
+
+    # fit
+    runs, rest, nodes, spectrum = fit_session(vdd)
+    timer.mark("fit runs")
+    result = fit(runs)
+    parameters = result.parameters
+    parameters = replace(parameters, noise_density=noise_density(parameters, spectrum))
+    log(f"fit at codes {result.codes}: f0 {result.f0[0] / 1e3:.3f} and {result.f0[1] / 1e3:.3f} kHz, "
+        f"Q {result.q[0]:.4f} and {result.q[1]:.4f} (model {result.model_q:.4f}); residual "
+        f"{result.rms_error_db:.3f} dB, {result.rms_error_deg:.2f} deg rms; low-pass delay "
+        f"{result.lp_delay * 1e9:.1f} ns in AC")
+    log(f"model: {parameters.card()}")
+
+    # tone run at the code that the model expects the search to try last
+    tone_code = nearest_code(parameters, tb.F_TARGET, trial=True)
+    gains = node_gains(parameters, runs, nodes)
+    timer.mark("fit")
+    offset, amplitude, rising, falling = tone_run(vdd, parameters, tone_code, rest, gains)
+    timer.mark("tone run")
+    parameters = match_edges(parameters, tone_code, rising, falling)
+    state = tone_state(parameters, tone_code)
+    model_amplitude = (state.lowpass.max() - state.lowpass.min()) / 2
+    log(f"tone run at code {tone_code} in a trial: DC {offset * 1e9:.2f} nA, amplitude {amplitude * 1e9:.1f} nA "
+        f"(model {model_amplitude * 1e9:.1f} nA), comparator edges {rising * 1e9:.1f} and {falling * 1e9:.1f} ns "
+        f"after their sampling edges; lag under the tone {(parameters.t_lag + parameters.t_cmp) * 1e9:.1f} ns "
+        f"(comparator input {parameters.t_lag * 1e9:.1f} ns, comparator {parameters.t_cmp * 1e9:.1f} ns), "
+        f"offset at the decisions {parameters.i_offset * 1e9:.2f} nA")
+
+    # calibration on the model
+    code, trim = model_calibration(corner, parameters)
+    model = model_f0(corner, parameters, code)
+    timer.mark("model")
+
+    # transistors at the model's code
+    frequency, response, _ = final_session(vdd, code)
+    timer.mark("final run")
+    measured = bandpass(frequency, response)
+    error = abs(model.f0 - measured.f0) / measured.f0 * 100
+    log(f"model's code {code}, trim {trim}: model f0 {model.f0 / 1e3:.3f} kHz, transistors "
+        f"{measured.f0 / 1e3:.3f} kHz, Q {measured.q:.4f}")
+    timer.report()
+    print_figure("f0_khz", measured.f0 / 1e3)
+    print_figure("f0_error_pct", error)
+    print_figure("offset_na", offset * 1e9)
+    print_figure("q", measured.q)
+
+
+if __name__ == "__main__":
+    main()
