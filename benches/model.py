@@ -21,8 +21,11 @@ CORE = "xtop.xcore"
 # AC points: the fit's band, and a finer grid about f0 for the -3 dB points
 FIT_SWEEP = "dec 20 5k 200k"
 FINAL_SWEEP = "dec 80 20k 90k"
-# The tone run starts this many clocks ahead of the period that is read
-SETTLE_CLOCKS = 1.0
+# The tone run starts half a clock into the second - state, one clock ahead of the period that is
+# read. Its edges are read after SETTLE_CLOCKS and its DC over its last period.
+START_CLOCKS = 5.0
+SETTLE_CLOCKS = 2.0
+RUN_CLOCKS = 7.0
 R_LP = 200e3
 TRIM_BITS = 7
 
@@ -55,24 +58,34 @@ class Timer:
 # mismatch sample draws the same devices in each; only source values differ.
 
 def tone_wave(vdd, sign):
-    """PWL of one tone line over the tone run, which starts SETTLE_CLOCKS ahead of the model's period."""
+    """PWL of one tone line over the tone run, which starts START_CLOCKS into the model's period."""
     clock = 1.0 / CLOCK_HZ
-    states = []
-    time = 0.0
-    for clocks, level in TONE_SEGMENTS:
-        states.append((time, level == sign))
-        time += clocks
-    # the run's own time: states of the period before, from the lead on, then the period itself
-    lead = SETTLE_CLOCKS
-    events = [(start - 6.0 + lead, high) for start, high in states if start - 6.0 + lead > 0.0]
-    events += [(start + lead, high) for start, high in states]
-    level = [high for start, high in states if start <= 6.0 - lead][-1]
+    starts = np.cumsum([0.0] + [clocks for clocks, _ in TONE_SEGMENTS[:-1]])
+    highs = [level == sign for _, level in TONE_SEGMENTS]
+    # state changes in the run's own time, over every period that the run touches
+    events = []
+    for period in range(-1, int(RUN_CLOCKS // 6) + 2):
+        for start, high in zip(starts, highs):
+            at = start + 6.0 * period - START_CLOCKS
+            if 0.0 < at < RUN_CLOCKS:
+                events.append((at, high))
+    level = highs[int(np.searchsorted(starts, START_CLOCKS % 6.0, side="right")) - 1]
     points = [(0.0, level)]
-    for start, high in events:
+    for at, high in sorted(events):
         if high != level:
-            points += [(start * clock, level), (start * clock + 10e-9, high)]
+            points += [(at * clock, level), (at * clock + 10e-9, high)]
             level = high
     return "PWL(" + " ".join(f"{at:.9g} {vdd if high else 0}" for at, high in points) + ")"
+
+
+def sampling_edges(edge_clocks):
+    """The sampling edges of the run, in its own time, that are read: the first after SETTLE_CLOCKS."""
+    at = edge_clocks - START_CLOCKS
+    while at < SETTLE_CLOCKS:
+        at += 6.0
+    if at > RUN_CLOCKS - 0.5:
+        raise ValueError(f"the tone run of {RUN_CLOCKS} clocks holds no sampling edge to read")
+    return at / CLOCK_HZ
 
 
 def logic_pins(vdd, code, trial, cal_en, tone):
@@ -146,30 +159,32 @@ def tone_run(vdd, parameters, code, rest, gains):
     """The tone at a held code during a trial, from the model's steady state, over one settled period."""
     clock = 1.0 / CLOCK_HZ
     period = 6 * clock
-    lead = SETTLE_CLOCKS * clock
-    voltages = initial_voltages(parameters, code, rest, gains, trial=True, at=period - lead)
+    voltages = initial_voltages(parameters, code, rest, gains, trial=True, at=START_CLOCKS * clock)
     ic = " ".join(f"v({CORE}.{node})={voltages[node]:.6f}" for node in NODES)
+    stop = RUN_CLOCKS * clock
     body = "\n".join([
         circuit(vdd, code, trial=1, cal_en=1, tone=True, ac=False),
         f".ic {ic}",
-        # trtol = 1 so that gear does not damp a ringing loop; reltol as in the calibration run
-        ".option noopiter trtol=1 reltol=1e-3",
+        # trtol = 1 so that gear does not damp a ringing loop; reltol as in the calibration run. KLU
+        # gave the same DC and edges as the default solver on this run, within 0.01 nA and 0.03 ns.
+        ".option noopiter trtol=1 reltol=1e-3 klu",
         ".save v(xtop.vlpp) v(xtop.vlpn) v(cmp)",
-        f".tran 10n {lead + period:.9g} 0 50n",
+        f".tran 10n {stop:.9g} 0 50n",
     ])
     plot = tb.run("tone", body, 900).plot("tran")
     time = plot.scale
-    vd = (plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]).real
-    window = (time >= lead - 1e-12)
-    if time[-1] < lead + period * (1 - 1e-6):
+    if time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"the tone run stopped at {time[-1] * 1e6:.2f} us")
-    # one whole period, with the window's ends interpolated
-    grid = np.linspace(lead, lead + period, 6001)
-    dc = float(np.trapezoid(np.interp(grid, time, vd), grid) / period)
-    amplitude = float((vd[window].max() - vd[window].min()) / 2)
+    vd = (plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]).real
+
+    # the last whole period, with the window's ends interpolated
+    grid = np.linspace(stop - period, stop, 6001)
+    settled = np.interp(grid, time, vd)
+    dc = float(np.trapezoid(settled, grid) / period)
+    amplitude = float((settled.max() - settled.min()) / 2)
     cmp = plot["v(cmp)"].real
-    rising = edge_errors(crossings(time, cmp, vdd / 2, "rising"), [lead + PLUS_EDGE_CLOCKS * clock], clock)
-    falling = edge_errors(crossings(time, cmp, vdd / 2, "falling"), [lead + MINUS_EDGE_CLOCKS * clock],
+    rising = edge_errors(crossings(time, cmp, vdd / 2, "rising"), [sampling_edges(PLUS_EDGE_CLOCKS)], clock)
+    falling = edge_errors(crossings(time, cmp, vdd / 2, "falling"), [sampling_edges(MINUS_EDGE_CLOCKS)],
                           clock)
     return dc / R_LP, amplitude / R_LP, float(rising[0]), float(falling[0])
 
