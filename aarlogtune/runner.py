@@ -21,8 +21,9 @@ _ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                 "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 # A .meas line is skipped in batch mode with a raw file, so it counts as a failure
+# and an operating point for which every method failed is no operating point
 _FAILURE = re.compile(r"\berror\b|\baborted\b|timestep too small|singular matrix|"
-                      r"no such vector|no \.measure possible", re.IGNORECASE)
+                      r"no such vector|no \.measure possible|source stepping failed", re.IGNORECASE)
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 

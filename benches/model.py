@@ -27,7 +27,6 @@ START_CLOCKS = 5.0
 SETTLE_CLOCKS = 2.0
 RUN_CLOCKS = 7.0
 R_LP = 200e3
-TRIM_BITS = 7
 
 
 class Timer:
@@ -90,6 +89,7 @@ def sampling_edges(edge_clocks):
 
 def logic_pins(vdd, code, trial, cal_en, tone):
     levels = {f"code{bit}": (code >> bit) & 1 for bit in range(tb.CODE_BITS)}
+    levels.update({f"trim{bit}": 0 for bit in range(tb.TRIM_BITS)})
     levels.update(trial=trial, cal_en=cal_en)
     lines = []
     for name, level in levels.items():
@@ -208,7 +208,7 @@ def model_corner(corner):
 
 
 MODEL_PINS = ("iin ibp vlpp vlpn cmp code0 code1 code2 code3 code4 code5 trial tone_p tone_n cal_en "
-              + " ".join(f"trim{bit}" for bit in range(TRIM_BITS)) + " vdd 0")
+              f"{tb.TRIM_PINS} vdd 0")
 
 
 def model_calibration(corner, parameters):
@@ -222,7 +222,6 @@ def model_calibration(corner, parameters):
         f"Nfilter {MODEL_PINS} filter",
         parameters.card(),
     ]
-    lines += [f"Vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS)]
     saves = " ".join(f"v({name}_drive)" for name in calibrate.OUTPUTS)
     lines += [f".save {saves} v(cmp) v(vlpp) v(vlpn)", f".tran 20n {calibrate.STOP_US}u 0 100n"]
     plot = run_deck("model_calibration", "aarlogtune model calibration", "\n".join(lines), 600,
@@ -232,7 +231,8 @@ def model_calibration(corner, parameters):
     if not np.any((time > calibrate.RESET_US * 1e-6) & (done > vdd / 2)):
         raise SimulationError(f"the model's calibration never raised done by {calibrate.STOP_US} us")
     code = calibrate.code_at(plot, [time[-1]], vdd)[0]
-    return code, 0
+    trim = calibrate.trim_at(plot, [time[-1]], vdd)[0]
+    return code, trim
 
 
 def model_f0(corner, parameters, code):
@@ -246,7 +246,7 @@ def model_f0(corner, parameters, code):
         "Rcmp cmp 0 1Meg",
     ]
     levels = {f"code{bit}": (code >> bit) & 1 for bit in range(tb.CODE_BITS)}
-    levels.update(trial=0, tone_p=0, tone_n=0, cal_en=0, **{f"trim{bit}": 0 for bit in range(TRIM_BITS)})
+    levels.update(trial=0, tone_p=0, tone_n=0, cal_en=0, **{f"trim{bit}": 0 for bit in range(tb.TRIM_BITS)})
     lines += [f"V{name} {name} 0 {vdd * level}" for name, level in levels.items()]
     lines += [".save i(Vsense)", f".ac {FINAL_SWEEP}"]
     plot = run_deck("model_ac", "aarlogtune model at its code", "\n".join(lines), 120,
@@ -288,6 +288,10 @@ def main():
         f"(comparator input {parameters.t_lag * 1e9:.1f} ns, comparator {parameters.t_cmp * 1e9:.1f} ns), "
         f"offset at the decisions {parameters.i_offset * 1e9:.2f} nA")
 
+    # the fitted card, for the model's own records
+    (corner.directory / "filter_model.spice").write_text(
+        f"* model fitted at {corner.name}, tone code {tone_code}\n{parameters.card()}\n")
+
     # calibration on the model
     code, trim = model_calibration(corner, parameters)
     model = model_f0(corner, parameters, code)
@@ -298,7 +302,7 @@ def main():
     timer.mark("final run")
     measured = bandpass(frequency, response)
     error = abs(model.f0 - measured.f0) / measured.f0 * 100
-    log(f"model's code {code}, trim {trim}: model f0 {model.f0 / 1e3:.3f} kHz, transistors "
+    log(f"model's code {code}, trim {trim:07b} ({tb.trim_na(trim):+.1f} nA into vlpp): model f0 {model.f0 / 1e3:.3f} kHz, transistors "
         f"{measured.f0 / 1e3:.3f} kHz, Q {measured.q:.4f}")
     timer.report()
     print_figure("f0_khz", measured.f0 / 1e3)
