@@ -166,8 +166,9 @@ def tone_run(vdd, parameters, code, rest, gains):
         circuit(vdd, code, trial=1, cal_en=1, tone=True, ac=False),
         f".ic {ic}",
         # trtol = 1 so that gear does not damp a ringing loop; reltol as in the calibration run. KLU
-        # gave the same DC and edges as the default solver on this run, within 0.01 nA and 0.03 ns.
-        ".option noopiter trtol=1 reltol=1e-3 klu",
+        # gave the same DC and edges and took 10% less, but warns of a singular matrix at a device's
+        # noise node during gmin stepping on some codes, so the default solver stays.
+        ".option noopiter trtol=1 reltol=1e-3",
         ".save v(xtop.vlpp) v(xtop.vlpn) v(cmp)",
         f".tran 10n {stop:.9g} 0 50n",
     ])
