@@ -10,7 +10,7 @@ RTL   := rtl/tune_sar.sv
 COSIM := rtl/tune_sar_cosim.sv
 BENCH := rtl/tune_sar_tb.sv
 
-.PHONY: all setup rtl model logic pytest calibrate plots test crossed layout layout-plot clean
+.PHONY: all setup rtl model model-records logic pytest calibrate plots test crossed layout layout-plot clean
 
 all: rtl
 
@@ -72,6 +72,16 @@ crossed: setup rtl layout
 	$(PYTHON) tools/crossed.py --commit $$(cat build/crossed/commit) build/crossed/blocks build/crossed/calibrate \
 		> build/crossed/table.rst
 	mv build/crossed/table.rst doc/crossed_corners.rst
+
+# Records on the model, outside CI: each corner's fit from the model bench, then calibrated f0 over
+# the whole code range and IMD against level on the model alone
+MODEL_RUNS ?= build/records/model
+
+model-records: setup rtl model layout
+	signoff sim signoff/aarlogtune.toml model --corner typical,slow_cold,fast_hot --samples 0 -j 1 --out $(MODEL_RUNS)
+	$(PYTHON) tools/model_records.py --commit $$(git rev-parse --short HEAD) $(MODEL_RUNS)/spec/model \
+		> build/records/model_records.rst
+	mv build/records/model_records.rst doc/model_records.rst
 
 # Drawn layout of the core, from its script
 KLAYOUT ?= klayout
