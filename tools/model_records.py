@@ -21,7 +21,8 @@ from aarlogtune.model import ModelParameters, band_centre, nearest_code  # noqa:
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 TARGET = 42e3
-IDEAL_CODES = range(1, 63, 3)
+# fractional, so that the rounding of the search shows as well as its bias
+IDEAL_CODES = [0.6 + 2.85 * step for step in range(22)]
 TONES = (40e3, 44e3)
 LEVELS = (0.25e-6, 0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6)
 SETTLE = 200e-6
@@ -126,7 +127,7 @@ def main():
     header = ["ideal code"] + [f"{name} code, trim nA, error %" for name in CORNERS]
     rows = []
     for index, ideal in enumerate(IDEAL_CODES):
-        cells = [f"{ideal:.0f}"]
+        cells = [f"{ideal:.2f}"]
         for name in CORNERS:
             _, code, trim, error = sweeps[name][1][index]
             cells.append(f"{code}, {bench.tb.trim_na(trim):+.1f}, {error:+.2f}")
@@ -137,7 +138,9 @@ def main():
 
     out += ["IMD against input level", "-" * 23, "",
             "Two tones at 40 and 44 kHz of equal peak level at the held code nearest 42 kHz, every product "
-            "of orders 2 to 5 from 4 kHz up, as the imd bench counts them.", ""]
+            "of orders 2 to 5 from 4 kHz up, as the imd bench counts them. The model's only nonlinearity is "
+            "its output full-scale, whose value is in each card (full_scale); the bench does not fit it, so "
+            "this table shows the model's behaviour and not a prediction of the transistors'.", ""]
     header = ["level, uA peak each"] + [f"{name} (code {sweeps[name][2][0]}), %" for name in CORNERS]
     rows = []
     for index, level in enumerate(LEVELS):
