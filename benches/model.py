@@ -1,6 +1,5 @@
 """The filter model fitted to this corner and seed, its calibration with tune_sar, and its check on transistors."""
 
-import math
 import resource
 from dataclasses import replace
 
@@ -8,9 +7,9 @@ import numpy as np
 
 import calibrate
 import topbench as tb
-from aarlogtune import MeasurementError, SimulationError, bandpass, log, print_figure, run_deck, run_session
+from aarlogtune import SimulationError, bandpass, log, print_figure, run_deck, run_session
 from aarlogtune.measure import crossings, edge_errors
-from aarlogtune.model import (CLOCK_HZ, MINUS_EDGE_CLOCKS, PLUS_EDGE_CLOCKS, TONE_SEGMENTS, band_centre, fit,
+from aarlogtune.model import (CLOCK_HZ, MINUS_EDGE_CLOCKS, PLUS_EDGE_CLOCKS, TONE_SEGMENTS, fit,
                               initial_voltages, match_edges, nearest_code, responses, tone_state)
 
 OSDI = tb.ROOT / "build" / "model" / "filter.osdi"

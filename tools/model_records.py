@@ -5,7 +5,6 @@ around the model and the model alone, and writes a reStructuredText page to stdo
 """
 
 import argparse
-import math
 import re
 import sys
 from dataclasses import fields, replace
