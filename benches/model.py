@@ -25,6 +25,11 @@ FINAL_SWEEP = "dec 80 20k 90k"
 START_CLOCKS = 5.0
 SETTLE_CLOCKS = 2.0
 RUN_CLOCKS = 7.0
+# The model's steady state puts the capacitor nodes up to 19 mV from the transistors' at slow_cold,
+# because the pairs' common modes move under the tone, and the error decays only as the filter's
+# own mode, about a factor 20 a period. A coarse run of two periods from the model's state, which
+# ends at the same phase, hands the transistors' own state to the tone run.
+PRESETTLE_CLOCKS = 12.0
 R_LP = 200e3
 
 
@@ -55,19 +60,19 @@ class Timer:
 # Transistor sessions. Every session places the same elements in the same order, so that a
 # mismatch sample draws the same devices in each; only source values differ.
 
-def tone_wave(vdd, sign):
-    """PWL of one tone line over the tone run, which starts START_CLOCKS into the model's period."""
+def tone_wave(vdd, sign, clocks, start=START_CLOCKS):
+    """PWL of one tone line over a run of `clocks` that starts `start` clocks into the model's period."""
     clock = 1.0 / CLOCK_HZ
-    starts = np.cumsum([0.0] + [clocks for clocks, _ in TONE_SEGMENTS[:-1]])
+    starts = np.cumsum([0.0] + [length for length, _ in TONE_SEGMENTS[:-1]])
     highs = [level == sign for _, level in TONE_SEGMENTS]
     # state changes in the run's own time, over every period that the run touches
     events = []
-    for period in range(-1, int(RUN_CLOCKS // 6) + 2):
-        for start, high in zip(starts, highs):
-            at = start + 6.0 * period - START_CLOCKS
-            if 0.0 < at < RUN_CLOCKS:
+    for period in range(-1, int(clocks // 6) + 2):
+        for begin, high in zip(starts, highs):
+            at = begin + 6.0 * period - start
+            if 0.0 < at < clocks:
                 events.append((at, high))
-    level = highs[int(np.searchsorted(starts, START_CLOCKS % 6.0, side="right")) - 1]
+    level = highs[int(np.searchsorted(starts, start % 6.0, side="right")) - 1]
     points = [(0.0, level)]
     for at, high in sorted(events):
         if high != level:
@@ -86,7 +91,7 @@ def sampling_edges(edge_clocks):
     return at / CLOCK_HZ
 
 
-def logic_pins(vdd, code, trial, cal_en, tone):
+def logic_pins(vdd, code, trial, cal_en, tone_clocks):
     levels = {f"code{bit}": (code >> bit) & 1 for bit in range(tb.CODE_BITS)}
     levels.update({f"trim{bit}": 0 for bit in range(tb.TRIM_BITS)})
     levels.update(trial=trial, cal_en=cal_en)
@@ -95,20 +100,21 @@ def logic_pins(vdd, code, trial, cal_en, tone):
         lines.append(f"V{name} {name}_drive 0 {vdd * level}")
         lines.append(f"R{name} {name}_drive {name} 1k")
     for name, sign in (("tone_p", 1.0), ("tone_n", -1.0)):
-        lines.append(f"V{name} {name}_drive 0 {tone_wave(vdd, sign) if tone else 0}")
+        wave = tone_wave(vdd, sign, tone_clocks) if tone_clocks else 0
+        lines.append(f"V{name} {name}_drive 0 {wave}")
         lines.append(f"R{name} {name}_drive {name} 1k")
     lines.append("Ccmpload cmp 0 5f")
     return "\n".join(lines)
 
 
-def circuit(vdd, code, trial=0, cal_en=0, tone=False, ac=True):
+def circuit(vdd, code, trial=0, cal_en=0, tone_clocks=None, ac=True):
     return "\n".join([
         tb.supply(vdd),
         tb.bias_source(),
         tb.input_source("DC 0", ac=1 if ac else None),
         tb.output_load(vdd),
         "Hsense sense 0 Vsense 1",
-        logic_pins(vdd, code, trial, cal_en, tone),
+        logic_pins(vdd, code, trial, cal_en, tone_clocks),
         tb.TOP_INSTANCE,
     ])
 
@@ -154,16 +160,51 @@ def noise_density(parameters, spectrum):
     return float(np.sqrt(np.mean((density / gain) ** 2)))
 
 
+def initial_conditions(voltages):
+    return ".ic " + " ".join(f"v({CORE}.{node})={voltages[node]:.6f}" for node in NODES)
+
+
+def final_voltages(time, vectors, stop):
+    """Each capacitor node's voltage at the end of a run, which must have reached stop."""
+    time = np.asarray(time, dtype=float)
+    if time[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"the run stopped at {time[-1] * 1e6:.2f} us, not {stop * 1e6:.2f} us")
+    voltages = {node: float(np.interp(stop, time, np.asarray(vectors[node]).real)) for node in NODES}
+    if not all(np.isfinite(list(voltages.values()))):
+        raise SimulationError(f"the run ended with capacitor nodes that are not finite: {voltages}")
+    return voltages
+
+
+def presettle(vdd, code, voltages):
+    """The capacitor nodes after PRESETTLE_CLOCKS of the tone in a trial, from the given voltages."""
+    stop = PRESETTLE_CLOCKS / CLOCK_HZ
+    saves = " ".join(f"v({CORE}.{node})" for node in NODES)
+    body = "\n".join([
+        circuit(vdd, code, trial=1, cal_en=1, tone_clocks=PRESETTLE_CLOCKS, ac=False),
+        initial_conditions(voltages),
+        # Coarse tolerances: the settled nodes came within 0.1 mV of a run from rest over five
+        # periods at trtol = 1 (slow_cold, code 28), at about a quarter of the cost a clock.
+        ".option noopiter trtol=7 reltol=1e-2",
+        f".save {saves}",
+        f".tran 50n {stop:.9g} 0 200n",
+    ])
+    plot = tb.run("presettle", body, 900).plot("tran")
+    return final_voltages(plot.scale.real, {node: plot[f"v({CORE}.{node})"] for node in NODES}, stop)
+
+
 def tone_run(vdd, parameters, code, rest, gains):
-    """The tone at a held code during a trial, from the model's steady state, over one settled period."""
+    """The tone at a held code during a trial, settled from the model's steady state, over one period."""
     clock = 1.0 / CLOCK_HZ
     period = 6 * clock
-    voltages = initial_voltages(parameters, code, rest, gains, trial=True, at=START_CLOCKS * clock)
-    ic = " ".join(f"v({CORE}.{node})={voltages[node]:.6f}" for node in NODES)
+    start = initial_voltages(parameters, code, rest, gains, trial=True, at=START_CLOCKS * clock)
+    voltages = presettle(vdd, code, start)
+    shift = max(abs(voltages[node] - start[node]) for node in NODES)
+    log(f"tone run at code {code}: the capacitor nodes settled up to {shift * 1e3:.1f} mV from the "
+        f"model's steady state")
     stop = RUN_CLOCKS * clock
     body = "\n".join([
-        circuit(vdd, code, trial=1, cal_en=1, tone=True, ac=False),
-        f".ic {ic}",
+        circuit(vdd, code, trial=1, cal_en=1, tone_clocks=RUN_CLOCKS, ac=False),
+        initial_conditions(voltages),
         # trtol = 1 so that gear does not damp a ringing loop; reltol as in the calibration run. KLU
         # gave the same DC and edges and took 10% less, but warns of a singular matrix at a device's
         # noise node during gmin stepping on some codes, so the default solver stays.
