@@ -27,8 +27,8 @@ SETTLE_CLOCKS = 2.0
 RUN_CLOCKS = 7.0
 # The model's steady state puts the capacitor nodes up to 19 mV from the transistors' at slow_cold,
 # because the pairs' common modes move under the tone, and the error decays only as the filter's
-# own mode, about a factor 20 a period. A coarse run of two periods from the model's state, which
-# ends at the same phase, hands the transistors' own state to the tone run.
+# own mode, about a factor 20 a period. A run of two periods from the model's state, which ends at
+# the same phase, hands the transistors' own state to the tone run.
 PRESETTLE_CLOCKS = 12.0
 R_LP = 200e3
 
@@ -182,9 +182,9 @@ def presettle(vdd, code, voltages):
     body = "\n".join([
         circuit(vdd, code, trial=1, cal_en=1, tone_clocks=PRESETTLE_CLOCKS, ac=False),
         initial_conditions(voltages),
-        # Coarse tolerances: the settled nodes came within 0.1 mV of a run from rest over five
-        # periods at trtol = 1 (slow_cold, code 28), at about a quarter of the cost a clock.
-        ".option noopiter trtol=7 reltol=1e-2",
+        # The tone run's own tolerances. At trtol = 7 the run cost a third as much, but stopped
+        # with a time step too small at node ibias on two typical seeds (reltol 1e-2 and 1e-3).
+        ".option noopiter trtol=1 reltol=1e-3",
         f".save {saves}",
         f".tran 50n {stop:.9g} 0 200n",
     ])
