@@ -10,7 +10,7 @@ RTL   := rtl/tune_sar.sv
 COSIM := rtl/tune_sar_cosim.sv
 BENCH := rtl/tune_sar_tb.sv
 
-.PHONY: all setup rtl logic flow pytest calibrate plots test crossed layout layout-plot clean
+.PHONY: all setup rtl model model-records logic flow pytest calibrate plots test crossed layout layout-plot clean
 
 all: rtl
 
@@ -29,6 +29,15 @@ $(BUILD)/tune_sar_tb.vvp: $(RTL) $(BENCH) | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# Verilog-A model of the filter, compiled for ngspice
+OPENVAF ?= openvaf
+
+model: build/model/filter.osdi
+
+build/model/filter.osdi: model/filter.va
+	mkdir -p build/model
+	$(OPENVAF) model/filter.va -o $@
+
 logic: $(BUILD)/tune_sar_tb.vvp
 	$(VVP) -n $<
 
@@ -42,7 +51,7 @@ export PDK_ROOT ?= /opt/pdk
 setup:
 	tools/setup.sh
 
-pytest: setup rtl
+pytest: setup rtl model
 	$(PYTHON) -m pytest -q tests
 
 # The calibration at the typical corner on transistors
@@ -68,6 +77,16 @@ crossed: setup rtl layout
 		> build/crossed/table.rst
 	mv build/crossed/table.rst doc/crossed_corners.rst
 
+# Records on the model, outside CI: each corner's fit from the model bench, then calibrated f0 over
+# the whole code range and IMD against level on the model alone
+MODEL_RUNS ?= build/records/model
+
+model-records: setup rtl model layout
+	signoff sim signoff/aarlogtune.toml model --corner typical,slow_cold,fast_hot --samples 0 -j 1 --out $(MODEL_RUNS)
+	$(PYTHON) tools/model_records.py --commit $$(git rev-parse --short HEAD) $(MODEL_RUNS)/spec/model \
+		> build/records/model_records.rst
+	mv build/records/model_records.rst doc/model_records.rst
+
 # Drawn layout of the core, from its script
 KLAYOUT ?= klayout
 
@@ -82,7 +101,7 @@ layout-plot: layout
 	$(KLAYOUT) -zz -r tools/layout_png.py -rd gds=build/layout/filter_core.gds -rd png=doc/plots/filter_core_layout.png
 
 # What CI runs: the tests, then every sign-off configuration whole, then the open items
-test: pytest layout
+test: pytest layout model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending || status=1; exit $$status
 
