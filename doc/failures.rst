@@ -517,6 +517,32 @@ Tone levels 2 to 3% apart at fast_hot
    follower. The enables now sit above the cascodes, and every cascode on the bias line has the
    follower's length and density.
 
+Model
+-----
+
+Tone run started from the model's steady state
+   The model bench first started its transistor tone run with ``.ic`` on the four capacitor nodes,
+   mapped from the model's steady state at that tone phase by a class-AB log law, and read one
+   period. At slow_cold the model then calibrated to code 29, where the transistors give 43.78 kHz
+   against the row's 43.68 kHz, while the last calibrate run on transistors had ended at 27. A
+   from-rest tone run at slow_cold, code 28 in a trial, settled over five periods (periods 2 to 4
+   agree within 0.4 ns) showed the cause: against it the start was off by -18.6, +2.8, -2.2 and
+   +13.7 mV on x1p, x1n, x2p and x2n, about 537 nA at the comparator input, which decays only with
+   the filter's own mode and still moved the read edges by about 165 and 100 ns. The common mode of
+   each pair rises under the tone with the other pair's swing and lags the state, so no static law
+   gives it. The model's phase was not the cause: in the fit's own state it agreed with the
+   transistors within 0.44 degrees. The bench now runs the transistors for two tone periods from
+   the model's start at the tone run's own tolerances and hands the four node voltages to the tone
+   run. Settling at trtol = 7 was tried first and dropped: six clocks left the edges 14 ns off, and
+   twelve clocks stopped one typical seed with "timestep too small" at ibias. With the settled start
+   the unsampled runs calibrate to 25, 28 and 22 at typical, slow_cold and fast_hot (42.04, 42.87
+   and 42.61 kHz on transistors at those codes).
+
+KLU on the model's tone run
+   KLU was 10% faster on the tone run and agreed with the default solver at typical (0.01 nA,
+   0.03 ns), but on another run it printed "singular matrix" while finding the operating point,
+   which the runner treats as a failure. The tone run uses the default solver.
+
 Calibration logic
 -----------------
 
