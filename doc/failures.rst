@@ -569,9 +569,12 @@ Trim overshoot when the offset shows only in the last trial (open)
      41.95 kHz, trim -17.8 nA, decision offset -0.06%).
 
    The design keeps the held first step (16 and 8 units in the last two trials) with halving at
-   each reversal, in vote periods only. trim_fine_45_plus stays in the testbench as a known miss.
+   each reversal, in vote periods only. With it the calibrate run at typical on the extracted core
+   (scratch worktree) walked the trim -71, -35.5, 0 and -17.8 nA through bit 1's trial and ended at
+   code 25, 42.04 kHz, with a decision offset of 0.17%. trim_fine_45_plus stays in the testbench
+   as a known miss.
    Four vote periods of sign-only samples cannot bring the trim within 8 nA of an offset that
-   shows first in the last trial, unless the trim gets more periods, which done's budget does not
+   shows first in the last trial, unless the trim gets more periods, which the 182 clocks do not
    leave. The minus pair of the new fine cases was first written with the wrong expected code (25
    for an ideal of 24.9, where the testbench's own nearest-code rule gives 24).
 
