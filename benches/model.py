@@ -130,7 +130,7 @@ def ac_vectors(plot):
 def fit_session(vdd):
     """AC at the two fit codes, the rest voltages of the capacitor nodes, and the output noise."""
     saves = "i(vsense) v(xtop.vlpp) v(xtop.vlpn) " + " ".join(f"v({CORE}.{node})" for node in NODES)
-    body = "\n".join([circuit(vdd, FIT_CODES[0]), ".option noopiter"])
+    body = circuit(vdd, FIT_CODES[0])
     commands = ["op", f"write {saves}", f"ac {FIT_SWEEP}", f"write {saves}"]
     commands += set_code(vdd, FIT_CODES[1]) + [f"ac {FIT_SWEEP}", f"write {saves}"]
     commands += ["noise v(sense) Iin dec 5 10k 100k", "setplot previous", "write onoise_spectrum"]
@@ -184,7 +184,7 @@ def presettle(vdd, code, voltages):
         initial_conditions(voltages),
         # The tone run's own tolerances. At trtol = 7 the run cost a third as much, but stopped
         # with a time step too small at node ibias on two typical seeds (reltol 1e-2 and 1e-3).
-        ".option noopiter trtol=1 reltol=1e-3",
+        ".option trtol=1 reltol=1e-3",
         f".save {saves}",
         f".tran 50n {stop:.9g} 0 200n",
     ])
@@ -208,7 +208,7 @@ def tone_run(vdd, parameters, code, rest, gains):
         # trtol = 1 so that gear does not damp a ringing loop; reltol as in the calibration run. KLU
         # gave the same DC and edges and took 10% less, but warns of a singular matrix at a device's
         # noise node during gmin stepping on some codes, so the default solver stays.
-        ".option noopiter trtol=1 reltol=1e-3",
+        ".option trtol=1 reltol=1e-3",
         ".save v(xtop.vlpp) v(xtop.vlpn) v(cmp)",
         f".tran 10n {stop:.9g} 0 50n",
     ])
@@ -231,7 +231,7 @@ def tone_run(vdd, parameters, code, rest, gains):
 
 
 def final_session(vdd, code):
-    body = "\n".join([circuit(vdd, code), ".option noopiter"])
+    body = circuit(vdd, code)
     commands = [f"ac {FINAL_SWEEP}", "write i(vsense) v(xtop.vlpp) v(xtop.vlpn)"]
     raw = run_session("final", "aarlogtune at the model's code", body, commands, 600,
                       plots=1, includes=[tb.TOP])
