@@ -538,6 +538,14 @@ Tone run started from the model's steady state
    the unsampled runs calibrate to 25, 28 and 22 at typical, slow_cold and fast_hot (42.04, 42.87
    and 42.61 kHz on transistors at those codes).
 
+Operating point lost after a code change at slow_cold
+   With 16 seeds at slow_cold, two runs of the model bench (samples 6 and 12) stopped in the fit
+   session: after ``alter`` moved the code from 16 to 36, dynamic and true gmin stepping and source
+   stepping all failed and ngspice fell back to a transient operating point, which the runner
+   counts as a failure. The session had ``.option noopiter``, which skips the plain Newton
+   iteration from the previous solution and goes straight to gmin stepping. Without it both seeds'
+   decks converged at every operating point, so the bench no longer sets it.
+
 KLU on the model's tone run
    KLU was 10% faster on the tone run and agreed with the default solver at typical (0.01 nA,
    0.03 ns), but on another run it printed "singular matrix" while finding the operating point,
