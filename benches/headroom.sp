@@ -17,6 +17,11 @@ Iin vss iin sin(0 2u 42k 0 0 0)
 Rin iin vss 10meg
 Cin iin vss 2p
 
+* At the core's input, 0 A at DC: a probe for the small-signal run, and the offset that puts the
+* low-pass state at its steady-state value at t = 0, removed over the first 100 ns.
+Iprobe vss xtop.iin_core dc 0 ac 0
+Istart vss xtop.iin_core pwl(0 0 100n 0)
+
 * band-pass load, 50 kohm rppd and 1 pF to vdd/2
 XRload ibp mid vss rppd w=0.5u l=98u
 Cload ibp mid 1p
@@ -68,19 +73,31 @@ set cmp = xtop.xcmp
 * The core's inner nets carry the names of its extraction, where x1/n becomes x1_n.
 
 * Conditions, one a line: name, group, code, sensor frequency, sensor amplitude, cal_en, test tone,
-* settling time. Each is judged over one period of 42 or 30 kHz after its settling time, and the period
-* before it is printed as a check that the stacks have settled. Under the tone the comparator decides
-* at its lowest common mode at code 0, where the tone reaches the comparator smallest, and at its highest
-* at the code nearest 42 kHz (the largest band-pass tap) or at code 63 (the largest low-pass swing).
+* start and settling time. Each is judged over one period of 42 or 30 kHz after its settling time, and
+* the period before it is printed as a check that the stacks have settled. Under the tone the comparator
+* decides at its lowest common mode at code 0, where the tone reaches the comparator smallest, and at its
+* highest at the code nearest 42 kHz (the largest band-pass tap) or at code 63 (the largest low-pass swing).
 * The comparator is judged only where it decides under the tone, not held at balance with the tone off.
+*
+* A start "steady" begins the transient on the steady state of the tone's fundamental, from a
+* small-signal run at the same code and cal_en: the stimulus is shifted so that the band-pass state
+* crosses zero at t = 0, and Istart sets the low-pass state at the operating point. The slow filter
+* mode (time constant 1/(pi f0), over 20 us at code 0) then starts near rest instead of at the tone's
+* amplitude. Code 63 settles within a period from rest, which a start "rest" keeps. At code 0 the
+* common mode of the integrators still drifts over the first period of a full-scale tone, at every
+* start, so those conditions settle for two periods.
+*
+* The full-scale runs take steps of up to 100 ns, over 230 a period, with trtol = 1 setting the step
+* wherever the waveform asks for less. The tone runs keep 50 ns, so that the few hundred nanoseconds
+* in which the comparator decides hold enough time points.
 set conditions = ( )
-set conditions = ( $conditions full_scale_42k_code0 full 0 42k 2u 0 0 110u )
-set conditions = ( $conditions full_scale_30k_code0 full 0 30k 2u 0 0 110u )
-set conditions = ( $conditions full_scale_42k_code63 full 63 42k 2u 0 0 50u )
-set conditions = ( $conditions full_scale_30k_code63 full 63 30k 2u 0 0 50u )
-set conditions = ( $conditions tone_code0 tone 0 42k 0 1 1 110u )
-set conditions = ( $conditions tone_code32 tone 32 42k 0 1 1 50u )
-set conditions = ( $conditions tone_code63 tone 63 42k 0 1 1 70u )
+set conditions = ( $conditions full_scale_42k_code0 full 0 42k 2u 0 0 steady 47.62u )
+set conditions = ( $conditions full_scale_30k_code0 full 0 30k 2u 0 0 steady 66.67u )
+set conditions = ( $conditions full_scale_42k_code63 full 63 42k 2u 0 0 rest 23.81u )
+set conditions = ( $conditions full_scale_30k_code63 full 63 30k 2u 0 0 rest 33.33u )
+set conditions = ( $conditions tone_code0 tone 0 42k 0 1 1 steady 23.81u )
+set conditions = ( $conditions tone_code32 tone 32 42k 0 1 1 steady 23.81u )
+set conditions = ( $conditions tone_code63 tone 63 42k 0 1 1 rest 23.81u )
 
 * Stacks, one device a line: name, group, drain-side node, source-side node, saturation in Ut.
 * Group full is judged over the whole period of its conditions. Group decision is judged in the tone
@@ -250,6 +267,8 @@ end
 let full = 1
 let tone = 2
 let decision = 3
+let steady = 4
+let rest = 5
 set worst = 1e9
 set worst_stack = none
 set field = 0
@@ -261,13 +280,13 @@ foreach word $conditions
     set group = $word
   end
   if $field = 2
-    let rest = $word
+    let remainder = $word
     foreach bit 5 4 3 2 1 0
       let weight = 2^$bit
       let level = 0
-      if rest >= weight
+      if remainder >= weight
         let level = 1
-        let rest = rest - weight
+        let remainder = remainder - weight
       end
       alter ecode$bit gain = $&level
     end
@@ -276,7 +295,7 @@ foreach word $conditions
     set frequency = $word
   end
   if $field = 4
-    alter @iin[sin] = [ 0 $word $frequency 0 0 0 ]
+    set amplitude = $word
   end
   if $field = 5
     alter ecal gain = $word
@@ -285,10 +304,76 @@ foreach word $conditions
     alter etone gain = $word
   end
   if $field = 7
+    set start = $word
+  end
+  if $field = 8
     let period = 1 / $frequency
+    set phase = 0
+    set offset = 0
+    set plus_delay = 3.968u
+    set minus_pulse = ( 0 1 15.873u 10n 10n 7.927u 23.81u )
+
+    if $start = steady
+      * Phasors of the band-pass and low-pass states at the tone, and the low-pass gain at 10 Hz (lin 2
+      * gives one point). The capacitor nodes carry the states themselves, with no expander or tap between.
+      if $group = full
+        alter iin ac = 1
+      else
+        alter iprobe ac = 1
+      end
+      ac lin 3 10 $frequency
+      alter iin ac = 0
+      alter iprobe ac = 0
+      let w = 2 * pi * $frequency
+      let bandpass = v(xtop.xcore.x1p)[2] - v(xtop.xcore.x1n)[2]
+      let lowpass = v(xtop.xcore.x2p)[2] - v(xtop.xcore.x2n)[2]
+      let lowpass_dc = real(v(xtop.xcore.x2p)[0] - v(xtop.xcore.x2n)[0])
+      if $group = full
+        * sensor A sin(w t + phase), with the band-pass state at zero at t = 0
+        let phase = -ph(bandpass)
+        let lowpass_zero = $amplitude * mag(lowpass) * sin(ph(lowpass) - ph(bandpass))
+        let offset = lowpass_zero / lowpass_dc - $amplitude * sin(phase)
+        let phase = phase * 180 / pi
+        set phase = "$&phase"
+      else
+        * The tone 0,+,+,0,-,- of 1.5 uA has the fundamental re(c1 exp(j w t)) with c1 = 1.5 uA
+        * (-sqrt(3) - 3j)/pi. Delaying it by 0 to T/2 puts the band-pass state at zero at t = 0.
+        let c1 = 1.5u * (-sqrt(3) - 3 * j(1)) / pi
+        let angle = ph(bandpass) + ph(c1) - pi / 2
+        let angle = angle - pi * floor(angle / pi)
+        let delay = angle / w
+        let rotation = cos(angle) - j(1) * sin(angle)
+        let lowpass_zero = real(lowpass * c1 * rotation)
+        let plus_delay = 3.968u + delay
+        set plus_delay = "$&plus_delay"
+        let tone_zero = 0
+        if delay > 23.81u / 3
+          let minus_delay = delay - 7.937u
+          set minus_pulse = ( 0 1 "$&minus_delay" 10n 10n 7.927u 23.81u )
+        else
+          * the minus state wraps round t = 0, so it is low from the delay for 2/3 of the period
+          let minus_delay = delay
+          set minus_pulse = ( 1 0 "$&minus_delay" 10n 10n 15.863u 23.81u )
+          let tone_zero = -1.5u
+        end
+        let offset = lowpass_zero / lowpass_dc - tone_zero
+      end
+      set offset = "$&offset"
+      destroy $curplot
+    end
+    alter @iin[sin] = [ 0 $amplitude $frequency 0 0 $phase ]
+    alter @istart[pwl] = [ 0 $offset 100n 0 ]
+    alter @vplus[pulse] = [ 0 1 $plus_delay 10n 10n 7.927u 23.81u ]
+    alter @vminus[pulse] = [ $minus_pulse ]
+    echo "* $condition: start $start, sensor phase $phase deg, offset $offset A, tone delayed to $plus_delay s"
+
     let tstop = $word + period
     let tstart = $word - period
-    tran 50n $&tstop $&tstart 50n
+    if $group = full
+      tran 100n $&tstop $&tstart 100n
+    else
+      tran 50n $&tstop $&tstart 50n
+    end
     let ut = 8.617e-5 * (v(tsense)[0] + 273.15)
     let deciding = abs(v(xtop.vlpp) - v(xtop.vlpn)) lt 10m
     let judged = time ge (tstop - period)
@@ -361,7 +446,7 @@ foreach word $conditions
     end
     destroy $curplot
   end
-  let next = ($field + 1) % 8
+  let next = ($field + 1) % 9
   set field = "$&next"
 end
 
