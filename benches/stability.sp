@@ -142,6 +142,9 @@ alter vcal dc = 0
 * figure is the lower of that loop's margin and the bound 2 asin(1/(2 M)) from the peak M of H,
 * which no loop with that peak can beat. Against a broken loop at typical it read 0.1 deg above
 * to 0.4 deg below.
+* The holds are checked with cal_en high only. With cal_en low every hold read within 0.6 deg of
+* it at typical, slow_cold and fast_hot on the extracted core, and the least hold margin at typical
+* comes with cal_en high.
 set hold_states = ( 1 )
 foreach state $hold_states
   let vcal = $state * vhigh
