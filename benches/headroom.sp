@@ -82,10 +82,10 @@ set cmp = xtop.xcmp
 * A start "steady" begins the transient on the steady state of the tone's fundamental, from a
 * small-signal run at the same code and cal_en: the stimulus is shifted so that the band-pass state
 * crosses zero at t = 0, and Istart sets the low-pass state at the operating point. The slow filter
-* mode (time constant 1/(pi f0), over 20 us at code 0) then starts near rest instead of at the tone's
-* amplitude. Code 63 settles within a period from rest, which a start "rest" keeps. At code 0 the
-* common mode of the integrators still drifts over the first period of a full-scale tone, at every
-* start, so those conditions settle for two periods.
+* mode (time constant 1/(pi f0) at Q = 1, tens of microseconds at code 0) then starts near rest
+* instead of at the tone's amplitude. Code 63 settles within a period from rest, which a start "rest"
+* keeps. Even from this start, the full-scale runs at code 0 still moved by up to 4 mV from their first
+* period to their second, so they settle for two periods.
 *
 * The full-scale runs take steps of up to 100 ns, over 230 a period, with trtol = 1 setting the step
 * wherever the waveform asks for less. The tone runs keep 50 ns, so that the few hundred nanoseconds
