@@ -127,10 +127,16 @@ def ac_vectors(plot):
     return plot.scale, plot["i(vsense)"], plot["v(xtop.vlpp)"] - plot["v(xtop.vlpn)"]
 
 
+# ngspice's own start can fail at slow_cold under mismatch, and its transient fallback then ramps the
+# sources into a state with the core off (V_ref near 30 mV). V_ref and the capacitor nodes therefore
+# start near their levels at rest.
+NODESET = f".nodeset v({CORE}.vref)=0.4 " + " ".join(f"v({CORE}.{node})=0.4" for node in NODES)
+
+
 def fit_session(vdd):
     """AC at the two fit codes, the rest voltages of the capacitor nodes, and the output noise."""
     saves = "i(vsense) v(xtop.vlpp) v(xtop.vlpn) " + " ".join(f"v({CORE}.{node})" for node in NODES)
-    body = circuit(vdd, FIT_CODES[0])
+    body = "\n".join([circuit(vdd, FIT_CODES[0]), NODESET])
     commands = ["op", f"write {saves}", f"ac {FIT_SWEEP}", f"write {saves}"]
     commands += set_code(vdd, FIT_CODES[1]) + [f"ac {FIT_SWEEP}", f"write {saves}"]
     commands += ["noise v(sense) Iin dec 5 10k 100k", "setplot previous", "write onoise_spectrum"]
@@ -231,7 +237,7 @@ def tone_run(vdd, parameters, code, rest, gains):
 
 
 def final_session(vdd, code):
-    body = circuit(vdd, code)
+    body = "\n".join([circuit(vdd, code), NODESET])
     commands = [f"ac {FINAL_SWEEP}", "write i(vsense) v(xtop.vlpp) v(xtop.vlpn)"]
     raw = run_session("final", "aarlogtune at the model's code", body, commands, 600,
                       plots=1, includes=[tb.TOP])
