@@ -543,8 +543,13 @@ Operating point lost after a code change at slow_cold
    session: after ``alter`` moved the code from 16 to 36, dynamic and true gmin stepping and source
    stepping all failed and ngspice fell back to a transient operating point, which the runner
    counts as a failure. The session had ``.option noopiter``, which skips the plain Newton
-   iteration from the previous solution and goes straight to gmin stepping. Without it both seeds'
-   decks converged at every operating point, so the bench no longer sets it.
+   iteration and goes straight to gmin stepping. Without it both seeds converged, but the next run
+   of 16 seeds stopped on sample 15 in the same way, and that seed found no operating point at code
+   36 even from scratch. Its transient fallback ramped the sources into a state with the core off
+   (V_ref 33 mV, every capacitor node near 10 mV), which is the same trap the stability bench met at
+   slow_cold. The fit and final sessions now start V_ref and the four capacitor nodes at 0.4 V with
+   a node set, as the stability bench does. In a copy of sample 15's deck every operating point
+   then converged by gmin stepping, and code 36 gave 50.7 kHz against 32.6 kHz at code 16.
 
 KLU on the model's tone run
    KLU was 10% faster on the tone run and agreed with the default solver at typical (0.01 nA,
