@@ -15,12 +15,13 @@ python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore 
 
 # These come with the machine image and are not on PyPI or Debian in the versions used here.
 missing=0
-for tool in ngspice iverilog signoff; do
+for tool in ngspice iverilog verilator openvaf sta signoff; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH" >&2
         missing=1
     fi
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2; missing=1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "setup: FLOW_HOME does not hold the OpenROAD flow" >&2; missing=1; }
 [ -f /usr/local/lib/ngspice/ivlng.vpi ] || { echo "setup: ngspice has no ivlng.vpi for d_cosim" >&2; missing=1; }
 exit $missing
