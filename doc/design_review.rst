@@ -66,9 +66,11 @@ First review
      - high
      - Devices whose mismatch reaches the low-pass output have at least 160 um2, the tone is
        +-1.5 uA with matched sources, R_LP = 200 kohm. The model carries each seed's offset.
-     - lp_offset (16 samples) and comparator_offset. Open: the CMFB and self sink mirrors have grown
-       from 4 to 16 um2 a unit, but the 160 um2 rule is not met everywhere and lp_offset still misses;
-       the model bench (f0_calibrated_mismatch) is not built yet.
+     - lp_offset (the model bench's 16 typical seeds) and comparator_offset. Open: the CMFB and
+       self sink mirrors have grown from 4 to 16 um2 a unit, but the 160 um2 rule is not met
+       everywhere and lp_offset still misses; the offset trim now takes the seed's offset out, and
+       the model bench judges f0 after calibration over 16 seeds a corner (f0_calibrated_mismatch,
+       open while two slow_cold seeds give no figure).
    * - R7
      - Gating the comparator's bias after done left its inverter input floating, which in silicon
        drifts to mid-supply and draws tens of microamps.
@@ -100,9 +102,9 @@ Second review
      - The GD offset budget used rest currents. With the tone on, the branches average about
        0.58 uA, so the offset sigma is nearer 40 nA and the dead band alone can take 3.6% of f0.
      - high
-     - Not built yet. The model must take each seed's low-pass offset from a transistor run with
-       the calibration tone on, and the offset trim is planned from the start.
-     - Pending: model bench (f0_calibrated_mismatch).
+     - The model bench takes each seed's offset from a transistor tone run at a held code, and the
+       offset trim in tune_sar removes it during the search.
+     - model bench (offset_na, f0_calibrated_mismatch); tune_sar's testbench (trim cases).
    * - S2
      - A sensor signal present during calibration adds to the test tone at ``iin``. A 0.5 uA signal
        in quadrature moves the low-pass zero crossing by 17 degrees, and done still rises.
@@ -172,8 +174,9 @@ AC responses of a CI run. Each row names the run that now covers it.
      - Lossy, skewed integrators: the band-pass passed 0.014 at 100 Hz and lagged 8 degrees at its
        -3 dB f0.
      - medium
-     - Compared devices at equal V_DS; the model will carry loss and excess phase.
-     - ac; model_agreement once the model exists.
+     - Compared devices at equal V_DS; the model carries the low-pass integrator's loss and an
+       excess phase that tracks w0, fitted at two codes.
+     - ac; model_agreement at every corner.
    * - V5
      - The headroom bench left out the comparator's input stage and took 4 Ut as saturation for
        devices in moderate inversion.
@@ -220,8 +223,9 @@ Review of the revised plan
        Q = 0.85.
      - high
      - An offset trim into the R_LP pair, stepped in the periods whose two samples agree.
-     - Open: the trim and the model bench (f0_calibrated_mismatch) are not built yet; lp_offset
-       measures the untrimmed offset over 16 samples.
+     - tune_sar's testbench (trim cases at zero, inside and outside the dead band, at and beyond both
+       ends of the range); calibrate at every corner with the trim; model bench
+       (f0_calibrated_mismatch, 16 seeds a corner; open while two slow_cold seeds give no figure).
    * - W3
      - A period mean of the comparator input is not the offset that the decisions see.
      - medium
