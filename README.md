@@ -161,12 +161,18 @@ image provides is missing.
 | `make calibrate` | Builds the RTL and runs the start-up calibration of the whole circuit on transistors at the typical corner (tt, 1.2 V, 27 C), printing the calibrated f0, the code, the done time and the power after done |
 | `make test` | What CI runs: the Python and logic tests, then `signoff run` whole on every configuration in `signoff/`, then the list of open items |
 
+`make model-records` runs the model bench at the three corners and writes doc/model_records.rst: the
+model's calibrated f0 over the whole code range and IMD against level, records too long for CI on
+transistors. `make flow` runs tune_sar through the stock OpenROAD flow alone, and `make plots` redraws
+the calibration plots from a typical calibrate run.
+
 `make crossed` runs each block's shortest bench at the crossed corners of corners/crossed.toml (fast
 and hot at 1.08 V, and the passives at their extremes against the other transistors), and one
 calibration at ff, 85 C, 1.08 V, outside CI, and writes doc/crossed_corners.rst.
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice 45
-with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator and the IHP SG13G2 kit.
+with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator, OpenVAF, the OpenROAD
+flow scripts with OpenSTA, and the IHP SG13G2 kit.
 `signoff run` judges every row of the specification from the project's own benches. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, which CI prints, with the reason for each item.
@@ -255,11 +261,13 @@ capacitance from the splitter loop.
 |---|---|
 | cells/ | One SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | `tune_sar`, its d_cosim wrapper and its self-checking testbench |
-| benches/ | ngspice decks (comparator, comparator_offset, dac, headroom, lp_offset, stability, startup) and command benches (calibrate, ac, imd, noise) |
-| aarlogtune/ | Raw-file reader, measurements (f0 and Q, IMD, integrated noise, low-pass lag, sampling at clock edges, the comparator's edges against the sampling edges and the tone's predicted crossing), the code search and the ngspice runner of the command benches |
-| tests/ | pytest tests of the measurements, the raw-file reader, the runner, the logic, the layout's schematic reader and the crossed-corner table; inputs the project writes are in tests/cases/, and the planted circuit and layout faults in tests/faults/ |
+| model/ | The Verilog-A model of the filter (`make model` compiles it with OpenVAF) |
+| flow/ | The stock OpenROAD flow's configuration for tune_sar, its SDC and the script that also times each Liberty corner alone |
+| benches/ | ngspice decks (comparator, comparator_offset, dac, headroom, stability, startup) and command benches (calibrate, ac, imd, noise, model, logic) |
+| aarlogtune/ | Raw-file reader, measurements (f0 and Q, IMD, integrated noise, low-pass lag, sampling at clock edges, the comparator's edges against the sampling edges and the tone's predicted crossing), the code search, the model's equations and fit, the readers of the logic bench's log and the flow's reports, and the ngspice runner of the command benches |
+| tests/ | pytest tests of the measurements, the raw-file reader, the runner, the logic, the model and its fit, the flow's report reader, the plots, the layout's schematic reader and the crossed-corner table; inputs the project writes are in tests/cases/, and the planted circuit, model, logic and layout faults in tests/faults/ |
 | layout/ | The layout script of the core (`make layout`) |
 | corners/ | The crossed corners (`make crossed`, outside CI), whose results are in doc/crossed_corners.rst |
 | signoff/ | The sign-off configuration, its copy of the locked limits and the list of open items |
-| doc/ | The design review, the design failures met so far, the crossed-corner results and the datasheet plots |
-| tools/ | Set-up script, the plot generators (datasheet curves and the layout picture) and the crossed-corner table |
+| doc/ | The datasheet, the design review, the design failures met so far, the crossed-corner results, the model's records and the datasheet plots |
+| tools/ | Set-up script, the plot generators (datasheet curves and the layout picture), the crossed-corner table and the model's records |
