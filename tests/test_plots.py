@@ -4,7 +4,7 @@ import matplotlib.image
 import numpy as np
 import pytest
 
-from tools.plots import (PlotError, main, mismatch_samples, netlist_kind, printed_figure,
+from tools.plots import (PlotError, main, mismatch_samples, model_run_samples, netlist_kind, printed_figure,
                          search_points)
 
 SEARCH = (32, 16, 24, 28, 26, 25)
@@ -163,3 +163,33 @@ def test_non_number_is_refused(tmp_path):
     (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
     with pytest.raises(PlotError, match="sample 16 is not finite"):
         mismatch_samples(tmp_path / "values.csv", corners=["typical"])
+
+
+def model_run(root, values):
+    """A run folder whose model samples printed the given f0_khz values (None: no figure)."""
+    for corner, figures in values.items():
+        for sample, figure in enumerate(figures, start=1):
+            folder = root / "spec" / "model" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            text = "model's code 25\n" + (f"f0_khz = {figure}\n" if figure is not None else "Traceback\n")
+            (folder / "command.log").write_text(text)
+    return root
+
+
+def test_mismatch_from_runs_lists_samples_without_a_figure(tmp_path):
+    run = model_run(tmp_path / "run", {"typical": [42.0, 41.5, None, 43.0]})
+    samples, missing = model_run_samples(run, corners=["typical"], count=4)
+    assert samples == {"typical": [42.0, 41.5, 43.0]}
+    assert missing == {"typical": [3]}
+
+
+def test_mismatch_from_runs_refuses_a_sample_that_did_not_run(tmp_path):
+    run = model_run(tmp_path / "run", {"typical": [42.0, 41.5]})
+    with pytest.raises(PlotError, match="sample 3 did not run"):
+        model_run_samples(run, corners=["typical"], count=3)
+
+
+def test_mismatch_plot_from_runs(tmp_path):
+    run = model_run(tmp_path / "run", {corner: [41.8, 42.2, None] for corner in ("typical", "slow_cold", "fast_hot")})
+    assert main(["mismatch", str(run), "--samples", "3", "--from-runs", "--output", str(tmp_path / "out")]) == 0
+    assert png_size(tmp_path / "out" / "f0_mismatch.png") == (600, 400)

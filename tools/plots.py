@@ -142,6 +142,29 @@ def mismatch_samples(values, row=MISMATCH_ROW, corners=CORNERS, count=16):
     return {corner: list(found.values()) for corner, found in samples.items()}
 
 
+def model_run_samples(run, corners=CORNERS, count=16):
+    """{corner: [f0_khz]} from the model bench's sample folders, and {corner: [samples without a figure]}.
+
+    signoff leaves a sampled row out of values.csv when any of its runs gave no value, so the
+    figures are read from each run's own log instead. A sample folder that is missing is an error;
+    one whose command ended without printing f0_khz is listed as giving no figure.
+    """
+    samples, missing = {}, {}
+    for corner in corners:
+        samples[corner], missing[corner] = [], []
+        for sample in range(1, count + 1):
+            folder = Path(run) / "spec" / "model" / f"{corner}_sample_{sample}"
+            if not (folder / "command.log").is_file():
+                raise PlotError(f"{folder / 'command.log'}: no such file, so sample {sample} did not run")
+            try:
+                samples[corner].append(printed_figure(folder, "f0_khz"))
+            except PlotError:
+                missing[corner].append(sample)
+        if not samples[corner]:
+            raise PlotError(f"{run}: no sample at {corner} printed f0_khz")
+    return samples, missing
+
+
 def row_limits(row):
     rows = [entry for entry in tomllib.loads(LIMITS.read_text()).get("spec", []) if entry.get("name") == row]
     if len(rows) != 1:
@@ -272,15 +295,20 @@ def draw_tuning(arguments):
 
 
 def draw_mismatch(arguments):
-    samples = mismatch_samples(Path(arguments.run) / "spec" / "values.csv", corners=arguments.corners,
-                               count=arguments.samples)
+    if arguments.from_runs:
+        samples, missing = model_run_samples(arguments.run, corners=arguments.corners, count=arguments.samples)
+    else:
+        samples = mismatch_samples(Path(arguments.run) / "spec" / "values.csv", corners=arguments.corners,
+                                   count=arguments.samples)
+        missing = {corner: [] for corner in samples}
     low, high = row_limits(MISMATCH_ROW)
     everything = [value for values in samples.values() for value in values]
     edges = np.linspace(min(everything + [low]) - 0.1, max(everything + [high]) + 0.1, 41)
     figure, axes = plt.subplots(**SMALL)
     for corner, values in samples.items():
+        without = f", {len(missing[corner])} without a figure" if missing[corner] else ""
         axes.hist(values, bins=edges, histtype="step", linewidth=1.5, color=COLOURS.get(corner),
-                  label=f"{corner}: mean {np.mean(values):.2f}, sigma {np.std(values, ddof=1):.3f} kHz")
+                  label=f"{corner}: {len(values)} seeds{without}, mean {np.mean(values):.2f} kHz")
     axes.axvline(low, color="black", linestyle="--", linewidth=0.8, label=f"limits {low} and {high} kHz")
     axes.axvline(high, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("f0 after calibration (kHz)")
@@ -308,6 +336,8 @@ def main(argv=None):
         command.set_defaults(draw=draw)
         if name == "mismatch":
             command.add_argument("--samples", type=int, default=16)
+            command.add_argument("--from-runs", action="store_true",
+                                 help="read each sample's own log, for a run whose row has no value in values.csv")
     for command in commands.choices.values():
         command.add_argument("run", type=Path, help="the run folder, which holds spec/")
         command.add_argument("--name", help="the run's name in the titles; the folder's name by default")
