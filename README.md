@@ -45,50 +45,64 @@ low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f
 ## Results
 
 The figures below come from `signoff run signoff/aarlogtune.toml` as `.ci/run` ran it on a clean clone
-of commit 3b5c5ac. The filter core is simulated as extracted from its layout (capacitance only), and
+of commit ce55713. The filter core is simulated as extracted from its layout (capacitance only), and
 tune_dac and comparator as their schematics, with junction areas and estimated wire loads; the rows of
-the DAC and the comparator alone are therefore schematic figures. No model exists yet. Rows that are
-not met stand in `signoff/pending` with their reasons.
+the DAC and the comparator alone are therefore schematic figures. The model rows come from the
+Verilog-A model fitted at each corner and seed, with the f0 they judge taken again on the transistors
+(extracted core) at the model's code. Rows that are not met stand in `signoff/pending` with their
+reasons. doc/datasheet.rst gives the same figures as an integrator reads them.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 42.10 (code 25) | | | met |
-| f0 after calibration (kHz) | 40.32 to 43.68 | 42.10 | 41.98 (code 27) | 42.73 (code 22) | met |
-| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 42.10 | 41.98 | 42.73 | met |
+| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 42.04 (code 25) | | | met |
+| f0 after calibration (kHz) | 40.32 to 43.68 | 42.04 | 42.87 (code 28) | 42.61 (code 22) | met |
+| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 42.04 | 42.87 | 42.61 | missed at slow_cold (gates nothing) |
 | done after reset release (us) | at most 800 | 718.3 | 718.3 | 718.3 | met |
-| power after done, 1.2 V, 27 C (uW) | at most 60 | 40.8 | | | met |
+| power after done, 1.2 V, 27 C (uW) | at most 60 | 41.1 | | | met |
 | Q | 0.85 to 1.15 | 1.004 | 0.961 | 1.056 | met |
-| two-tone IMD (%) | at most 1 | 0.85 | 0.92 | 0.99 | met |
+| two-tone IMD (%) | at most 1 | 0.84 | 0.92 | 0.99 | met |
 | dynamic range, 10 to 100 kHz (dB) | at least 58 | 63.2 | 65.5 | 60.4 | met |
 | comparator delay, 10 mV step (ns), schematic | at most 100 | 30.6 / 40.4 | 31.7 / 37.4 | 32.0 / 44.2 | met |
 | comparator offset, sigma of 30 samples (mV), schematic | at most 2 | 1.55 | | | met |
-| I_tun at code 0 (nA), schematic | at most 80 | 72.8 | 72.0 | 75.6 | met |
-| I_tun at code 63 (nA), schematic | at least 320 | 345.8 | 342.0 | 358.0 | met |
-| headroom, least margin (mV) | at least 0 | -180.6 | -133.3 | -295.7 | open |
+| I_tun at code 0 (nA), schematic | at most 80 | 72.7 | 72.0 | 75.4 | met |
+| I_tun at code 63 (nA), schematic | at least 320 | 345.4 | 341.8 | 357.0 | met |
+| headroom, least margin (mV) | at least 0 | -180.6 | -133.3 | -295.6 | open |
 | loop phase margin, least (deg) | at least 45 | 22.2 | 40.5 | 23.4 | open |
-| start-up settling (us) | at most 100 | 44.8 | 51.7 | 40.1 | met |
+| start-up settling (us) | at most 100 | 45.0 | 51.5 | 39.9 | met |
+| model against transistors, f0 at the model's code (%) | at most 2 | 0.41 | 0.40 | 0.46 | met |
+| f0 after calibration with mismatch, model, 16 seeds a corner (kHz) | 40.32 to 43.68 | 41.90 to 42.96 | 41.65 to 43.46 (14 seeds) | 41.85 to 43.02 (14 seeds) | open: 4 seeds gave no figure |
+| logic bench failures | 0 | 1 (trim_fine_45_plus) | | | open |
+| logic reset, unknown outputs | 0 | 0 | | | met |
+| flow route violations | 0 | 0 | | | met |
+| flow setup / hold slack, slow Liberty, 5% derate (ns) | at least 0 | 396.33 / 0.372 | | | met |
+| flow setup / hold slack, fast Liberty, 5% derate (ns) | at least 0 | 396.62 / 0.128 | | | met |
 | comparator ramp delay at 87 mV/us (ns), project row, schematic | at most 50 | 32.5 / 41.2 | 33.5 / 38.0 | 33.7 / 45.6 | met |
 | comparator supply with en low (nA), project row, schematic | at most 80 | 1.0 | 0.04 | 38.0 | met |
-| low-pass lag at f0 (ns), project row | -80 to 30 | 16.1 | -58.7 | 39.7 | open |
-| decision offset (% of amplitude), project row | -2 to 2 | 1.12 | 1.15 | 0.72 | met |
-| detection lag (ns), project row | 0 to 80 | 97.9 | 176.5 | 52.0 | open |
-| Q over 8 mismatch samples, project row | 0.85 to 1.15 | 0.976 to 1.060 | | | met |
-| low-pass offset under the tone, sigma of 16 samples (nA), project row | at most 42 | 60.6 | | | open |
+| low-pass lag at f0 (ns), project row | -80 to 30 | 17.6 | -56.7 | 40.6 | open |
+| decision offset after the trim (% of amplitude), project row | -2 to 2 | 0.17 | 1.05 | 0.80 | met |
+| detection lag (ns), project row | 0 to 80 | 100.8 | 180.7 | 53.9 | open |
+| Q over 16 mismatch seeds at the model's code, project row | 0.85 to 1.15 | 0.961 to 1.052 | | | met |
+| low-pass offset under the tone, untrimmed, sigma of 16 seeds (nA), project row | at most 42 | 72.7 | | | open |
 | filter_core alone, Q at I_tun 190 nA (signoff/filter_core.toml) | 0.85 to 1.15 | met at every corner | | | met |
 
 The comparator rows give the rising and then the falling output, timed from the crossing at the
-comparator's own pins. The loop row is set by the integrators' follower holds at +-2 uA of DC input.
-The stretch row of the dynamic range (64 dB) is missed at fast_hot (60.4 dB); the specification does
-not require it.
+comparator's own pins. The flow's setup slack is set by the bound on the asynchronous inputs (rst_n
+and cmp, a tenth of the clock period); register-to-register paths have nearly the whole 3968 ns
+period. The stretch row of the dynamic range (64 dB) is missed at fast_hot (60.4 dB); the
+specification does not require it.
 
-In the calibrations of that run every bit was decided eight votes to none, except one trial at
-typical (code 26) and one at slow_cold (code 28), where both samples of every period read high: the
-decision sat in the dead band, the votes tied and the bit was cleared. The comparator input is a
-centred sine of about 300 to 410 mV amplitude in the last trials at all three corners, and its mean
-over a tone period has a median of 4 to 6 mV through the search. The calibrate run applies a 0.5 uA, 42 kHz sensor signal at `iin` from the start,
-which the input switch keeps away from the splitter while the tone runs. The ac bench of the same run
-puts the code nearest 42 kHz at 25, 27 and 21 at typical, slow_cold and fast_hot, and f0 at the
-search's first code (32) at 48.7, 46.3 and 52.9 kHz, which is the spread before calibration.
+In the calibrations of that run every bit was decided by votes except one trial at typical (code 26),
+where both samples of all four vote periods agreed (the decision sat in the dead band), the trim
+walked -71, -35.5, 0 and -17.8 nA, and the votes tied 4 to 4. At slow_cold the first three vote
+periods of bit 2's trial (code 28) agreed, the trim stepped to -142 nA and back to 0, the fourth period
+voted "too low" and the bit was kept on 5 votes; the search ended at 28 (42.87 kHz),
+one code above the 27 of the run before the trim, which meets the 4% row and misses the 2% stretch.
+The trim ended at -17.8 nA at typical and at 0 at the other two corners. The comparator input is a
+centred sine under the tone at all three corners (doc/plots/calibration.png shows typical).
+
+The ac bench of the same run puts the code nearest 42 kHz at 25, 27 and 21 at typical, slow_cold and
+fast_hot, and f0 at the search's first code (32) at 48.6, 46.3 and 52.8 kHz, which is the spread
+before calibration.
 
 The crossed corners (fast and hot at 1.08 V, and the passives at their extremes against the other
 transistors) were run with the two commands of `make crossed`, side by side, at commit dda0f15 on the
@@ -134,20 +148,16 @@ The core as `make layout` draws it, pictured by `make layout-plot` (tools/layout
 
 ## CPU time
 
-The whole CI run on a clean clone of 3b5c5ac took 13267 s of CPU (13173 s user, 95 s system),
-221 CPU-minutes, and 30 minutes 54 seconds of wall time on 8 cores, measured with `/usr/bin/time -v`
-around `.ci/run`; the spec group of signoff/aarlogtune.toml took 1736 s of that wall time. That is over
-the 180 CPU-minute limit, which stands open in signoff/pending. Read from the run folders' times, each a
-single-thread ngspice run, the calibrate benches (about 1300 s a corner), the headroom benches (about
-1090 s), the stability benches (590 to 745 s) and the 16 lp_offset samples (about 100 s each) take
-most of it. The run before, on e106446, took 171
-CPU-minutes; since then the stability bench at slow_cold converges and runs in full, and the core
-has grown. A profile of one lp_offset sample shows why the extracted core is slow: 2629 time points
-over two tone periods, most of them set by the truncation error at trtol = 1 rather than by the 50 ns
-maximum step, at about 40 ms each. ngspice uses its Sparse 1.3 solver here; the same sample with
-`.option klu` took 80 s against 108 s and gave the same offset within 0.07 nA (a scratch run), but
-in a scratch copy of the stability deck each KLU operating point warned of a singular matrix during
-gmin stepping, which the project's runner treats as an error. A 2-core machine will need about two hours.
+The whole CI run on a clean clone of ce55713 took 10967 s of CPU (10895 s user, 72 s system), 182.8
+CPU-minutes, and 27 minutes 42 seconds of wall time on 8 cores, measured with `/usr/bin/time -v`
+around `.ci/run` with an empty HOME; the spec group of signoff/aarlogtune.toml took 1415 s of that wall
+time and its planted faults 175 s. That is 2.8 CPU-minutes over the 180 CPU-minute limit, which
+stands open in signoff/pending. Read from the run folders, the model bench's 47 runs that reached
+their end took 4467 s (95 s a run under CI's load, against the plan's 58 s), the three calibrate runs
+about 2500 s, IMD 710 s, and the AC and noise benches about 420 s. The headroom and stability benches
+now start their transients near the steady state and read one settled period; measured outside CI,
+they take about 265 to 380 s and 180 to 225 s a corner, against 600 to 760 s and 440 to 550 s before.
+A 2-core machine would need about 95 minutes, inside CI's two hours.
 
 ## Using it
 
