@@ -278,6 +278,16 @@ def crossings(time, signal, threshold, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def nearest_crossing(time, signal, direction, at, window, what):
+    """Time from AT to the zero crossing of SIGNAL in DIRECTION nearest to it, within WINDOW."""
+    found = crossings(time, signal, 0.0, direction)
+    found = found[np.abs(found - at) <= window]
+    if len(found) == 0:
+        raise MeasurementError(f"{what} has no {direction} crossing within {window * 1e6:.3f} us "
+                               f"of {at * 1e6:.3f} us")
+    return float(found[np.argmin(np.abs(found - at))] - at)
+
+
 def edges_after(edges, starts):
     """For each start, the first edge that follows it strictly; a start with none fails."""
     edges = np.asarray(edges, dtype=float)
@@ -371,13 +381,6 @@ def tone_crossing_shift(frequency, response, tone_frequency, levels=TONE_LEVELS,
     wrapped_time = np.concatenate([time, time + period])
     wrapped = np.concatenate([output, output])
     quarter = period / 4.0
-
-    def nearest(direction, edge):
-        found = crossings(wrapped_time, wrapped, 0.0, direction)
-        found = found[np.abs(found - edge) <= quarter]
-        if len(found) == 0:
-            raise MeasurementError(f"the predicted response has no {direction} crossing near "
-                                   f"{edge * 1e6:.2f} us")
-        return found[np.argmin(np.abs(found - edge))] - edge
-
-    return (nearest("rising", clock) + nearest("falling", 4 * clock)) / 2.0
+    rising = nearest_crossing(wrapped_time, wrapped, "rising", clock, quarter, "the predicted response")
+    falling = nearest_crossing(wrapped_time, wrapped, "falling", 4 * clock, quarter, "the predicted response")
+    return (rising + falling) / 2.0

@@ -22,7 +22,7 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import least_squares
 
-from .measure import MeasurementError, bandpass, crossings
+from .measure import MeasurementError, bandpass, nearest_crossing
 
 TAP = 5.0 / 32.0
 R_LP = 200e3
@@ -275,12 +275,7 @@ def tone_state(parameters, code, trial=True, steps_per_clock=800):
     comparator = states[:, 5]
 
     def edge(direction, at):
-        found = crossings(time, comparator, 0.0, direction)
-        found = found[np.abs(found - at) <= clock]
-        if len(found) == 0:
-            raise MeasurementError(f"the model's comparator has no {direction} edge within a clock "
-                                   f"of {at * 1e6:.3f} us at code {code}")
-        return float(found[np.argmin(np.abs(found - at))] - at)
+        return nearest_crossing(time, comparator, direction, at, clock, f"the model's comparator at code {code}")
 
     return ToneState(time=time, x1=states[:, 0], x2=states[:, 1], lowpass=states @ lp,
                      comparator=comparator, rising=edge("rising", PLUS_EDGE_CLOCKS * clock),
