@@ -433,7 +433,9 @@ transistors at the model's code.
 
 The model's codes equal the transistor calibrate's codes at all three corners. ``make model-records``
 writes the model's long records (f0 error against the code's ideal over the whole code range, and IMD
-against level) to doc/model_records.rst; they are not part of CI.
+against level) to doc/model_records.rst; they are not part of CI. In the records made at commit
+c65d63b the calibrated f0 stays within 1.84%, 2.17% and 1.73% of 42 kHz over the whole code range at
+typical, slow_cold and fast_hot (model only, without mismatch).
 
 The model's lag under the tone and the calibrate bench's detection lag are not defined alike. The
 model's lag is measured against the model's own crossing, which is fitted with the comparator off
