@@ -9,7 +9,7 @@ import calibrate
 import topbench as tb
 from aarlogtune import SimulationError, bandpass, log, print_figure, run_deck, run_session
 from aarlogtune.measure import crossings, edge_errors
-from aarlogtune.model import (CLOCK_HZ, MINUS_EDGE_CLOCKS, PLUS_EDGE_CLOCKS, TONE_SEGMENTS, fit,
+from aarlogtune.model import (CLOCK_HZ, MINUS_EDGE_CLOCKS, PLUS_EDGE_CLOCKS, R_LP, TONE_SEGMENTS, fit,
                               initial_voltages, match_edges, nearest_code, responses, tone_state)
 
 OSDI = tb.ROOT / "build" / "model" / "filter.osdi"
@@ -30,7 +30,6 @@ RUN_CLOCKS = 7.0
 # own mode, about a factor 20 a period. A run of two periods from the model's state, which ends at
 # the same phase, hands the transistors' own state to the tone run.
 PRESETTLE_CLOCKS = 12.0
-R_LP = 200e3
 
 
 class Timer:
@@ -91,22 +90,6 @@ def sampling_edges(edge_clocks):
     return at / CLOCK_HZ
 
 
-def logic_pins(vdd, code, trial, cal_en, tone_clocks):
-    levels = {f"code{bit}": (code >> bit) & 1 for bit in range(tb.CODE_BITS)}
-    levels.update({f"trim{bit}": 0 for bit in range(tb.TRIM_BITS)})
-    levels.update(trial=trial, cal_en=cal_en)
-    lines = []
-    for name, level in levels.items():
-        lines.append(f"V{name} {name}_drive 0 {vdd * level}")
-        lines.append(f"R{name} {name}_drive {name} 1k")
-    for name, sign in (("tone_p", 1.0), ("tone_n", -1.0)):
-        wave = tone_wave(vdd, sign, tone_clocks) if tone_clocks else 0
-        lines.append(f"V{name} {name}_drive 0 {wave}")
-        lines.append(f"R{name} {name}_drive {name} 1k")
-    lines.append("Ccmpload cmp 0 5f")
-    return "\n".join(lines)
-
-
 def circuit(vdd, code, trial=0, cal_en=0, tone_clocks=None, ac=True):
     return "\n".join([
         tb.supply(vdd),
@@ -114,7 +97,9 @@ def circuit(vdd, code, trial=0, cal_en=0, tone_clocks=None, ac=True):
         tb.input_source("DC 0", ac=1 if ac else None),
         tb.output_load(vdd),
         "Hsense sense 0 Vsense 1",
-        logic_pins(vdd, code, trial, cal_en, tone_clocks),
+        tb.held_logic(vdd, code, trial=trial, cal_en=cal_en,
+                      tone_p=tone_wave(vdd, 1.0, tone_clocks) if tone_clocks else 0,
+                      tone_n=tone_wave(vdd, -1.0, tone_clocks) if tone_clocks else 0),
         tb.TOP_INSTANCE,
     ])
 

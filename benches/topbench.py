@@ -48,14 +48,16 @@ def output_load(vdd):
 def held_logic(vdd, code, trial=0, tone_p=0, tone_n=0, cal_en=0, trim=0):
     """Logic pins held through 1 kohm, as the register outputs hold them after done.
 
-    trim is the sign-magnitude word as tune_sar drives it (bit 6 the side, 0 into vlpp).
+    trim is the sign-magnitude word as tune_sar drives it (bit 6 the side, 0 into vlpp). A tone
+    line may also be given as a source's wave (a PWL string) instead of a level.
     """
     levels = {f"code{bit}": (code >> bit) & 1 for bit in range(CODE_BITS)}
     levels.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(TRIM_BITS)})
     levels.update(trial=trial, tone_p=tone_p, tone_n=tone_n, cal_en=cal_en)
     lines = []
     for name, level in levels.items():
-        lines.append(f"V{name} {name}_drive 0 {vdd * level}")
+        value = level if isinstance(level, str) else vdd * level
+        lines.append(f"V{name} {name}_drive 0 {value}")
         lines.append(f"R{name} {name}_drive {name} 1k")
     lines.append("Ccmpload cmp 0 5f")
     return "\n".join(lines)
