@@ -5,9 +5,11 @@ aarlogtune is a second-order band-pass filter for the ultrasonic channel of a ma
 monitor, on IHP SG13G2. It centres at 42 kHz with a Q of 1 and takes a current input of up to 2 uA
 peak from the sensor. Inside, every signal is a pair of positive branch currents whose logarithm is
 held on gate voltages (a class-AB log-domain filter), so the centre frequency follows the tuning
-current, f0 = I_tun / (2 pi n Ut C). Because n, Ut and the MIM capacitance move f0 by about +-15%
-over process, supply and temperature, a start-up calibration sets I_tun with a 6-bit current DAC.
-After it, f0 lies within 4% of 42 kHz at every corner.
+current, f0 = I_tun / (2 pi n Ut C). Because n, Ut and the MIM capacitance move f0 by tens of
+percent over process, supply and temperature (f0 at code 32 is given below), a start-up calibration
+sets I_tun with a 6-bit current DAC. It holds f0 within 4% of 42 kHz at the supply and temperature at
+which it ran, at every corner. The code and the trim are then held, with no tracking, so f0 moves
+with the temperature and the supply from there on, and a reset runs the calibration again.
 
 The IP contains the analog top (cells/aarlogtune.spice with the filter core, the tuning DAC, the
 comparator and the input switch) and the calibration logic tune_sar (rtl/tune_sar.sv), which the
@@ -44,7 +46,9 @@ change. An offset that shows only in the last trial can be left partly untrimmed
 ties and is cleared (see Logic below).
 
 After the sixth bit the tone and ``cal_en`` fall, the code and the trim are held, the sensor is
-connected and ``done`` rises.
+connected and ``done`` rises. The code and the trim stay as they are until the next reset, with no
+tracking. f0 is therefore within 4% of 42 kHz at the supply and temperature of the calibration, and
+moves with both afterwards. A reset calibrates again.
 
 Pins
 ----
@@ -67,7 +71,7 @@ Analog top (``aarlogtune``):
      - Band-pass output current into a load held near vdd/2 (50 kohm and 1 pF in every bench)
    * - ibias
      - in
-     - 1 uA reference current, from a source of 10 Mohm or more
+     - 1 uA reference current, from a source of 10 Mohm or more and at most 2 pF
    * - code0..code5
      - in
      - Tuning code from ``tune_sar``
@@ -133,8 +137,9 @@ Operating conditions
      - -40 to 85 C
      -
    * - Reference ibias
-     - 1 uA
-     - 2 to 3% is lost into a 10 Mohm source, which the DAC's unit makes up
+     - 1 uA, from 10 Mohm or more and at most 2 pF
+     - 2 to 3% is lost into a 10 Mohm source, which the DAC's unit makes up. Every bench drives ibias
+       from 10 Mohm and 2 pF; a larger source capacitance has not been shown to settle
    * - Clock
      - 252 kHz
      - only during calibration; the tone is clock / 6
@@ -300,7 +305,10 @@ Noise is the band-pass output's .noise integrated from 10 to 100 kHz at rest, at
 noise of the filter with the code held, not of the calibration.
 
 Two-tone IMD counts every product of orders 2 to 5 from 4 kHz up, with tones of 0.5 uA peak at 40 and
-44 kHz at the band-pass input.
+44 kHz at the band-pass input, as the rms of the products over the rms of the two output tones
+together, without mismatch. Against one tone, as RF practice often takes it, the same run reads
+sqrt(2) times higher. Mismatch breaks the cancellation of even-order products between the two class-AB
+halves, so a part with mismatch can read higher than these figures.
 
 The band-pass gain at f0 is not a row. It moves with Q over the corners (+1.6, -0.3 and +3.1 dB at
 typical, slow_cold and fast_hot in the ac bench's final AC), so the envelope detector that follows
@@ -360,8 +368,10 @@ With mismatch, the model calibrates each of 16 seeds a corner and the transistor
 code it chose. In the CI of ce55713, 44 of the 48 seeds gave f0 between 41.65 and 43.46 kHz, inside
 the 4% row: typical 41.90 to 42.96 kHz (16 seeds), slow_cold 41.65 to 43.46 kHz (14 seeds), fast_hot
 41.85 to 43.02 kHz (14 seeds). Four seeds gave no figure because an operating point failed in their
-transistor runs (two at slow_cold, two at fast_hot), so the row is open; signoff/pending gives each
-cause.
+transistor runs (two at slow_cold, two at fast_hot); signoff/pending gives each cause. These seeds
+were calibrated by the model, not by the transistors. A whole-circuit calibration on transistors with a
+mismatch sample has been seen to end outside 42 kHz +-4%, with the search at the nominal code, so the
+row is missed with mismatch, not only unmeasured.
 
 .. image:: plots/f0_mismatch.png
 

@@ -225,7 +225,8 @@ Review of the revised plan
      - An offset trim into the R_LP pair, stepped in the periods whose two samples agree.
      - tune_sar's testbench (trim cases at zero, inside and outside the dead band, at and beyond both
        ends of the range); calibrate at every corner with the trim; model bench
-       (f0_calibrated_mismatch, 16 seeds a corner; open while two slow_cold seeds give no figure).
+       (f0_calibrated_mismatch, 16 seeds a corner). Missed: a transistor calibration with mismatch
+       has been seen outside 4%, and four seeds give no figure.
    * - W3
      - A period mean of the comparator input is not the offset that the decisions see.
      - medium
@@ -243,3 +244,23 @@ Review of the revised plan
      - low
      - CI aims at 30 minutes of wall time on 8 cores within 180 CPU-minutes.
      - README's CI record.
+
+Review of the documents and the crossed corners
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The datasheet gave f0's spread before calibration as +-15%, left out the IMD reference, the
+       ibias source capacitance and that f0 moves after calibration, and called the mismatch row
+       unmeasured where it is missed.
+     - medium
+     - Each statement corrected in the datasheet and README.
+     - doc/datasheet.rst, README.

@@ -4,10 +4,13 @@ aarlogtune is a class-AB log-domain band-pass filter for the ultrasonic channel 
 monitor, on IHP SG13G2 (`sg13_lv` MOS, `cap_cmim`, `rppd`). It centres at 42 kHz with a Q of 1 and
 runs from a 1.08 to 1.32 V supply over -40 to 85 C. Every signal inside is a pair of positive currents
 whose log is held on gate voltages, so f0 = I_tun / (2 pi n Ut C) and Q is set by device ratios alone.
-Because n, Ut and the MIM capacitance move f0 by about +-15% over the corners, a start-up calibration
-sets I_tun: a successive-approximation search in SystemVerilog steps a 6-bit current DAC while a
-three-level 42 kHz test tone runs through the filter, and decides each bit on the phase of the
-low-pass output, which crosses zero at the tone's mid-pulse edges exactly when f0 is 42 kHz.
+Because n, Ut and the MIM capacitance move f0 by tens of percent over process, supply and
+temperature, a start-up calibration sets I_tun: a successive-approximation search in SystemVerilog
+steps a 6-bit current DAC while a three-level 42 kHz test tone runs through the filter, and decides
+each bit on the phase of the low-pass output, which crosses zero at the tone's mid-pulse edges
+exactly when f0 is 42 kHz. The calibration holds f0 within 4% of 42 kHz at the supply and temperature
+at which it ran. The code and the trim are then held with no tracking, so f0 moves with the
+temperature and the supply afterwards, and a reset calibrates again.
 
 ## Block diagram
 
@@ -60,7 +63,7 @@ reasons. doc/datasheet.rst gives the same figures as an integrator reads them.
 | done after reset release (us) | at most 800 | 718.3 | 718.3 | 718.3 | met |
 | power after done, 1.2 V, 27 C (uW) | at most 60 | 41.1 | | | met |
 | Q | 0.85 to 1.15 | 1.004 | 0.961 | 1.056 | met |
-| two-tone IMD (%) | at most 1 | 0.84 | 0.92 | 0.99 | met |
+| two-tone IMD, rms of the products over the rms of both output tones, without mismatch (%) | at most 1 | 0.84 | 0.92 | 0.99 | met |
 | dynamic range, 10 to 100 kHz (dB) | at least 58 | 63.2 | 65.5 | 60.4 | met |
 | comparator delay, 10 mV step (ns), schematic | at most 100 | 30.6 / 40.4 | 31.7 / 37.4 | 32.0 / 44.2 | met |
 | comparator offset, sigma of 30 samples (mV), schematic | at most 2 | 1.55 | | | met |
@@ -70,7 +73,7 @@ reasons. doc/datasheet.rst gives the same figures as an integrator reads them.
 | loop phase margin, least (deg) | at least 45 | 22.2 | 40.5 | 23.4 | open |
 | start-up settling (us) | at most 100 | 45.0 | 51.5 | 39.9 | met |
 | model against transistors, f0 at the model's code (%) | at most 2 | 0.41 | 0.40 | 0.46 | met |
-| f0 after calibration with mismatch, model, 16 seeds a corner (kHz) | 40.32 to 43.68 | 41.90 to 42.96 | 41.65 to 43.46 (14 seeds) | 41.85 to 43.02 (14 seeds) | open: 4 seeds gave no figure |
+| f0 after calibration with mismatch, model, 16 seeds a corner (kHz) | 40.32 to 43.68 | 41.90 to 42.96 | 41.65 to 43.46 (14 seeds) | 41.85 to 43.02 (14 seeds) | missed: a transistor calibration with mismatch has been seen outside the limits, and 4 seeds gave no figure |
 | logic bench failures | 0 | 1 (trim_fine_45_plus) | | | open |
 | logic reset, unknown outputs | 0 | 0 | | | met |
 | flow route violations | 0 | 0 | | | met |
@@ -201,7 +204,10 @@ cancels.
 Each bit, MSB first, is set on trial for five tone periods. The first period settles and the other
 four give eight votes, and the bit is kept on five or more. While `trial` is high the DAC leaves out
 its half unit, so the search rounds to the nearest code. After six bits the tone and `cal_en` fall,
-the code is held and `done` rises, 182 clocks (722 us) after reset release.
+the code is held and `done` rises, 182 clocks (722 us) after reset release. The code and the trim then stay
+as they are until the next reset. Nothing tracks the temperature or the supply, so f0 lies within 4%
+of 42 kHz at the conditions under which the search ran and moves with both afterwards. A system whose
+temperature or supply moves far after start-up resets the block to calibrate again.
 
 The comparator input is not the bare low-pass output. The splitter, the mirrors, R_LP, the tone's
 edges and the comparator delay the detected zero crossing, and the search reads any delay as a low f0
@@ -251,7 +257,7 @@ capacitance from the splitter loop.
 |---|---|---|
 | iin | in | Signal current from the sensor, full-scale 2 uA peak; source up to 10 Mohm and 2 pF. The core's input rests at 0.50 V (typical), 0.55 V (slow_cold) and 0.41 V (fast_hot) on the schematic of f7d93a1 (not measured again on the drawn core), so a 10 Mohm source draws about 50 nA of DC from it once the switch closes, which shifts the low-pass branches but not the band-pass output |
 | ibp | out | Band-pass output current into a load at about vdd/2 (50 kohm and 1 pF in the benches) |
-| ibias | in | 1 uA reference current |
+| ibias | in | 1 uA reference current, from a source of 10 Mohm or more and at most 2 pF (every bench's own source) |
 | code0..code5, trial, tone_p, tone_n, cal_en | in | From `tune_sar`, full-swing CMOS |
 | trim0..trim5, trim6 | in | Offset trim from `tune_sar`: magnitude in units of 4.44 nA, and the side (low: into vlpp, high: into vlpn) |
 | cmp | out | Comparator decision to `tune_sar`, low when `cal_en` is low |
