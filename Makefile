@@ -62,17 +62,18 @@ calibrate: setup rtl layout
 plots: calibrate
 	$(PYTHON) tools/plots.py calibrate build/signoff/aarlogtune.sim.calibrate
 
-# Crossed corners, outside CI: each block's shortest bench, and one calibration whose code lies far
-# from the search's start. A bench that fails to run leaves its cells empty in the table.
-CROSSED_CORNERS   := fast_hot_low,typical_passives_fast,typical_passives_slow,slow_cold_passives_fast,fast_hot_passives_slow
-CROSSED_BENCHES   := comparator dac startup stability headroom ac
-CROSSED_CALIBRATE ?= fast_hot_low
+# Crossed corners, outside CI: every crossing of process, supply and temperature and the crossed
+# passives, each with the blocks' benches, IMD and a calibration. A bench that fails to run leaves its
+# cells empty in the table.
+CROSSED_CORNERS   := typical_cold_low,typical_cold_high,typical_hot_low,typical_hot_high,slow_cold_high,slow_hot_low,slow_hot_high,fast_cold_low,fast_cold_high,fast_hot_low,typical_passives_fast,typical_passives_slow,slow_cold_passives_fast,fast_hot_passives_slow
+CROSSED_BENCHES   := comparator dac startup stability headroom ac imd
+CROSSED_CALIBRATE ?= $(CROSSED_CORNERS)
 
 crossed: setup rtl layout
 	mkdir -p build/crossed
 	git rev-parse --short HEAD > build/crossed/commit
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 4 --out build/crossed/blocks
-	-signoff sim corners/crossed.toml calibrate --corner $(CROSSED_CALIBRATE) --out build/crossed/calibrate
+	-signoff sim corners/crossed.toml calibrate --corner $(CROSSED_CALIBRATE) --samples 0 -j 4 --out build/crossed/calibrate
 	$(PYTHON) tools/crossed.py --commit $$(cat build/crossed/commit) build/crossed/blocks build/crossed/calibrate \
 		> build/crossed/table.rst
 	mv build/crossed/table.rst doc/crossed_corners.rst
