@@ -65,3 +65,37 @@ def test_title_names_the_drawn_core():
 
 def test_title_without_layout_says_schematic():
     assert crossed.view([]) == "on the schematic"
+
+
+LOCKED = [{"name": "typical", "process": "tt"}, {"name": "slow_cold", "process": "ss", "res": "wcs"}]
+
+
+def test_crossings_group_by_process_with_their_own_passives():
+    crossed_corners = [{"name": "tt_hot", "process": "tt"}, {"name": "ss_hot", "process": "ss", "res": "wcs"},
+                       {"name": "tt_bcs", "process": "tt", "res": "bcs"}]
+    titled = crossed.groups(crossed_corners, LOCKED)
+    assert [(title, [corner["name"] for corner in members]) for title, members in titled] == [
+        ("Typical transistors, typical passives", ["tt_hot"]),
+        ("Slow transistors, wcs passives", ["ss_hot"]),
+        ("Passives crossed against the transistors", ["tt_bcs"]),
+    ]
+
+
+def command_log(run, bench, corner, text):
+    folder = run / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_figures_come_from_each_bench_log(tmp_path):
+    command_log(tmp_path, "calibrate", "ss_hot", "code 57: f0 46.4 kHz\ncode = 57\nf0_khz = 46.44\n")
+    figures = crossed.read_figures([tmp_path])
+    assert figures[("calibrate.code", "ss_hot")] == [57.0]
+    assert figures[("calibrate.f0_khz", "ss_hot")] == [46.44]
+    assert ("calibrate.code 57: f0 46.4 kHz", "ss_hot") not in figures
+
+
+def test_garbled_figure_fails(tmp_path):
+    command_log(tmp_path, "ac", "ss_hot", "code = fifty\n")
+    with pytest.raises(crossed.TableError, match="not a number"):
+        crossed.read_figures([tmp_path])
