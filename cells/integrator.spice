@@ -19,6 +19,11 @@ Xhold vc s itun nbias vb vdd vss fvf_cas
 XMO q vin s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ output device, IC 0.25 at 7 uA
 XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
 XMC vc q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
+
+* The diode node q holds back C_q (n_p / n) d(vin - vc)/dt of the term current, and this term's
+* current swings over more than a decade, so at a low I_tun the lag bent the band-pass output. The
+* capacitor from the term's gate to its output puts that current back into vc.
+XCL vin vc cap_cmim w=16.3u l=16.3u $ 0.4 pF, C_q n_p / n of q is 0.33 pF at every corner, plus its wiring
 .ends
 
 * replica of one integrator side at rest, both terms at V_ref, its charge current sent to out
