@@ -29,8 +29,13 @@ XCVB vb vss cap_cmim w=12.9u l=12.9u $ 0.25 pF
 * splitter and band-pass integrator
 Xsplit iin orap vinp oran vinn iref vref nbias ncas vdd vss splitter
 Xbp vinp vinn x1p x1n itun vref nbias vb vdd vss integrator
-Xfbp x2n x1p itun nbias vb vdd vss gd_term
-Xfbn x2p x1n itun nbias vb vdd vss gd_term
+
+* The feedback terms and the low-pass integrator carry the largest shunt currents under the tone. With
+* the 0.5/30 level shift their feeds kept only 55 mV of V_SD at ss, 85 C, 1.08 V and lost a fifth of
+* I_tun at the tone's peaks, so their holds take a 0.5/20 shift. Their cascodes, at I_tun in weak
+* inversion, then sit about 80 mV nearer the knee at ff, 85 C.
+Xfbp x2n x1p itun nbias vb vdd vss gd_term shift_length=20u
+Xfbn x2p x1n itun nbias vb vdd vss gd_term shift_length=20u
 
 * self terms of x1
 * The sink copies a replica of one integrator side at rest, so it carries what the GD terms carry
@@ -41,8 +46,8 @@ XMNS2 tself tself vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u
 XMSP x1p tself vss vss sg13_lv_nmos w=2.04u l=8u ng=1 ad=0.6936p as=0.6936p pd=4.76u ps=4.76u $ self sink on x1p, no cascode room below x1 at fast_hot; 2% wide for the damping that the 1/4 unit's g_ds gave
 XMSN x1n tself vss vss sg13_lv_nmos w=2.04u l=8u ng=1 ad=0.6936p as=0.6936p pd=4.76u ps=4.76u $ self sink on x1n, 16 um2 for matching
 
-* low-pass integrator and common-mode feedback
-Xlp x1p x1n x2p x2n itun vref nbias vb vdd vss integrator
+* low-pass integrator, with the shorter level shift as for the feedback terms, and common-mode feedback
+Xlp x1p x1n x2p x2n itun vref nbias vb vdd vss integrator shift_length=20u
 Xcm x1p x1n x2p x2n vref itun nbias vb vdd vss cmfb
 
 * band-pass output

@@ -2,11 +2,11 @@
 
 * FVF whose tune device is cascoded from V_b, so that the tune device's V_DS moves with s as the
 * output devices' V_DS does, and not with the follower gate that carries the output currents
-.subckt fvf_cas vg s pbias nbias vb vdd vss
+.subckt fvf_cas vg s pbias nbias vb vdd vss shift_length=30u
 XMT t vg s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ tune device, matched to every output device on s
 XMK d vb t vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ cascode, tune V_DS = V_b - V_c
 XMF d pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ tuning or reference current copy
-XML vdd d g vss sg13_lv_nmos w=0.5u l=30u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift, keeps the cascode saturated at fast_hot
+XML vdd d g vss sg13_lv_nmos w=0.5u l={shift_length} ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ level shift, 0.5/30 keeps the cascode saturated at fast_hot
 XMB1 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMB2 g nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ follower bias, one of two units
 XMS s g vss vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ shunt, W/L 1 so that g keeps the follower bias saturated at fast_hot
@@ -14,8 +14,8 @@ XCD d vss cap_cmim w=9.1u l=9.1u $ 0.125 pF, dominant pole of the follower loop,
 .ends
 
 * single GD charging term with its own tune device
-.subckt gd_term vin vc itun nbias vb vdd vss
-Xhold vc s itun nbias vb vdd vss fvf_cas
+.subckt gd_term vin vc itun nbias vb vdd vss shift_length=30u
+Xhold vc s itun nbias vb vdd vss fvf_cas shift_length={shift_length}
 XMO q vin s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ output device, IC 0.25 at 7 uA
 XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
 XMC vc q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror output
@@ -35,10 +35,10 @@ XMD q q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u
 XMC out q vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ matches the charge mirror output
 .ends
 
-.subckt integrator ap an vcp vcn itun vref nbias vb vdd vss
+.subckt integrator ap an vcp vcn itun vref nbias vb vdd vss shift_length=30u
 
 * positive side
-Xholdp vcp sp itun nbias vb vdd vss fvf_cas
+Xholdp vcp sp itun nbias vb vdd vss fvf_cas shift_length={shift_length}
 XMAP qp ap sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
 XMRP qp vref sp vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
 XMDP qp qp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
@@ -61,7 +61,7 @@ XCP14 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 XCP15 vcp vss cap_cmim w=31.6u l=31.6u $ 1.5 pF unit
 
 * negative side
-Xholdn vcn sn itun nbias vb vdd vss fvf_cas
+Xholdn vcn sn itun nbias vb vdd vss fvf_cas shift_length={shift_length}
 XMAN qn an sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ input term, IC 0.25 at 7 uA
 XMRN qn vref sn vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ common-mode source term
 XMDN qn qn vdd vdd sg13_lv_pmos w=50u l=0.5u ng=1 ad=17p as=17p pd=100.7u ps=100.7u $ charge mirror input, W/L 100 for IC 0.3 at 7 uA, short for a fast pole
