@@ -264,3 +264,15 @@ Review of the documents and the crossed corners
      - medium
      - Each statement corrected in the datasheet and README.
      - doc/datasheet.rst, README.
+   * - Z2
+     - At ss, 85 C, 1.08 V the calibration ended at code 57, 10.3% high, and IMD read 1.80%: the
+       low-pass and feedback holds' feeds left saturation at the tone's peaks.
+     - high
+     - A 0.5/20 level shift in those holds.
+     - make crossed, calibrate and imd at slow_hot_low.
+   * - Z3
+     - At ff, -40 C, 1.32 V (code 8) IMD read 1.12%, set by the feedback terms' charge-mirror lag at
+       a low I_tun.
+     - high
+     - 0.4 pF from each feedback term's gate to its output.
+     - make crossed, imd at fast_cold_high.

@@ -417,6 +417,49 @@ IMD 1.96% at slow_cold with the faster hold
    are taken out as well, and the fast follower keeps its one definition with the level shift as its
    parameter (0.5/2 on the compressors, 0.5/10 on the expanders).
 
+Calibration 10% high at ss, 85 C, 1.08 V
+   No locked or crossed corner ran slow transistors at 85 C until every crossing of process, supply
+   and temperature joined corners/crossed.toml. There, with the passives at wcs, the calibrate bench
+   on the extracted core ended at code 57 with f0 = 46.32 kHz (+10.3%) and a detection lag of 648 ns,
+   every bit decided by votes, while the code nearest 42 kHz by AC is 49. The imd bench read 1.80% at
+   code 49 (commit d522bf8). With code 49 held in the trial state and the DAC's tone running, the
+   comparator input crossed zero 690 ns after its sampling edges, against 144 ns at typical.
+
+   The feeds of the low-pass integrator's holds and of the feedback terms' holds, the pMOS that copy
+   I_tun into each ``fvf_cas``, kept only about 55 mV of V_SD there, under the 0.5/30 level shift and
+   the cascode. At the tone's peaks, where these holds carry their largest shunt currents, the feeds
+   left saturation and lost about a fifth of I_tun, so the core ran slower under the tone than its
+   AC response. The search reads every nanosecond of lag as 0.013% of f0 too low and kept raising the
+   code.
+
+   These holds now take a 0.5/20 level shift (``shift_length`` of ``fvf_cas``, ``gd_term`` and
+   ``integrator``), which lowers the feed's drain. The same crossing then gave a crossing delay of
+   -23 ns at code 49, a calibration to code 49 and 42.60 kHz with a detection lag of 4.8 ns, and IMD
+   0.77% (extracted core, scratch and bench runs of this change alone). The cascodes of these holds sit
+   about 80 mV nearer their knee at ff, 85 C. The headroom bench's least margins did not move
+   (-180.6 mV at typical, -218.1 mV at slow_hot_low), and the stability bench's least phase margin
+   went from 22.2 to 24.5 degrees at typical.
+
+IMD 1.12% at ff, -40 C, 1.32 V
+   At the code nearest 42 kHz at ff, -40 C, 1.32 V with the passives at bcs (code 8, the bottom of the
+   tuning range), the imd bench read 1.12% on the extracted core (commit d522bf8), with 2f1 - f2 the
+   largest product. The IMD rose as I_tun fell, and across the crossings it was largest at the lowest
+   codes.
+
+   The feedback terms' charge mirrors set it. Each term's diode node q holds back a current of about
+   C_q (n_p / n) d(v_in - v_c)/dt, with C_q the gate and junction capacitance on q. The term's current
+   swings over more than a decade under the two tones, so the lag that this causes swings with it, and
+   at a low I_tun, where the term currents are small, it bends the band-pass output. A 0.4 pF
+   capacitor from each feedback term's gate to its output (C_q n_p / n is about 0.33 pF, plus
+   wiring) puts that current back into v_c.
+
+   With the capacitor alone the imd bench read 0.87% at fast_cold_high (code 9), 0.72% at typical and
+   0.90% at fast_hot, but 0.99% at slow_cold (code 28). With the level shift above as well, imd reads
+   0.93% at fast_cold_high, 0.78, 0.86 and 0.78% at typical, slow_cold and fast_hot, 0.87% at
+   slow_hot_low, 0.91% at ss, -40 C, 1.08 V with the passives at bcs, 0.79% at tt, -40 C, 1.32 V and
+   0.80% at ff, -40 C, 1.08 V (extracted core, the circuit of commit 3f5c999). The capacitors move f0
+   by about one code at some corners.
+
 Low-pass offset and Q over mismatch (open)
    The lp_offset row read a sigma of 97.6 nA over 16 samples on the extraction and 78.3 nA on the
    schematic (CI of 9085bb9), against 42 nA, and quality_factor_mismatch read Q = 1.159 in one of
