@@ -99,3 +99,11 @@ def test_garbled_figure_fails(tmp_path):
     command_log(tmp_path, "ac", "ss_hot", "code = fifty\n")
     with pytest.raises(crossed.TableError, match="not a number"):
         crossed.read_figures([tmp_path])
+
+
+def test_rows_only_an_earlier_run_has_are_named_with_its_commit():
+    specs = {"delay": MAX_ROW, "margin": MIN_ROW}
+    text = crossed.table(specs, {("delay", "ss_hot"): [20.0]}, ["ss_hot"],
+                         earlier=("abc1234", {("delay", "ss_hot"): [150.0], ("margin", "ss_hot"): [-3.0]}))
+    assert "delay " in text and "20" in text and "150" not in text
+    assert "margin, at abc1234" in text and "-3 **missed**" in text

@@ -179,9 +179,10 @@ model's calibrated f0 over the whole code range and IMD against level, records t
 transistors. `make flow` runs tune_sar through the stock OpenROAD flow alone, and `make plots` redraws
 the calibration plots from a typical calibrate run.
 
-`make crossed` runs each block's shortest bench at the crossed corners of corners/crossed.toml (fast
-and hot at 1.08 V, and the passives at their extremes against the other transistors), and one
-calibration at ff, 85 C, 1.08 V, outside CI, and writes doc/crossed_corners.rst.
+`make crossed` runs, outside CI, the blocks' benches, IMD and a calibration at each corner of
+corners/crossed.toml: every crossing of process, supply and temperature that the locked corners
+leave out (each process with its own corner's passives), and the passives at their extremes against
+the other transistors. It writes doc/crossed_corners.rst.
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice 45
 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Verilator, OpenVAF, the OpenROAD
