@@ -107,16 +107,17 @@ The ac bench of the same run puts the code nearest 42 kHz at 25, 27 and 21 at ty
 fast_hot, and f0 at the search's first code (32) at 48.6, 46.3 and 52.8 kHz, which is the spread
 before calibration.
 
-The crossed corners (fast and hot at 1.08 V, and the passives at their extremes against the other
-transistors) were run with the two commands of `make crossed`, side by side, at commit dda0f15 on the
-extracted core; the core has not changed since, and the comparator benches then still ran at the
-130 mV common mode of the three-sixteenths tap. doc/crossed_corners.rst holds the table. No block
-stopped working there. The calibration at ff, 85 C, 1.08 V with the passives at bcs ended at code 30
-with f0 = 42.87 kHz, every bit decided eight votes to none, which meets the 4% row and misses the 2%
-stretch by 0.03 kHz (listed in signoff/pending). Its detection lag reads 95.0 ns. The other rows that
-miss at the crossings are the ones that miss at the locked corners: headroom (-289.2 mV at least),
-loop stability (19.3 degrees at tt with the passives at bcs) and the low-pass lag (+46.0 ns at ff,
-85 C, 1.32 V with the passives at wcs).
+`make crossed` was run at every crossing of process, supply and temperature and with the passives
+crossed, on the extracted core. doc/crossed_corners.rst holds its whole table at d522bf8, before the two
+core changes of 3f5c999, with the calibration at ss, 85 C, 1.08 V only. There the calibration ended at
+code 57, 46.32 kHz (+10.3%), and IMD read 1.80% there and 1.12% at ff, -40 C, 1.32 V (doc/failures.rst).
+At 3f5c999 the runs of `make crossed` were stopped for time before their tables were written, so the
+figures here are read from the benches' logs. The eight crossings that were calibrated (the four of tt,
+the three of ss, and ff at -40 C, 1.08 V) ended within 4% of 42 kHz (ss, 85 C, 1.08 V: code 50, 42.52
+kHz). The calibrations at ff, -40 C, 1.32 V, at ff, 85 C, 1.08 V and with the passives crossed gave no
+figure. IMD read 0.73 to 0.93% at all fourteen crossings. headroom and loop stability at the crossings
+come from the d522bf8 run and were not run again; they miss as at the locked corners. The low-pass lag
+misses at the hot crossings, and the detection lag at five crossings, each listed in signoff/pending.
 
 The core is drawn. `make layout` runs layout/filter_core.py, which reads the core's schematic and
 places each device as the kit's PCell in rows of like devices: the 80/2 log devices, the short nMOS,
