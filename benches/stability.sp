@@ -188,6 +188,14 @@ foreach state $hold_states
       end
       echo "* follower hold $k at i_in = $level, cal_en $state, unity gain at $&fu Hz, peak $&peak"
       echo "phase_margin_deg = $&pm"
+      * the low-pass integrator's holds (3 and 4) at both full-scale extremes, once more as a row of their own
+      if $k ge 3
+        if $k le 4
+          if $level ne 0
+            echo "lowpass_hold_margin_deg = $&pm"
+          end
+        end
+      end
       destroy $curplot
     end
   end
