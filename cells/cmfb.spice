@@ -1,7 +1,7 @@
 * Shared cross-coupled common-mode feedback
 
 .subckt cmfb vc1p vc1n vc2p vc2n vref itun nbias vb vdd vss
-Xhold vref s itun nbias vb vdd vss fvf_cas
+Xhold vref s itun nbias vb vdd vss vss fvf_cas
 
 * sink on vc1p
 XM1PA q1P vc1n s vss sg13_lv_nmos w=80u l=2u ng=1 ad=27.2p as=27.2p pd=160.7u ps=160.7u $ unit of the weight-2 sink

@@ -28,7 +28,7 @@ XCVB vb vss cap_cmim w=12.9u l=12.9u $ 0.25 pF
 
 * splitter and band-pass integrator
 Xsplit iin orap vinp oran vinn iref vref nbias ncas vdd vss splitter
-Xbp vinp vinn x1p x1n itun vref nbias vb vdd vss integrator
+Xbp vinp vinn x1p x1n itun vref nbias vb vdd vss vss vss integrator
 
 * The feedback terms and the low-pass integrator carry the largest shunt currents under the tone. With
 * the 0.5/30 level shift their feeds kept only 55 mV of V_SD at ss, 85 C, 1.08 V and lost a fifth of
@@ -46,8 +46,15 @@ XMNS2 tself tself vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u
 XMSP x1p tself vss vss sg13_lv_nmos w=2.04u l=8u ng=1 ad=0.6936p as=0.6936p pd=4.76u ps=4.76u $ self sink on x1p, no cascode room below x1 at fast_hot; 2% wide for the damping that the 1/4 unit's g_ds gave
 XMSN x1n tself vss vss sg13_lv_nmos w=2.04u l=8u ng=1 ad=0.6936p as=0.6936p pd=4.76u ps=4.76u $ self sink on x1n, 16 um2 for matching
 
-* low-pass integrator, with the shorter level shift as for the feedback terms, and common-mode feedback
-Xlp x1p x1n x2p x2n itun vref nbias vb vdd vss integrator shift_length=20u
+* low-pass integrator, with the shorter level shift as for the feedback terms, and common-mode feedback.
+* The shorter shift's faster follower lifts each hold's crossover into the poles at t, g and s (the
+* wiring on d is about as large as its capacitor), and at full scale the side whose terms carry most
+* holds the integrator's own pole, g_m,out / C near 1.5 MHz, inside its hold's loop. A lead zero near
+* 2 MHz in each hold takes back phase at the crossover; each femtofarad added on d costs loop gain at
+* f0 and with it low-pass lag, so the capacitor grows only from 0.125 to 0.2 pF.
+Xlp x1p x1n x2p x2n itun vref nbias vb vdd vss lzp lzn integrator shift_length=20u hold_cap_side=11.5u
+XRZP lzp vss vss rppd w=0.5u l=64.2u b=11 $ 400 kohm in series with the p hold's 0.2 pF, zero near 2 MHz
+XRZN lzn vss vss rppd w=0.5u l=64.2u b=11 $ 400 kohm in series with the n hold's 0.2 pF
 Xcm x1p x1n x2p x2n vref itun nbias vb vdd vss cmfb
 
 * band-pass output

@@ -276,3 +276,8 @@ Review of the documents and the crossed corners
      - high
      - 0.4 pF from each feedback term's gate to its output.
      - make crossed, imd at fast_cold_high.
+   * - Z4
+     - The 0.5/20 level shift took the low-pass holds to 39.1 to 42.7 degrees at slow_cold at +-2 uA.
+     - high
+     - A lead zero in each low-pass hold: 0.2 pF behind 400 kohm.
+     - stability, lowpass_hold_stability row.

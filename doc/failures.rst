@@ -460,6 +460,58 @@ IMD 1.12% at ff, -40 C, 1.32 V
    0.80% at ff, -40 C, 1.08 V (extracted core, the circuit of commit 3f5c999). The capacitors move f0
    by about one code at some corners.
 
+Low-pass holds' margin after the 0.5/20 level shift (open at full scale)
+   The 0.5/20 level shift that keeps the low-pass holds' feeds saturated (above) cost those holds 3
+   to 16 degrees. On the stability bench's reading of the extracted core of e8b33a0 they read 42.7,
+   39.3, 40.4 and 39.1 degrees at slow_cold (hold 3 at +2 uA, hold 4 at +2 uA, hold 3 at -2 uA,
+   hold 4 at -2 uA) and 40.1 for hold 4 at -2 uA at typical. In a scratch copy of the same
+   extraction with only their shifts set back to 0.5/30 they read 46.0, 55.1, 55.7, 42.7 and 44.1.
+   The shorter shift's follower is faster and lifts the crossover to 1.3 to 2.1 MHz, into the poles
+   at t, g and s. The wiring on the holds' d is 98 and 73 fF, about as large as their 125 fF
+   capacitor. The bench now prints these four readings as a row of their own
+   (lowpass_hold_stability).
+
+   On the side whose terms carry most at full scale the hold's loop also holds the integrator's own
+   pole. A current at s moves the output devices, which charge the integrating capacitor and so move
+   the tune device's gate. Below g_m,out / C, about 1.5 MHz there, the loop has two integrations, and
+   its phase sits near -155 degrees from 0.3 to 2 MHz (Middlebrook's double injection across a break
+   at the shunt's gate, scratch deck on the extraction, typical, +2 uA). That case (hold 4 at +2 uA,
+   hold 3 at -2 uA) read 24.5 and 25.7 degrees at typical and 25.1 and 26.4 at fast_hot with either
+   shift.
+
+   Each low-pass hold's dominant capacitor now returns to vss through a lead resistor: 0.2 pF behind
+   400 kohm, a zero near 2 MHz (``fvf_cas`` takes the capacitor's far plate as port cb and its side as
+   cd_side; the resistors are XRZP and XRZN in filter_core). A resistor alone behind the 0.125 pF
+   reached only 43.9 degrees at slow_cold in a scratch copy with an ideal resistor (300 kohm). The loop
+   gain at f0 goes as 1/C on d, and the ac bench's low-pass lag grows by about 0.37 ns at typical and
+   0.44 ns at fast_hot for each femtofarad added there, so the capacitor stops at 0.2 pF. Tried on the
+   extraction (signoff sim, a worktree each, before commit), with the low-pass holds' least reading, Q
+   and the low-pass lag at typical / slow_cold / fast_hot:
+
+   ================  ==================  =====================  =======================  ===================
+   Lead              Least hold (deg)    Q                      Low-pass lag (ns)        IMD (%)
+   ================  ==================  =====================  =======================  ===================
+   none (e8b33a0)    24.5 / 39.1 / 25.1  1.001 / 0.962 / 1.055  57.9 / -10.4 / 82.6     0.78 / 0.86 / 0.78
+   0.3 pF, 500 k     39.1 / 46.8 / 38.2  1.028 / 0.981 / 1.092  120.9 / 39.7 / 158.7    0.75 / 0.83 / -
+   0.4 pF, 700 k     41.8 / 45.4 / 42.2  1.047 / 0.995 / 1.118  161.7 / 72.0 / 202.5    0.75 / 0.83 / 0.75
+   0.5 pF, 600 k     45.5 / 48.1 / 45.3  1.064 / 1.007 / 1.143  198.3 / 100.2 / 246.8   0.75 / 0.82 / 0.75
+   0.2 pF, 400 k     33.9 / 46.8 / 33.0  1.012 / 0.970 / 1.070  85.1 / 11.3 / 115.2     0.78 / 0.85 / 0.77
+   ================  ==================  =====================  =======================  ===================
+
+   The first row is the CI of 09247ca for Q, lag and IMD (the same core). Only the 0.5 pF lead brings
+   every reading to 45 degrees, but it leaves Q 0.007 under its limit at fast_hot and adds 110 to 164
+   ns of low-pass lag in AC. At fast_hot its calibration still ended at code 22 (43.01 kHz), but the AC
+   run that the detection lag is timed against moved with the lag and the comparator's edges did not,
+   so the detection lag fell to -41.9 ns, outside the 0 to 80 ns row that holds there now (65.3 ns in
+   the CI of 09247ca). The 0.2 pF lead is kept. It brings every low-pass hold at slow_cold back above
+   45 degrees and hold 4 at -2 uA at typical to 52.1, and raises the full-scale case from 24.5 to 33.9
+   degrees at typical and from 25.1 to 33.0 at fast_hot, which stays open. With it the calibrate bench
+   ends at code 26, 27 and 22 at typical, slow_cold and fast_hot (42.70, 41.79 and 42.25 kHz, detection
+   lag 71.1, 44.7 and 46.3 ns), at code 50 and 42.67 kHz at ss, 85 C, 1.08 V and at code 9 and 42.47
+   kHz at ff, -40 C, 1.32 V, where imd reads 0.88% and 0.92%. The headroom bench at slow_cold reads the
+   same margins on these holds' feeds as before, within 0.5 mV (least -132.5 mV on the core, as
+   before).
+
 Low-pass offset and Q over mismatch (open)
    The lp_offset row read a sigma of 97.6 nA over 16 samples on the extraction and 78.3 nA on the
    schematic (CI of 9085bb9), against 42 nA, and quality_factor_mismatch read Q = 1.159 in one of
