@@ -34,7 +34,7 @@ temperature and the supply afterwards, and a reset calibrates again.
 | Block | File | What it does |
 |---|---|---|
 | splitter | cells/splitter.spice | Class-AB input: I_inp - I_inn = I_in with I_inp I_inn = I_ref^2, iin held by an ORA with a lead zero, fast followers on the log source nodes |
-| integrator | cells/integrator.spice | GD cells into 24 pF of cap_cmim per node, used twice; every follower on I_tun has its tune device cascoded from V_b |
+| integrator | cells/integrator.spice | GD cells into 24 pF of cap_cmim per node, used twice; every follower on I_tun has its tune device cascoded from V_b, and the low-pass integrator's two holds have a lead zero (0.2 pF behind 400 kohm) |
 | cmfb | cells/cmfb.spice | Cross-coupled common-mode feedback shared by both integrators, cascoded sinks |
 | expander | cells/expander.spice | Band-pass output to ibp with a 5/32 tap of each branch into R_LP, low-pass output into the 200 kohm R_LP pair |
 | filter_core | cells/filter_core.spice | The above, the V_ref diode and V_b, the self sink copied from a replica integrator side, and the I_tun fan-out; the splitter loops leave it as pins (orap/vinp, oran/vinn) and close in the top. Drawn by layout/filter_core.py |
