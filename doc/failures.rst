@@ -485,32 +485,48 @@ Low-pass holds' margin after the 0.5/20 level shift (open at full scale)
    reached only 43.9 degrees at slow_cold in a scratch copy with an ideal resistor (300 kohm). The loop
    gain at f0 goes as 1/C on d, and the ac bench's low-pass lag grows by about 0.37 ns at typical and
    0.44 ns at fast_hot for each femtofarad added there, so the capacitor stops at 0.2 pF. Tried on the
-   extraction (signoff sim, a worktree each, before commit), with the low-pass holds' least reading, Q
-   and the low-pass lag at typical / slow_cold / fast_hot:
+   extraction (signoff sim, a worktree each or the working tree, before commit), with the low-pass
+   holds' least reading, Q, the low-pass lag and IMD at typical / slow_cold / fast_hot:
 
-   ================  ==================  =====================  =======================  ===================
-   Lead              Least hold (deg)    Q                      Low-pass lag (ns)        IMD (%)
-   ================  ==================  =====================  =======================  ===================
-   none (e8b33a0)    24.5 / 39.1 / 25.1  1.001 / 0.962 / 1.055  57.9 / -10.4 / 82.6     0.78 / 0.86 / 0.78
-   0.3 pF, 500 k     39.1 / 46.8 / 38.2  1.028 / 0.981 / 1.092  120.9 / 39.7 / 158.7    0.75 / 0.83 / -
-   0.4 pF, 700 k     41.8 / 45.4 / 42.2  1.047 / 0.995 / 1.118  161.7 / 72.0 / 202.5    0.75 / 0.83 / 0.75
-   0.5 pF, 600 k     45.5 / 48.1 / 45.3  1.064 / 1.007 / 1.143  198.3 / 100.2 / 246.8   0.75 / 0.82 / 0.75
-   0.2 pF, 400 k     33.9 / 46.8 / 33.0  1.012 / 0.970 / 1.070  85.1 / 11.3 / 115.2     0.78 / 0.85 / 0.77
-   ================  ==================  =====================  =======================  ===================
+   ==================  ==================  =====================  =======================  ===================
+   Lead                Least hold (deg)    Q                      Low-pass lag (ns)        IMD (%)
+   ==================  ==================  =====================  =======================  ===================
+   none (e8b33a0)      24.5 / 39.1 / 25.1  1.001 / 0.962 / 1.055  57.9 / -10.4 / 82.6     0.78 / 0.86 / 0.78
+   0.3 pF, 500 k       39.1 / 46.8 / 38.2  1.028 / 0.981 / 1.092  120.9 / 39.7 / 158.7    0.75 / 0.83 / -
+   0.4 pF, 700 k       41.8 / 45.4 / 42.2  1.047 / 0.995 / 1.118  161.7 / 72.0 / 202.5    0.75 / 0.83 / 0.75
+   0.5 pF, 600 k       45.5 / 48.1 / 45.3  1.064 / 1.007 / 1.143  198.3 / 100.2 / 246.8   0.75 / 0.82 / 0.75
+   300 k, 2 units      33.1 / - / -        1.011 / 0.969 / 1.069  75.5 / 2.0 / 106.2      0.93 / 0.86 / 0.73
+   0.2 pF, 400 k       33.9 / 46.8 / 33.0  1.012 / 0.970 / 1.070  85.1 / 11.3 / 115.2     0.78 / 0.85 / 0.77
+   ==================  ==================  =====================  =======================  ===================
 
-   The first row is the CI of 09247ca for Q, lag and IMD (the same core). Only the 0.5 pF lead brings
-   every reading to 45 degrees, but it leaves Q 0.007 under its limit at fast_hot and adds 110 to 164
-   ns of low-pass lag in AC. At fast_hot its calibration still ended at code 22 (43.01 kHz), but the AC
-   run that the detection lag is timed against moved with the lag and the comparator's edges did not,
-   so the detection lag fell to -41.9 ns, outside the 0 to 80 ns row that holds there now (65.3 ns in
-   the CI of 09247ca). The 0.2 pF lead is kept. It brings every low-pass hold at slow_cold back above
-   45 degrees and hold 4 at -2 uA at typical to 52.1, and raises the full-scale case from 24.5 to 33.9
-   degrees at typical and from 25.1 to 33.0 at fast_hot, which stays open. With it the calibrate bench
-   ends at code 26, 27 and 22 at typical, slow_cold and fast_hot (42.70, 41.79 and 42.25 kHz, detection
-   lag 71.1, 44.7 and 46.3 ns), at code 50 and 42.67 kHz at ss, 85 C, 1.08 V and at code 9 and 42.47
-   kHz at ff, -40 C, 1.32 V, where imd reads 0.88% and 0.92%. The headroom bench at slow_cold reads the
-   same margins on these holds' feeds as before, within 0.5 mV (least -132.5 mV on the core, as
-   before).
+   The first row is the CI of 09247ca for Q, lag and IMD (the same core; the ac bench on e8b33a0 read
+   the same Q and lag at typical and fast_hot). Only the 0.5 pF lead brings every reading to 45
+   degrees, but it leaves Q 0.007 under its limit at fast_hot and adds 110 to 164 ns of low-pass lag in
+   AC. At fast_hot its calibration still ended at code 22 (43.01 kHz), but the AC run that the
+   detection lag is timed against moved with the lag and the comparator's edges did not, so the
+   detection lag fell to -41.9 ns, outside the 0 to 80 ns row that holds there now (65.3 ns in the CI
+   of 09247ca).
+
+   The fifth row keeps the 0.125 pF and adds nothing on d: 300 kohm behind it and two follower units
+   in each hold (two 0.5/20 level shifts, each on two bias units, the same V_GS at twice the current,
+   so the pole at g rises). In a scratch copy of the extraction with the resistor's length changed it
+   read 46.6 degrees at least at slow_cold, but drawn, it raised IMD to 1.104% at ff, -40 C, 1.32 V
+   (code 9), 0.94% at ss, 85 C, 1.08 V and 0.93% at typical, so it was dropped; its stability runs at
+   slow_cold and fast_hot were stopped for time.
+
+   The 0.2 pF lead is kept. It brings every low-pass hold at slow_cold back above 45 degrees and hold 4
+   at -2 uA at typical to 52.1, and raises the full-scale case from 24.5 to 33.9 degrees at typical and
+   from 25.1 to 33.0 at fast_hot, which stays open. With it the calibrate bench ends at code 26, 27 and
+   22 at typical, slow_cold and fast_hot (42.70, 41.79 and 42.25 kHz, detection lag 71.1, 44.7 and 46.3
+   ns), at code 50 and 42.67 kHz at ss, 85 C, 1.08 V and at code 9 and 42.47 kHz at ff, -40 C, 1.32 V,
+   where imd reads 0.88% and 0.92%. The headroom bench at slow_cold reads the same margins on these
+   holds' feeds as before, within 0.5 mV (least -132.5 mV on the core, as before). At every crossed
+   corner (the calibrate and imd benches through signoff sim on corners/crossed.toml, read from their
+   logs) the calibration ends within 4% of 42 kHz, from 41.97 to 43.42 kHz, and IMD reads 0.72 to
+   0.92%. The lead zero moved the detection lag down by 7 to 23 ns where runs before and after it
+   exist: at ss, -40 C, 1.32 V it now reads -7.7 ns, outside its 0 to 80 ns row, which held there
+   before, and at tt, -40 C, 1.08 V f0 ends at 42.86 kHz, 15 Hz above the stretch limit (42.71 kHz
+   before). Both stay open in signoff/pending.
 
 Low-pass offset and Q over mismatch (open)
    The lp_offset row read a sigma of 97.6 nA over 16 samples on the extraction and 78.3 nA on the
