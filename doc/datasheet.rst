@@ -168,7 +168,8 @@ Characteristics
 ---------------
 
 Every figure below comes from the sign-off run that ``.ci/run`` made on a clean clone of commit
-ce55713 (``signoff run signoff/aarlogtune.toml``). The filter core is simulated as extracted from its
+c6dbce0 (``signoff run signoff/aarlogtune.toml``; the run reported every figure and was then stopped in
+its planted-fault stage, for a pending row left over a row that now passes). The filter core is simulated as extracted from its
 layout (capacitance only); the DAC, the comparator and the input switch are schematics with junction
 areas and estimated wire loads, so rows of those blocks alone are schematic figures. The model rows
 come from the Verilog-A model fitted at each corner and seed, with the f0 that the row judges taken
@@ -187,9 +188,9 @@ are marked open; signoff/pending gives the reason for each.
      - View
    * - f0 after calibration (kHz)
      - 40.32 to 43.68
-     - 42.04 (code 25)
-     - 42.87 (code 28)
-     - 42.61 (code 22)
+     - 42.70 (code 26)
+     - 41.79 (code 27)
+     - 42.25 (code 22)
      - whole circuit, core extracted
    * - done after reset release (us)
      - at most 800
@@ -199,21 +200,21 @@ are marked open; signoff/pending gives the reason for each.
      - whole circuit, core extracted
    * - Q
      - 0.85 to 1.15
-     - 1.004
-     - 0.961
-     - 1.056
+     - 1.012
+     - 0.970
+     - 1.070
      - extracted
    * - band-pass gain at f0 (dB)
      - none
-     - +1.6
+     - +1.7
      - -0.3
-     - +3.1
+     - +3.2
      - extracted
    * - two-tone IMD (%)
      - at most 1
-     - 0.84
-     - 0.92
-     - 0.99
+     - 0.78
+     - 0.85
+     - 0.77
      - extracted
    * - output noise, 10 to 100 kHz (nA rms)
      - none
@@ -229,33 +230,39 @@ are marked open; signoff/pending gives the reason for each.
      - extracted, .noise
    * - start-up settling (us)
      - at most 100
-     - 45.0
-     - 51.5
-     - 39.9
+     - 45.1
+     - 51.6
+     - 40.2
      - extracted
    * - headroom, least margin (mV)
      - at least 0
-     - -180.6 (open)
-     - -133.3 (open)
-     - -295.6 (open)
+     - -180.7 (open)
+     - -132.5 (open)
+     - -295.3 (open)
      - extracted
    * - loop phase margin, least (deg)
      - at least 45
-     - 22.2 (open)
-     - 40.5 (open)
-     - 23.4 (open)
+     - 33.9 (open)
+     - 38.9 (open)
+     - 33.0 (open)
+     - extracted
+   * - low-pass holds' phase margin at +-2 uA, least (deg)
+     - at least 45 (project row)
+     - 33.9 (open)
+     - 46.8
+     - 33.0 (open)
      - extracted
    * - decision offset after the trim (% of amplitude)
      - -2 to 2
-     - 0.17
-     - 1.05
-     - 0.80
+     - 0.92
+     - -1.47
+     - -0.23
      - whole circuit, core extracted
    * - detection lag (ns)
      - 0 to 80
-     - 100.8 (open)
-     - 180.7 (open)
-     - 53.9
+     - 71.1
+     - 44.7
+     - 46.3
      - whole circuit, core extracted
    * - I_tun at code 0 / 63 (nA)
      - at most 80 / at least 320
@@ -289,14 +296,14 @@ are marked open; signoff/pending gives the reason for each.
      - schematic
    * - power after done, 1.2 V, 27 C (uW)
      - at most 60
-     - 41.1
+     - 41.6
      -
      -
      - whole circuit, core extracted
    * - model against transistors, f0 at the model's code (%)
      - at most 2
-     - 0.41
-     - 0.40
+     - 0.42
+     - 0.33
      - 0.46
      - model and extracted
 
@@ -310,7 +317,7 @@ together, without mismatch. Against one tone, as RF practice often takes it, the
 sqrt(2) times higher. Mismatch breaks the cancellation of even-order products between the two class-AB
 halves, so a part with mismatch can read higher than these figures.
 
-The band-pass gain at f0 is not a row. It moves with Q over the corners (+1.6, -0.3 and +3.1 dB at
+The band-pass gain at f0 is not a row. It moves with Q over the corners (+1.7, -0.3 and +3.2 dB at
 typical, slow_cold and fast_hot in the ac bench's final AC), so the envelope detector that follows
 sees about +-2 dB over the corners.
 
@@ -328,14 +335,14 @@ search's first code (32) the transistors give:
      - f0 at code 32 (kHz)
      - Run
    * - typical (tt, 1.2 V, 27 C)
-     - 48.6
-     - ac bench, CI of ce55713
+     - 48.3
+     - ac bench, CI of c6dbce0
    * - slow_cold (ss, 1.08 V, -40 C, passives wcs)
-     - 46.3
-     - ac bench, CI of ce55713
+     - 46.2
+     - ac bench, CI of c6dbce0
    * - fast_hot (ff, 1.32 V, 85 C, passives bcs)
-     - 52.8
-     - ac bench, CI of ce55713
+     - 52.4
+     - ac bench, CI of c6dbce0
    * - ff, 85 C, 1.08 V, passives bcs
      - 44.4
      - ac bench at the crossed corners, 7cb89a9
@@ -353,25 +360,23 @@ search's first code (32) the transistors give:
      - ac bench at the crossed corners, 7cb89a9
 
 The crossed-corner figures were taken with ``signoff sim corners/crossed.toml ac --samples 0`` on the
-extracted core at commit 7cb89a9, before the offset trim was added. The core has not changed since;
-the trim's units lower I_tun by about 0.13% at typical.
+extracted core at commit 7cb89a9, before the offset trim was added. The core has changed since (the
+trim's units lower I_tun by about 0.13% at typical; the changes of 3f5c999 and d260291 move f0 at a
+held code by under 1% at the locked corners), and these crossings were not run again at code 32.
 
 After calibration the error is what the search leaves: half a code step (about 1.2% of f0), the
 detection lag (0.013% of f0 per ns at Q = 1) and the offset left after the trim.
 
-On transistors (the calibrate bench, whole circuit with the core extracted, CI of ce55713) the search
-ends at 42.04, 42.87 and 42.61 kHz at typical, slow_cold and fast_hot (+0.1%, +2.1% and +1.5%). At
-slow_cold it ends one code above the code nearest 42 kHz (27, 41.95 kHz): the detection lag of 181 ns
-there reads as a low f0.
+On transistors (the calibrate bench, whole circuit with the core extracted, CI of c6dbce0) the search
+ends at 42.70, 41.79 and 42.25 kHz at typical, slow_cold and fast_hot (+1.7%, -0.5% and +0.6%). At
+typical it ends one code above the code nearest 42 kHz (25, 41.72 kHz).
 
 With mismatch, the model calibrates each of 16 seeds a corner and the transistors are run again at the
-code it chose. In the CI of ce55713, 44 of the 48 seeds gave f0 between 41.65 and 43.46 kHz, inside
-the 4% row: typical 41.90 to 42.96 kHz (16 seeds), slow_cold 41.65 to 43.46 kHz (14 seeds), fast_hot
-41.85 to 43.02 kHz (14 seeds). Four seeds gave no figure because an operating point failed in their
-transistor runs (two at slow_cold, two at fast_hot); signoff/pending gives each cause. These seeds
-were calibrated by the model, not by the transistors. A whole-circuit calibration on transistors with a
-mismatch sample has been seen to end outside 42 kHz +-4%, with the search at the nominal code, so the
-row is missed with mismatch, not only unmeasured.
+code it chose. In the CI of c6dbce0 all 48 seeds gave f0 inside the 4% row: typical 42.28 to
+43.23 kHz, slow_cold 41.33 to 42.66 kHz, fast_hot 42.09 to 43.15 kHz (16 seeds each). These seeds were
+calibrated by the model, not by the transistors, so the row's pass does not show that every part
+calibrates within 4%: a whole-circuit calibration on transistors with a mismatch sample has been seen
+to end outside 42 kHz +-4%, with the search at the nominal code.
 
 .. image:: plots/f0_mismatch.png
 
@@ -408,43 +413,43 @@ transistors at the model's code.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Model bench, unsampled, CI of ce55713
+   * - Model bench, unsampled, CI of c6dbce0
      - typical
      - slow_cold
      - fast_hot
    * - fit: f0 at codes 16 and 36 from transistor AC; model's code
-     - 25
-     - 28
+     - 26
+     - 27
      - 22
    * - model's f0 at its code (kHz)
-     - 41.87
-     - 42.70
-     - 42.42
+     - 42.52
+     - 41.65
+     - 42.05
    * - transistors' f0 at that code (kHz)
-     - 42.04
-     - 42.87
-     - 42.61
+     - 42.70
+     - 41.79
+     - 42.24
    * - f0 error, model against transistors (%)
-     - 0.41
-     - 0.40
+     - 0.42
+     - 0.33
      - 0.46
    * - untrimmed offset under the tone (nA)
-     - 28.7
-     - 24.2
-     - 20.9
+     - 29.6
+     - 23.5
+     - 21.1
    * - model's lag under the tone (ns)
-     - -136.4
-     - -74.9
-     - -178.2
+     - -67.1
+     - -131.5
+     - -116.3
    * - calibrate bench's detection lag (ns)
-     - 100.8
-     - 180.7
-     - 53.9
+     - 71.1
+     - 44.7
+     - 46.3
 
 The model's codes equal the transistor calibrate's codes at all three corners. ``make model-records``
 writes the model's long records (f0 error against the code's ideal over the whole code range, and IMD
 against level) to doc/model_records.rst; they are not part of CI. In the records made at commit
-c65d63b the calibrated f0 stays within 1.84%, 2.17% and 1.73% of 42 kHz over the whole code range at
+db36d06 the calibrated f0 stays within 2.52%, 1.30% and 1.98% of 42 kHz over the whole code range at
 typical, slow_cold and fast_hot (model only, without mismatch).
 
 The model's lag under the tone and the calibrate bench's detection lag are not defined alike. The
@@ -456,10 +461,10 @@ edges against the transistors' own AC prediction in the calibration state.
 Power and area
 --------------
 
-The whole circuit draws 41.1 uW at 1.2 V and 27 C once done is asserted (the calibrate bench's
-window from 20 to 70 us after done); the same window reads 34.4 uW at slow_cold and 49.6 uW at
-fast_hot, which no row judges. The drawn filter core measures 540382 um2 (0.54 mm2, signoff's
-filter_core.area_um2 in the CI of ce55713), of which the 8 x 8 MIM array takes about 0.073 mm2; the
+The whole circuit draws 41.6 uW at 1.2 V and 27 C once done is asserted (the calibrate bench's
+window from 20 to 70 us after done); the same window reads 34.0 uW at slow_cold and 49.6 uW at
+fast_hot, which no row judges. The drawn filter core measures 542423 um2 (0.54 mm2, signoff's
+filter_core.area_um2 in the CI of c6dbce0), of which the 8 x 8 MIM array takes about 0.073 mm2; the
 DAC, the comparator and the input switch are not drawn yet.
 
 .. image:: plots/filter_core_layout.png
@@ -474,7 +479,7 @@ and a 5% derate, and each corner is timed again alone with OpenSTA.
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Logic row, CI of ce55713
+   * - Logic row, CI of c6dbce0
      - Limit
      - Figure
    * - testbench cases that fail (of 325)

@@ -48,7 +48,7 @@ temperature and the supply afterwards, and a reset calibrates again.
 ## Results
 
 The figures below come from `signoff run signoff/aarlogtune.toml` as `.ci/run` ran it on a clean clone
-of commit ce55713. The filter core is simulated as extracted from its layout (capacitance only), and
+of commit c6dbce0 (its sign-off of signoff/aarlogtune.toml reported every figure; the run was then stopped in its planted-fault stage, because it failed on a pending row left for a row that now passes, which is removed). The filter core is simulated as extracted from its layout (capacitance only), and
 tune_dac and comparator as their schematics, with junction areas and estimated wire loads; the rows of
 the DAC and the comparator alone are therefore schematic figures. The model rows come from the
 Verilog-A model fitted at each corner and seed, with the f0 they judge taken again on the transistors
@@ -57,23 +57,24 @@ reasons. doc/datasheet.rst gives the same figures as an integrator reads them.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 42.04 (code 25) | | | met |
-| f0 after calibration (kHz) | 40.32 to 43.68 | 42.04 | 42.87 (code 28) | 42.61 (code 22) | met |
-| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 42.04 | 42.87 | 42.61 | missed at slow_cold (gates nothing) |
+| f0 after calibration, typical alone (kHz) | 40.32 to 43.68 | 42.70 (code 26) | | | met |
+| f0 after calibration (kHz) | 40.32 to 43.68 | 42.70 | 41.79 (code 27) | 42.25 (code 22) | met |
+| f0 after calibration, stretch (kHz) | 41.16 to 42.84 | 42.70 | 41.79 | 42.25 | met |
 | done after reset release (us) | at most 800 | 718.3 | 718.3 | 718.3 | met |
-| power after done, 1.2 V, 27 C (uW) | at most 60 | 41.1 | | | met |
-| Q | 0.85 to 1.15 | 1.004 | 0.961 | 1.056 | met |
-| two-tone IMD, rms of the products over the rms of both output tones, without mismatch (%) | at most 1 | 0.84 | 0.92 | 0.99 | met |
+| power after done, 1.2 V, 27 C (uW) | at most 60 | 41.6 | | | met |
+| Q | 0.85 to 1.15 | 1.012 | 0.970 | 1.070 | met |
+| two-tone IMD, rms of the products over the rms of both output tones, without mismatch (%) | at most 1 | 0.78 | 0.85 | 0.77 | met |
 | dynamic range, 10 to 100 kHz (dB) | at least 58 | 63.2 | 65.5 | 60.4 | met |
 | comparator delay, 10 mV step (ns), schematic | at most 100 | 30.6 / 40.4 | 31.7 / 37.4 | 32.0 / 44.2 | met |
 | comparator offset, sigma of 30 samples (mV), schematic | at most 2 | 1.55 | | | met |
 | I_tun at code 0 (nA), schematic | at most 80 | 72.7 | 72.0 | 75.4 | met |
 | I_tun at code 63 (nA), schematic | at least 320 | 345.4 | 341.8 | 357.0 | met |
-| headroom, least margin (mV) | at least 0 | -180.6 | -133.3 | -295.6 | open |
-| loop phase margin, least (deg) | at least 45 | 22.2 | 40.5 | 23.4 | open |
-| start-up settling (us) | at most 100 | 45.0 | 51.5 | 39.9 | met |
-| model against transistors, f0 at the model's code (%) | at most 2 | 0.41 | 0.40 | 0.46 | met |
-| f0 after calibration with mismatch, model, 16 seeds a corner (kHz) | 40.32 to 43.68 | 41.90 to 42.96 | 41.65 to 43.46 (14 seeds) | 41.85 to 43.02 (14 seeds) | missed: a transistor calibration with mismatch has been seen outside the limits, and 4 seeds gave no figure |
+| headroom, least margin (mV) | at least 0 | -180.7 | -132.5 | -295.3 | open |
+| loop phase margin, least (deg) | at least 45 | 33.9 | 38.9 | 33.0 | open |
+| low-pass holds' phase margin at +-2 uA, least (deg), project row | at least 45 | 33.9 | 46.8 | 33.0 | open |
+| start-up settling (us) | at most 100 | 45.1 | 51.6 | 40.2 | met |
+| model against transistors, f0 at the model's code (%) | at most 2 | 0.42 | 0.33 | 0.46 | met |
+| f0 after calibration with mismatch, model, 16 seeds a corner (kHz) | 40.32 to 43.68 | 42.28 to 43.23 | 41.33 to 42.66 | 42.09 to 43.15 | met by every seed; a whole-circuit calibration on transistors with a mismatch sample has been seen outside the limits (doc/datasheet.rst) |
 | logic bench failures | 0 | 1 (trim_fine_45_plus) | | | open |
 | logic reset, unknown outputs | 0 | 0 | | | met |
 | flow route violations | 0 | 0 | | | met |
@@ -81,11 +82,11 @@ reasons. doc/datasheet.rst gives the same figures as an integrator reads them.
 | flow setup / hold slack, fast Liberty, 5% derate (ns) | at least 0 | 396.62 / 0.128 | | | met |
 | comparator ramp delay at 87 mV/us (ns), project row, schematic | at most 50 | 32.5 / 41.2 | 33.5 / 38.0 | 33.7 / 45.6 | met |
 | comparator supply with en low (nA), project row, schematic | at most 80 | 1.0 | 0.04 | 38.0 | met |
-| low-pass lag at f0 (ns), project row | -80 to 30 | 17.6 | -56.7 | 40.6 | open |
-| decision offset after the trim (% of amplitude), project row | -2 to 2 | 0.17 | 1.05 | 0.80 | met |
-| detection lag (ns), project row | 0 to 80 | 100.8 | 180.7 | 53.9 | open |
-| Q over 16 mismatch seeds at the model's code, project row | 0.85 to 1.15 | 0.961 to 1.052 | | | met |
-| low-pass offset under the tone, untrimmed, sigma of 16 seeds (nA), project row | at most 42 | 72.7 | | | open |
+| low-pass lag at f0 (ns), project row | -80 to 30 | 85.1 | 11.3 | 115.2 | open |
+| decision offset after the trim (% of amplitude), project row | -2 to 2 | 0.92 | -1.47 | -0.23 | met |
+| detection lag (ns), project row | 0 to 80 | 71.1 | 44.7 | 46.3 | met |
+| Q over 16 mismatch seeds at the model's code, project row | 0.85 to 1.15 | 0.916 to 1.064 | | | met |
+| low-pass offset under the tone, untrimmed, sigma of 16 seeds (nA), project row | at most 42 | 74.2 | | | open |
 | filter_core alone, Q at I_tun 190 nA (signoff/filter_core.toml) | 0.85 to 1.15 | met at every corner | | | met |
 
 The comparator rows give the rising and then the falling output, timed from the crossing at the
@@ -94,30 +95,27 @@ and cmp, a tenth of the clock period); register-to-register paths have nearly th
 period. The stretch row of the dynamic range (64 dB) is missed at fast_hot (60.4 dB); the
 specification does not require it.
 
-In the calibrations of that run every bit was decided by votes except one trial at typical (code 26),
-where both samples of all four vote periods agreed (the decision sat in the dead band), the trim
-walked -71, -35.5, 0 and -17.8 nA, and the votes tied 4 to 4. At slow_cold the first three vote
-periods of bit 2's trial (code 28) agreed, the trim stepped to -142 nA and back to 0, the fourth period
-voted "too low" and the bit was kept on 5 votes; the search ended at 28 (42.87 kHz),
-one code above the 27 of the run before the trim, which meets the 4% row and misses the 2% stretch.
-The trim ended at -17.8 nA at typical and at 0 at the other two corners. The comparator input is a
-centred sine under the tone at all three corners (doc/plots/calibration.png shows typical).
+In the calibrations of that run every bit was decided by votes except bit 2's trial at slow_cold
+(code 28), where the trim walked -142.1, -71.0, 0 and -35.5 nA and the votes tied 4 to 4, which
+clears the bit; at fast_hot the last trial (code 23) voted 2 of 8 while the trim stepped to -35.5 nA
+and back to -17.8 nA. The searches ended at codes 26, 27 and 22 (42.70, 41.79 and 42.25 kHz) with the
+trim at 0, -35.5 and -17.8 nA. doc/plots/calibration.png shows the typical run.
 
-The ac bench of the same run puts the code nearest 42 kHz at 25, 27 and 21 at typical, slow_cold and
-fast_hot, and f0 at the search's first code (32) at 48.6, 46.3 and 52.8 kHz, which is the spread
+The ac bench of the same run puts the code nearest 42 kHz at 25, 27 and 22 at typical, slow_cold and
+fast_hot, and f0 at the search's first code (32) at 48.3, 46.2 and 52.4 kHz, which is the spread
 before calibration.
 
 `make crossed` was run at every crossing of process, supply and temperature and with the passives
-crossed, on the extracted core. doc/crossed_corners.rst holds its whole table at d522bf8, before the two
-core changes of 3f5c999, with the calibration at ss, 85 C, 1.08 V only. There the calibration ended at
-code 57, 46.32 kHz (+10.3%), and IMD read 1.80% there and 1.12% at ff, -40 C, 1.32 V (doc/failures.rst).
-At 3f5c999 the runs of `make crossed` were stopped for time before their tables were written, so the
-figures here are read from the benches' logs. The eight crossings that were calibrated (the four of tt,
-the three of ss, and ff at -40 C, 1.08 V) ended within 4% of 42 kHz (ss, 85 C, 1.08 V: code 50, 42.52
-kHz). The calibrations at ff, -40 C, 1.32 V, at ff, 85 C, 1.08 V and with the passives crossed gave no
-figure. IMD read 0.73 to 0.93% at all fourteen crossings. headroom and loop stability at the crossings
-come from the d522bf8 run and were not run again; they miss as at the locked corners. The low-pass lag
-misses at the hot crossings, and the detection lag at five crossings, each listed in signoff/pending.
+crossed, on the extracted core. doc/crossed_corners.rst holds its whole table at d522bf8, before the
+core changes of 3f5c999 and of the low-pass holds' lead zero (d260291). On the circuit of d260291 the
+calibrate and imd benches were run again at all fourteen crossings (`signoff sim corners/crossed.toml
+calibrate` and `imd`, figures read from the benches' logs; the other benches were not run again there).
+Every calibration ended within 4% of 42 kHz, from 41.97 kHz (tt, -40 C, 1.32 V) to 43.42 kHz (tt,
+27 C, passives bcs), and IMD read 0.72 to 0.92%. The detection lag is outside its 0 to 80 ns row at ten
+crossings, one of them (ss, -40 C, 1.32 V, -7.7 ns) moved out by the lead zero, and f0 misses the 2%
+stretch at six. The low-pass lag misses at the hot crossings; headroom and loop stability at the
+crossings come from the d522bf8 run and miss as at the locked corners. Each miss is listed in
+signoff/pending.
 
 The core is drawn. `make layout` runs layout/filter_core.py, which reads the core's schematic and
 places each device as the kit's PCell in rows of like devices: the 80/2 log devices, the short nMOS,
@@ -151,6 +149,13 @@ Both plots are drawn by `tools/plots.py` from the raw files of the typical calib
 The core as `make layout` draws it, pictured by `make layout-plot` (tools/layout_png.py) with KLayout: the device rows and their channels on the left, the MIM array on the right.
 
 ## CPU time
+
+The CI runs of this circuit give no clean CPU record yet. On a clean clone of 4479be3 `.ci/run` took
+17893 s of CPU (17741 s user, 153 s system) and 1 h 8 min of wall time on 8 cores, but crossed-corner
+runs shared the machine and its three headroom runs passed their 30-minute time-out; on a clean clone
+of c6dbce0, alone on the machine, the spec group of signoff/aarlogtune.toml took 2227 s of wall time with
+every headroom run finished, and the run was stopped in its planted faults. The last clean record is
+the one below, before the core changes of 3f5c999 and d260291.
 
 The whole CI run on a clean clone of ce55713 took 10967 s of CPU (10895 s user, 72 s system), 182.8
 CPU-minutes, and 27 minutes 42 seconds of wall time on 8 cores, measured with `/usr/bin/time -v`
