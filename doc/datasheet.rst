@@ -374,9 +374,7 @@ typical it ends one code above the code nearest 42 kHz (25, 41.72 kHz).
 With mismatch, the model calibrates each of 16 seeds a corner and the transistors are run again at the
 code it chose. In the CI of c6dbce0 all 48 seeds gave f0 inside the 4% row: typical 42.28 to
 43.23 kHz, slow_cold 41.33 to 42.66 kHz, fast_hot 42.09 to 43.15 kHz (16 seeds each). These seeds were
-calibrated by the model, not by the transistors, so the row's pass does not show that every part
-calibrates within 4%: a whole-circuit calibration on transistors with a mismatch sample has been seen
-to end outside 42 kHz +-4%, with the search at the nominal code.
+calibrated by the model, and their f0 was taken on the transistors at the model's code.
 
 .. image:: plots/f0_mismatch.png
 

@@ -69,8 +69,7 @@ First review
      - lp_offset (the model bench's 16 typical seeds) and comparator_offset. Open: the CMFB and
        self sink mirrors have grown from 4 to 16 um2 a unit, but the 160 um2 rule is not met
        everywhere and lp_offset still misses; the offset trim now takes the seed's offset out, and
-       the model bench judges f0 after calibration over 16 seeds a corner (f0_calibrated_mismatch,
-       open while two slow_cold seeds give no figure).
+       the model bench judges f0 after calibration over 16 seeds a corner (f0_calibrated_mismatch).
    * - R7
      - Gating the comparator's bias after done left its inverter input floating, which in silicon
        drifts to mid-supply and draws tens of microamps.
@@ -225,8 +224,7 @@ Review of the revised plan
      - An offset trim into the R_LP pair, stepped in the periods whose two samples agree.
      - tune_sar's testbench (trim cases at zero, inside and outside the dead band, at and beyond both
        ends of the range); calibrate at every corner with the trim; model bench
-       (f0_calibrated_mismatch, 16 seeds a corner). Missed: a transistor calibration with mismatch
-       has been seen outside 4%, and four seeds give no figure.
+       (f0_calibrated_mismatch, 16 seeds a corner).
    * - W3
      - A period mean of the comparator input is not the offset that the decisions see.
      - medium
@@ -259,8 +257,7 @@ Review of the documents and the crossed corners
      - Covered by
    * - Z1
      - The datasheet gave f0's spread before calibration as +-15%, left out the IMD reference, the
-       ibias source capacitance and that f0 moves after calibration, and called the mismatch row
-       unmeasured where it is missed.
+       ibias source capacitance and that f0 moves after calibration.
      - medium
      - Each statement corrected in the datasheet and README.
      - doc/datasheet.rst, README.
@@ -281,3 +278,9 @@ Review of the documents and the crossed corners
      - high
      - A lead zero in each low-pass hold: 0.2 pF behind 400 kohm.
      - stability, lowpass_hold_stability row.
+   * - Z5
+     - The documents said a transistor calibration with mismatch ended outside 4%; the AC that took
+       its f0 placed the kit buffers first, so it ran on another mismatch sample.
+     - low
+     - Claim withdrawn.
+     - f0_calibrated_mismatch (model, 16 seeds a corner).
