@@ -779,6 +779,15 @@ Bent resistors drawn thirteen times short
    with the schematic's w, l and b, which leaves no node inside it, and R_LP's two sides stand next
    to each other instead of interleaved. The ac bench then measured at typical and in all 8 samples.
 
+Substrate ties out of reach at the row ends
+   The rows spaced their ties by the devices alone and left the end dummies out of the count. In the
+   short nMOS rows, whose devices and dummies are up to 30 um long, a device and a dummy at a row's
+   end then stood between ties up to 68.3 um apart, and five strips of N+ active lay up to 28.6 um from
+   the nearest substrate tie, against the 20 um of the kit's latch-up rule LU.b. The kit's deck
+   passed them, because it flags only an N+ shape that no tie reaches at all. The dummies now count
+   like devices, which adds seven substrate ties and one well tie, and every part of the N+ active
+   lies within 17.5 um of a substrate tie. tests/test_layout.py measures every part.
+
 Long tracks to a spine field
    The first wiring put every Metal4 spine in a field at the left edge, so each net's Metal3 tracks
    ran up to 300 um from its devices to its spine. The dominant nodes of the cascoded followers took

@@ -396,17 +396,18 @@ def split(name, elements, limit=ROW_WIDTH):
 
 
 def with_taps(devices, net, well, every=28.0):
-    """Ties between the devices, no device further than `every` / 2 from one, and a dummy at each
-    end of the row with every terminal on the tie's net."""
+    """Ties between the elements, the end dummies counted, so that no span between two ties is wider
+    than `every` unless one element alone is, and a dummy at each end of the row with every terminal
+    on the tie's net. A 30 um long device thus has a tie on each side."""
     height = max(device.w for device in devices) if devices else 1.0
-    elements, run = [Tap(net, height, well), dummy(devices[0], net)], 0.0
-    for device in devices:
-        if run + device.width > every:
+    elements, run = [Tap(net, height, well)], 0.0
+    for element in [dummy(devices[0], net)] + devices + [dummy(devices[-1], net)]:
+        if run and run + element.width > every:
             elements.append(Tap(net, height, well))
             run = 0.0
-        elements.append(device)
-        run += device.width + ROW_GAP
-    elements += [dummy(devices[-1], net), Tap(net, height, well)]
+        elements.append(element)
+        run += element.width + ROW_GAP
+    elements.append(Tap(net, height, well))
     return elements
 
 

@@ -119,8 +119,11 @@ signoff/pending.
 
 The core is drawn. `make layout` runs layout/filter_core.py, which reads the core's schematic and
 places each device as the kit's PCell in rows of like devices: the 80/2 log devices, the short nMOS,
-the wide pMOS mirrors and the short pMOS, each row with its substrate or well ties at most 14 um from
-any device and a shorted dummy at each end. Each device sits next to its twin on the other side of
+the wide pMOS mirrors and the short pMOS, each row with a shorted dummy at each end and its substrate
+or well ties between the elements, at most 28.7 um apart, or 34.9 um around one 30 um device. Every part
+of the N+ active outside the wells then lies within 17.5 um of a substrate tie, and every part of the
+P+ active within 14.4 um of a well tie (measured on the output of `make layout`; the kit's latch-up
+rules LU.b and LU.a allow 20 um). Each device sits next to its twin on the other side of
 the circuit (xbp/xmap beside xbp/xman), and successive pairs are mirrored, so that the two sides of
 every integrator, splitter and expander share one centroid along the row. The resistors are the kit's
 bent PCells with the schematic's own bends, and R_LP's two sides stand next to each other. Below
@@ -134,7 +137,10 @@ stability bench can open them on the extraction.
 `signoff run signoff/filter_core.toml` checks the drawing with the kit's KLayout DRC deck (density
 left out, as for any block that is not a finished tile), LVS by Magic and netgen, and the band-pass Q
 of the block alone on its extraction at the three corners; it also plants a layout fault (the small
-capacitors' plates taken in the wrong order), which LVS must catch. Every bench of
+capacitors' plates taken in the wrong order), which LVS must catch. The kit's deck reports LU.b
+only for an N+ shape that no substrate tie reaches at all, so a 30 um device reached at one end
+passes it; tests/test_layout.py therefore draws the core and measures every part of its N+ active
+against the 20 um. Every bench of
 signoff/aarlogtune.toml that includes the core simulates that extraction (capacitance only), while
 tune_dac and comparator stay schematics.
 
@@ -288,7 +294,7 @@ capacitance from the splitter loop.
 | flow/ | The stock OpenROAD flow's configuration for tune_sar, its SDC and the script that also times each Liberty corner alone |
 | benches/ | ngspice decks (comparator, comparator_offset, dac, headroom, stability, startup) and command benches (calibrate, ac, imd, noise, model, logic) |
 | aarlogtune/ | Raw-file reader, measurements (f0 and Q, IMD, integrated noise, low-pass lag, sampling at clock edges, the comparator's edges against the sampling edges and the tone's predicted crossing), the code search, the model's equations and fit, the readers of the logic bench's log and the flow's reports, and the ngspice runner of the command benches |
-| tests/ | pytest tests of the measurements, the raw-file reader, the runner, the logic, the model and its fit, the flow's report reader, the plots, the layout's schematic reader and the crossed-corner table; inputs the project writes are in tests/cases/, and the planted circuit, model, logic and layout faults in tests/faults/ |
+| tests/ | pytest tests of the measurements, the raw-file reader, the runner, the logic, the model and its fit, the flow's report reader, the plots, the layout's schematic reader and its substrate ties' reach, and the crossed-corner table; inputs the project writes are in tests/cases/, and the planted circuit, model, logic and layout faults in tests/faults/ |
 | layout/ | The layout script of the core (`make layout`) |
 | corners/ | The crossed corners (`make crossed`, outside CI), whose results are in doc/crossed_corners.rst |
 | signoff/ | The sign-off configuration, its copy of the locked limits and the list of open items |
