@@ -1,5 +1,6 @@
 """The filter model fitted to this corner and seed, its calibration with tune_sar, and its check on transistors."""
 
+import re
 import resource
 from dataclasses import replace
 
@@ -117,11 +118,47 @@ def ac_vectors(plot):
 # start near their levels at rest.
 NODESET = f".nodeset v({CORE}.vref)=0.4 " + " ".join(f"v({CORE}.{node})=0.4" for node in NODES)
 
+# Under some mismatch samples at slow_cold even that start fails (gmin and source stepping) or
+# meets a singular matrix, and which samples do changes with the extraction's device order. Each
+# transistor session of a sample therefore starts every node at the operating point of the same
+# circuit at the same corner without mismatch: the kit's corner sections without their _mismatch.
+MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
 
-def fit_session(vdd):
+
+def nominal_corner(corner):
+    """The corner with the header's mismatch sections replaced by the kit's nominal ones."""
+    text = corner.header.read_text()
+    header = corner.directory / "nominal_header.spice"
+    header.write_text("* the corner's header without mismatch, written by benches/model.py\n"
+                      + MISMATCH_SECTION.sub(r"\1", text))
+    return replace(corner, header=header)
+
+
+def nodeset_lines(plot, per_line=8):
+    """A .nodeset of every circuit node of an operating point plot, device-internal nodes left out."""
+    settings = [f"{name}={float(plot[name][0].real):.6g}" for name in plot.names
+                if name.startswith("v(") and "#" not in name]
+    if not settings:
+        raise SimulationError("the operating point without mismatch holds no node voltages")
+    return "\n".join(".nodeset " + " ".join(settings[at:at + per_line])
+                     for at in range(0, len(settings), per_line))
+
+
+def rest_nodeset(vdd, corner):
+    """The .nodeset for this sample's sessions: the operating point at the fit's first code without mismatch."""
+    raw = run_session("nominal_op", "aarlogtune operating point without mismatch",
+                      "\n".join([circuit(vdd, FIT_CODES[0]), NODESET]), ["op", "write all"], 600,
+                      plots=1, includes=[tb.TOP], corner=nominal_corner(corner))
+    voltages = nodeset_lines(raw[0])
+    if float(raw[0][f"v({CORE}.vref)"][0].real) < 0.2:
+        raise SimulationError("the operating point without mismatch has the core off (V_ref below 0.2 V)")
+    return voltages
+
+
+def fit_session(vdd, start):
     """AC at the two fit codes, the rest voltages of the capacitor nodes, and the output noise."""
     saves = "i(vsense) v(xtop.vlpp) v(xtop.vlpn) " + " ".join(f"v({CORE}.{node})" for node in NODES)
-    body = "\n".join([circuit(vdd, FIT_CODES[0]), NODESET])
+    body = "\n".join([circuit(vdd, FIT_CODES[0]), start])
     commands = ["op", f"write {saves}", f"ac {FIT_SWEEP}", f"write {saves}"]
     commands += set_code(vdd, FIT_CODES[1]) + [f"ac {FIT_SWEEP}", f"write {saves}"]
     commands += ["noise v(sense) Iin dec 5 10k 100k", "setplot previous", "write onoise_spectrum"]
@@ -221,8 +258,8 @@ def tone_run(vdd, parameters, code, rest, gains):
     return dc / R_LP, amplitude / R_LP, float(rising[0]), float(falling[0])
 
 
-def final_session(vdd, code):
-    body = "\n".join([circuit(vdd, code), NODESET])
+def final_session(vdd, code, start):
+    body = "\n".join([circuit(vdd, code), start])
     commands = [f"ac {FINAL_SWEEP}", "write i(vsense) v(xtop.vlpp) v(xtop.vlpn)"]
     raw = run_session("final", "aarlogtune at the model's code", body, commands, 600,
                       plots=1, includes=[tb.TOP])
@@ -294,7 +331,9 @@ def main():
         raise SimulationError(f"{OSDI} is missing: build the model with make model")
 
     # fit
-    runs, rest, nodes, spectrum = fit_session(vdd)
+    start = rest_nodeset(vdd, corner)
+    timer.mark("operating point without mismatch")
+    runs, rest, nodes, spectrum = fit_session(vdd, start)
     timer.mark("fit runs")
     result = fit(runs)
     parameters = result.parameters
@@ -330,7 +369,7 @@ def main():
     timer.mark("model")
 
     # transistors at the model's code
-    frequency, response, _ = final_session(vdd, code)
+    frequency, response, _ = final_session(vdd, code, start)
     timer.mark("final run")
     measured = bandpass(frequency, response)
     error = abs(model.f0 - measured.f0) / measured.f0 * 100

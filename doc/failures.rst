@@ -662,6 +662,18 @@ Operating point lost after a code change at slow_cold
    a node set, as the stability bench does. In a copy of sample 15's deck every operating point
    then converged by gmin stepping, and code 36 gave 50.7 kHz against 32.6 kHz at code 16.
 
+Mismatch samples without an operating point at slow_cold
+   Adding the layout's substrate ties changed the order in which the extraction lists the core's
+   devices, so each seed drew its mismatch onto other devices. Three of the 16 slow_cold seeds of
+   the model bench then gave no figure: samples 8 and 13 found no operating point from the node set
+   of V_ref and the capacitor nodes (gmin and source stepping failed, and ngspice's transient
+   fallback came up with the core off, V_ref 32 mV), and sample 1 met a singular matrix at the
+   tone edge lead's node in the operating point of each of its fit's AC runs. Each sample now first takes the operating
+   point of the same circuit at its corner without mismatch (the kit's sections without
+   _mismatch) and sets every node of its own sessions there. In ``signoff sim`` of the model bench
+   at slow_cold all 16 seeds then gave a figure, and the 13 that had one before read the same f0
+   within 1 Hz.
+
 KLU on the model's tone run
    KLU was 10% faster on the tone run and agreed with the default solver at typical (0.01 nA,
    0.03 ns), but on another run it printed "singular matrix" while finding the operating point,

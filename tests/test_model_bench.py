@@ -75,3 +75,45 @@ def test_final_voltages_reject_nan(bench):
     vectors["x2n"] = np.full(11, np.nan)
     with pytest.raises(SimulationError, match="not finite"):
         bench.final_voltages(time, vectors, 10e-6)
+
+
+def test_nominal_header_drops_only_the_mismatch_sections(bench, tmp_path):
+    from aarlogtune import Corner
+
+    header = tmp_path / "header.spice"
+    header.write_text("* slow_cold sample 8\n"
+                      ".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+                      ".lib /kit/cornerRES.lib res_wcs_mismatch\n"
+                      ".lib /kit/cornerDIO.lib dio_ss\n"
+                      ".option seed=8 method=gear reltol=1e-4\n")
+    corner = Corner(name="slow_cold", vdd=1.08, temp=-40.0, directory=tmp_path, header=header,
+                    netlist=tmp_path / "cells.spice")
+    nominal = bench.nominal_corner(corner)
+    assert nominal.header != header and nominal.netlist == corner.netlist
+    lines = nominal.header.read_text().splitlines()
+    assert ".lib /kit/cornerMOSlv.lib mos_ss" in lines
+    assert ".lib /kit/cornerRES.lib res_wcs" in lines
+    assert ".lib /kit/cornerDIO.lib dio_ss" in lines
+    assert not any("_mismatch" in line for line in lines)
+    assert "mos_ss_mismatch" in header.read_text()
+
+
+class _Plot:
+    def __init__(self, values):
+        self.names = list(values)
+        self._values = values
+
+    def __getitem__(self, name):
+        return np.array([self._values[name]])
+
+
+def test_nodeset_holds_circuit_nodes_only(bench):
+    plot = _Plot({"v(xtop.xcore.vref)": 0.4079, "v(xtop.xcore.x12.n#dbody)": 0.1, "i(vdd)": -4e-5,
+                  **{f"v(n{index})": 0.01 * index for index in range(10)}})
+    lines = bench.nodeset_lines(plot).splitlines()
+    assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
+    text = " ".join(lines)
+    assert "v(xtop.xcore.vref)=0.4079" in text and "v(n9)=0.09" in text
+    assert "#" not in text and "i(vdd)" not in text
+    with pytest.raises(SimulationError, match="no node voltages"):
+        bench.nodeset_lines(_Plot({"i(vdd)": 1.0}))
