@@ -135,9 +135,12 @@ def nominal_corner(corner):
 
 
 def nodeset_lines(plot, per_line=8):
-    """A .nodeset of every circuit node of an operating point plot, device-internal nodes left out."""
+    """A .nodeset of every circuit node of an operating point plot. ngspice's device-internal nodes
+    (named with #) and the thermal node dt of each kit rppd are left out: with the thermal nodes held
+    as well, the operating point of each AC run of typical seed 10 met a singular matrix at a node
+    between a resistor and a capacitor, which it did not without them."""
     settings = [f"{name}={float(plot[name][0].real):.6g}" for name in plot.names
-                if name.startswith("v(") and "#" not in name]
+                if name.startswith("v(") and "#" not in name and not name.endswith(".dt)")]
     if not settings:
         raise SimulationError("the operating point without mismatch holds no node voltages")
     return "\n".join(".nodeset " + " ".join(settings[at:at + per_line])

@@ -109,11 +109,12 @@ class _Plot:
 
 def test_nodeset_holds_circuit_nodes_only(bench):
     plot = _Plot({"v(xtop.xcore.vref)": 0.4079, "v(xtop.xcore.x12.n#dbody)": 0.1, "i(vdd)": -4e-5,
+                  "v(xtop.xcore.x12.dt)": 0.0,
                   **{f"v(n{index})": 0.01 * index for index in range(10)}})
     lines = bench.nodeset_lines(plot).splitlines()
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     text = " ".join(lines)
     assert "v(xtop.xcore.vref)=0.4079" in text and "v(n9)=0.09" in text
-    assert "#" not in text and "i(vdd)" not in text
+    assert "#" not in text and "i(vdd)" not in text and ".dt)" not in text
     with pytest.raises(SimulationError, match="no node voltages"):
         bench.nodeset_lines(_Plot({"i(vdd)": 1.0}))
