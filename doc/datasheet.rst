@@ -18,7 +18,7 @@ integrator places in the digital part of the chip.
 Function
 --------
 
-The band-pass output ``ibp`` is a current of gain near 1 at f0 (-0.3 to +3.1 dB over the corners)
+The band-pass output ``ibp`` is a current of gain near 1 at f0 (-0.3 to +3.2 dB over the corners)
 into a load held near vdd/2. The
 low-pass output is used only by the calibration. It drives a matched pair of 200 kohm resistors
 (R_LP), whose voltage difference goes to the comparator.
@@ -168,8 +168,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the sign-off run that ``.ci/run`` made on a clean clone of commit
-c6dbce0 (``signoff run signoff/aarlogtune.toml``; the run reported every figure and was then stopped in
-its planted-fault stage, for a pending row left over a row that now passes). The filter core is simulated as extracted from its
+00b75e4 (``signoff run signoff/aarlogtune.toml``; the run ended with exit 0). The filter core is simulated as extracted from its
 layout (capacitance only); the DAC, the comparator and the input switch are schematics with junction
 areas and estimated wire loads, so rows of those blocks alone are schematic figures. The model rows
 come from the Verilog-A model fitted at each corner and seed, with the f0 that the row judges taken
@@ -214,7 +213,7 @@ are marked open; signoff/pending gives the reason for each.
      - at most 1
      - 0.78
      - 0.85
-     - 0.77
+     - 0.76
      - extracted
    * - output noise, 10 to 100 kHz (nA rms)
      - none
@@ -232,13 +231,13 @@ are marked open; signoff/pending gives the reason for each.
      - at most 100
      - 45.1
      - 51.6
-     - 40.2
+     - 40.1
      - extracted
    * - headroom, least margin (mV)
      - at least 0
      - -180.7 (open)
      - -132.5 (open)
-     - -295.3 (open)
+     - -295.2 (open)
      - extracted
    * - loop phase margin, least (deg)
      - at least 45
@@ -249,20 +248,20 @@ are marked open; signoff/pending gives the reason for each.
    * - low-pass holds' phase margin at +-2 uA, least (deg)
      - at least 45 (project row)
      - 33.9 (open)
-     - 46.8
+     - 47.1
      - 33.0 (open)
      - extracted
    * - decision offset after the trim (% of amplitude)
      - -2 to 2
-     - 0.92
-     - -1.47
+     - 0.94
+     - -1.46
      - -0.23
      - whole circuit, core extracted
    * - detection lag (ns)
      - 0 to 80
-     - 71.1
-     - 44.7
-     - 46.3
+     - 70.2
+     - 44.3
+     - 45.3
      - whole circuit, core extracted
    * - I_tun at code 0 / 63 (nA)
      - at most 80 / at least 320
@@ -304,7 +303,7 @@ are marked open; signoff/pending gives the reason for each.
      - at most 2
      - 0.42
      - 0.33
-     - 0.46
+     - 0.45
      - model and extracted
 
 Noise is the band-pass output's .noise integrated from 10 to 100 kHz at rest, at the code nearest
@@ -336,13 +335,13 @@ search's first code (32) the transistors give:
      - Run
    * - typical (tt, 1.2 V, 27 C)
      - 48.3
-     - ac bench, CI of c6dbce0
+     - ac bench, CI of 00b75e4
    * - slow_cold (ss, 1.08 V, -40 C, passives wcs)
      - 46.2
-     - ac bench, CI of c6dbce0
+     - ac bench, CI of 00b75e4
    * - fast_hot (ff, 1.32 V, 85 C, passives bcs)
      - 52.4
-     - ac bench, CI of c6dbce0
+     - ac bench, CI of 00b75e4
    * - ff, 85 C, 1.08 V, passives bcs
      - 44.4
      - ac bench at the crossed corners, 7cb89a9
@@ -367,13 +366,13 @@ held code by under 1% at the locked corners), and these crossings were not run a
 After calibration the error is what the search leaves: half a code step (about 1.2% of f0), the
 detection lag (0.013% of f0 per ns at Q = 1) and the offset left after the trim.
 
-On transistors (the calibrate bench, whole circuit with the core extracted, CI of c6dbce0) the search
+On transistors (the calibrate bench, whole circuit with the core extracted, CI of 00b75e4) the search
 ends at 42.70, 41.79 and 42.25 kHz at typical, slow_cold and fast_hot (+1.7%, -0.5% and +0.6%). At
-typical it ends one code above the code nearest 42 kHz (25, 41.72 kHz).
+typical it ends one code above the code nearest 42 kHz (25, 41.74 kHz).
 
 With mismatch, the model calibrates each of 16 seeds a corner and the transistors are run again at the
-code it chose. In the CI of c6dbce0 all 48 seeds gave f0 inside the 4% row: typical 42.28 to
-43.23 kHz, slow_cold 41.33 to 42.66 kHz, fast_hot 42.09 to 43.15 kHz (16 seeds each). These seeds were
+code it chose. In the CI of 00b75e4 all 48 seeds gave f0 inside the 4% row: typical 42.02 to
+43.22 kHz, slow_cold 41.17 to 42.67 kHz, fast_hot 41.85 to 42.99 kHz (16 seeds each). These seeds were
 calibrated by the model, and their f0 was taken on the transistors at the model's code.
 
 .. image:: plots/f0_mismatch.png
@@ -405,13 +404,14 @@ offset and a lag at the comparator input, and the comparator as a high-gain stag
 pole. The model bench fits it at each corner and seed from transistor AC runs at codes 16 and 36,
 takes the offset and the lag under the tone from a short transistor tone run (settled over two tone
 periods first), runs the calibration on the model with tune_sar in d_cosim, and checks f0 on
-transistors at the model's code.
+transistors at the model's code. Each seed's transistor sessions start from the operating point of
+the same circuit at its corner without mismatch.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Model bench, unsampled, CI of c6dbce0
+   * - Model bench, unsampled, CI of 00b75e4
      - typical
      - slow_cold
      - fast_hot
@@ -420,29 +420,29 @@ transistors at the model's code.
      - 27
      - 22
    * - model's f0 at its code (kHz)
-     - 42.52
-     - 41.65
-     - 42.05
+     - 42.53
+     - 41.66
+     - 42.07
    * - transistors' f0 at that code (kHz)
-     - 42.70
+     - 42.71
      - 41.79
-     - 42.24
+     - 42.25
    * - f0 error, model against transistors (%)
      - 0.42
      - 0.33
-     - 0.46
+     - 0.45
    * - untrimmed offset under the tone (nA)
-     - 29.6
-     - 23.5
-     - 21.1
+     - 30.3
+     - 24.1
+     - 21.8
    * - model's lag under the tone (ns)
-     - -67.1
-     - -131.5
-     - -116.3
+     - -68.1
+     - -132.7
+     - -116.7
    * - calibrate bench's detection lag (ns)
-     - 71.1
-     - 44.7
-     - 46.3
+     - 70.2
+     - 44.3
+     - 45.3
 
 The model's codes equal the transistor calibrate's codes at all three corners. ``make model-records``
 writes the model's long records (f0 error against the code's ideal over the whole code range, and IMD
@@ -461,8 +461,8 @@ Power and area
 
 The whole circuit draws 41.6 uW at 1.2 V and 27 C once done is asserted (the calibrate bench's
 window from 20 to 70 us after done); the same window reads 34.0 uW at slow_cold and 49.6 uW at
-fast_hot, which no row judges. The drawn filter core measures 542423 um2 (0.54 mm2, signoff's
-filter_core.area_um2 in the CI of c6dbce0), of which the 8 x 8 MIM array takes about 0.073 mm2; the
+fast_hot, which no row judges. The drawn filter core measures 544018 um2 (0.54 mm2, signoff's
+filter_core.area_um2 in the CI of 00b75e4), of which the 8 x 8 MIM array takes about 0.073 mm2; the
 DAC, the comparator and the input switch are not drawn yet.
 
 .. image:: plots/filter_core_layout.png
@@ -477,7 +477,7 @@ and a 5% derate, and each corner is timed again alone with OpenSTA.
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Logic row, CI of c6dbce0
+   * - Logic row, CI of 00b75e4
      - Limit
      - Figure
    * - testbench cases that fail (of 325)

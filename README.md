@@ -48,7 +48,7 @@ temperature and the supply afterwards, and a reset calibrates again.
 ## Results
 
 The figures below come from `signoff run signoff/aarlogtune.toml` as `.ci/run` ran it on a clean clone
-of commit c6dbce0 (its sign-off of signoff/aarlogtune.toml reported every figure; the run was then stopped in its planted-fault stage, because it failed on a pending row left for a row that now passes, which is removed). The filter core is simulated as extracted from its layout (capacitance only), and
+of commit 00b75e4, which ended with exit 0. The filter core is simulated as extracted from its layout (capacitance only), and
 tune_dac and comparator as their schematics, with junction areas and estimated wire loads; the rows of
 the DAC and the comparator alone are therefore schematic figures. The model rows come from the
 Verilog-A model fitted at each corner and seed, with the f0 they judge taken again on the transistors
@@ -63,18 +63,18 @@ reasons. doc/datasheet.rst gives the same figures as an integrator reads them.
 | done after reset release (us) | at most 800 | 718.3 | 718.3 | 718.3 | met |
 | power after done, 1.2 V, 27 C (uW) | at most 60 | 41.6 | | | met |
 | Q | 0.85 to 1.15 | 1.012 | 0.970 | 1.070 | met |
-| two-tone IMD, rms of the products over the rms of both output tones, without mismatch (%) | at most 1 | 0.78 | 0.85 | 0.77 | met |
+| two-tone IMD, rms of the products over the rms of both output tones, without mismatch (%) | at most 1 | 0.78 | 0.85 | 0.76 | met |
 | dynamic range, 10 to 100 kHz (dB) | at least 58 | 63.2 | 65.5 | 60.4 | met |
 | comparator delay, 10 mV step (ns), schematic | at most 100 | 30.6 / 40.4 | 31.7 / 37.4 | 32.0 / 44.2 | met |
 | comparator offset, sigma of 30 samples (mV), schematic | at most 2 | 1.55 | | | met |
 | I_tun at code 0 (nA), schematic | at most 80 | 72.7 | 72.0 | 75.4 | met |
 | I_tun at code 63 (nA), schematic | at least 320 | 345.4 | 341.8 | 357.0 | met |
-| headroom, least margin (mV) | at least 0 | -180.7 | -132.5 | -295.3 | open |
+| headroom, least margin (mV) | at least 0 | -180.7 | -132.5 | -295.2 | open |
 | loop phase margin, least (deg) | at least 45 | 33.9 | 38.9 | 33.0 | open |
-| low-pass holds' phase margin at +-2 uA, least (deg), project row | at least 45 | 33.9 | 46.8 | 33.0 | open |
-| start-up settling (us) | at most 100 | 45.1 | 51.6 | 40.2 | met |
-| model against transistors, f0 at the model's code (%) | at most 2 | 0.42 | 0.33 | 0.46 | met |
-| f0 after calibration with mismatch, model, 16 seeds a corner (kHz) | 40.32 to 43.68 | 42.28 to 43.23 | 41.33 to 42.66 | 42.09 to 43.15 | met |
+| low-pass holds' phase margin at +-2 uA, least (deg), project row | at least 45 | 33.9 | 47.1 | 33.0 | open |
+| start-up settling (us) | at most 100 | 45.1 | 51.6 | 40.1 | met |
+| model against transistors, f0 at the model's code (%) | at most 2 | 0.42 | 0.33 | 0.45 | met |
+| f0 after calibration with mismatch, model, 16 seeds a corner (kHz) | 40.32 to 43.68 | 42.02 to 43.22 | 41.17 to 42.67 | 41.85 to 42.99 | met |
 | logic bench failures | 0 | 1 (trim_fine_45_plus) | | | open |
 | logic reset, unknown outputs | 0 | 0 | | | met |
 | flow route violations | 0 | 0 | | | met |
@@ -82,11 +82,11 @@ reasons. doc/datasheet.rst gives the same figures as an integrator reads them.
 | flow setup / hold slack, fast Liberty, 5% derate (ns) | at least 0 | 396.62 / 0.128 | | | met |
 | comparator ramp delay at 87 mV/us (ns), project row, schematic | at most 50 | 32.5 / 41.2 | 33.5 / 38.0 | 33.7 / 45.6 | met |
 | comparator supply with en low (nA), project row, schematic | at most 80 | 1.0 | 0.04 | 38.0 | met |
-| low-pass lag at f0 (ns), project row | -80 to 30 | 85.1 | 11.3 | 115.2 | open |
-| decision offset after the trim (% of amplitude), project row | -2 to 2 | 0.92 | -1.47 | -0.23 | met |
-| detection lag (ns), project row | 0 to 80 | 71.1 | 44.7 | 46.3 | met |
-| Q over 16 mismatch seeds at the model's code, project row | 0.85 to 1.15 | 0.916 to 1.064 | | | met |
-| low-pass offset under the tone, untrimmed, sigma of 16 seeds (nA), project row | at most 42 | 74.2 | | | open |
+| low-pass lag at f0 (ns), project row | -80 to 30 | 81.9 | 8.2 | 112.7 | open |
+| decision offset after the trim (% of amplitude), project row | -2 to 2 | 0.94 | -1.46 | -0.23 | met |
+| detection lag (ns), project row | 0 to 80 | 70.2 | 44.3 | 45.3 | met |
+| Q over 16 mismatch seeds at the model's code, project row | 0.85 to 1.15 | 0.972 to 1.044 | | | met |
+| low-pass offset under the tone, untrimmed, sigma of 16 seeds (nA), project row | at most 42 | 75.2 | | | open |
 | filter_core alone, Q at I_tun 190 nA (signoff/filter_core.toml) | 0.85 to 1.15 | met at every corner | | | met |
 
 The comparator rows give the rising and then the falling output, timed from the crossing at the
@@ -156,23 +156,17 @@ The core as `make layout` draws it, pictured by `make layout-plot` (tools/layout
 
 ## CPU time
 
-The CI runs of this circuit give no clean CPU record yet. On a clean clone of 4479be3 `.ci/run` took
-17893 s of CPU (17741 s user, 153 s system) and 1 h 8 min of wall time on 8 cores, but crossed-corner
-runs shared the machine and its three headroom runs passed their 30-minute time-out; on a clean clone
-of c6dbce0, alone on the machine, the spec group of signoff/aarlogtune.toml took 2227 s of wall time with
-every headroom run finished, and the run was stopped in its planted faults. The last clean record is
-the one below, before the core changes of 3f5c999 and d260291.
-
-The whole CI run on a clean clone of ce55713 took 10967 s of CPU (10895 s user, 72 s system), 182.8
-CPU-minutes, and 27 minutes 42 seconds of wall time on 8 cores, measured with `/usr/bin/time -v`
-around `.ci/run` with an empty HOME; the spec group of signoff/aarlogtune.toml took 1415 s of that wall
-time and its planted faults 175 s. That is 2.8 CPU-minutes over the 180 CPU-minute limit, which
-stands open in signoff/pending. Read from the run folders, the model bench's 47 runs that reached
-their end took 4467 s (95 s a run under CI's load, against the plan's 58 s), the three calibrate runs
-about 2500 s, IMD 710 s, and the AC and noise benches about 420 s. The headroom and stability benches
-now start their transients near the steady state and read one settled period; measured outside CI,
-they take about 265 to 380 s and 180 to 225 s a corner, against 600 to 760 s and 440 to 550 s before.
-A 2-core machine would need about 95 minutes, inside CI's two hours.
+The whole CI run on a clean clone of 00b75e4, alone on 8 cores (AMD EPYC), took 10943 s of CPU
+(10817 s user, 126 s system), 182.4 CPU-minutes, and 28 minutes 26 seconds of wall time, measured
+with `/usr/bin/time -v` around `.ci/run` with an empty HOME; the spec group of
+signoff/aarlogtune.toml took 1423 s of that wall time and its planted faults 221 s. That is 2.4
+CPU-minutes over the 180 CPU-minute limit, which stands open in signoff/pending. By the runs' own
+timers the model bench took 88.6 CPU-minutes of it (51 runs, about 104 s a run), 62.8 of them in its
+tone runs and 6.5 in the operating point without mismatch that each run takes first. The same
+benches, before the substrate ties and that operating point, took 130.2 CPU-minutes and 19 minutes
+55 seconds in the CI of 9abd040 on an Intel Xeon at 2.60 GHz, so the figure moves with the machine by
+more than the limit's margin. A 2-core machine as fast as this one would need at least 91 minutes
+(the CPU time over two cores), inside CI's two hours.
 
 ## Using it
 
