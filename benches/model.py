@@ -119,9 +119,10 @@ def ac_vectors(plot):
 NODESET = f".nodeset v({CORE}.vref)=0.4 " + " ".join(f"v({CORE}.{node})=0.4" for node in NODES)
 
 # Under some mismatch samples at slow_cold even that start fails (gmin and source stepping) or
-# meets a singular matrix, and which samples do changes with the extraction's device order. Each
-# transistor session of a sample therefore starts every node at the operating point of the same
+# meets a singular matrix, and which samples do changes with the extraction's device order. The fit
+# and final sessions of each run therefore start every node at the operating point of the same
 # circuit at the same corner without mismatch: the kit's corner sections without their _mismatch.
+# The presettle and tone runs start from the model's state with .ic and do not take it.
 MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
 
 

@@ -404,8 +404,8 @@ offset and a lag at the comparator input, and the comparator as a high-gain stag
 pole. The model bench fits it at each corner and seed from transistor AC runs at codes 16 and 36,
 takes the offset and the lag under the tone from a short transistor tone run (settled over two tone
 periods first), runs the calibration on the model with tune_sar in d_cosim, and checks f0 on
-transistors at the model's code. Each seed's transistor sessions start from the operating point of
-the same circuit at its corner without mismatch.
+transistors at the model's code. Each seed's fit and final AC sessions start their operating points
+from that of the same circuit at its corner without mismatch.
 
 .. list-table::
    :header-rows: 1

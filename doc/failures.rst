@@ -668,12 +668,12 @@ Mismatch samples without an operating point at slow_cold
    the model bench then gave no figure: samples 8 and 13 found no operating point from the node set
    of V_ref and the capacitor nodes (gmin and source stepping failed, and ngspice's transient
    fallback came up with the core off, V_ref 32 mV), and sample 1 met a singular matrix at the
-   tone edge lead's node in the operating point of each of its fit's AC runs. Each sample now first takes the operating
-   point of the same circuit at its corner without mismatch (the kit's sections without
-   _mismatch) and sets every node of its own sessions there. The first cut also set the kit
-   resistors' thermal nodes (dt), and in the CI of that cut typical seed 10 met a singular matrix at
-   a node between a resistor and a capacitor in the operating point of each of its AC runs; without
-   the thermal nodes that seed's fit ran clean. In ``signoff sim`` of the model bench at the three
+   tone edge lead's node in the operating point of each of its fit's AC runs. Each sample now
+   first takes the operating point of the same circuit at its corner without mismatch (the kit's
+   sections without _mismatch) and starts every node of its fit and final sessions there. The
+   first cut also set the kit resistors' thermal nodes (dt), and in the CI of that cut typical
+   seed 10 met a singular matrix at a node between a resistor and a capacitor in the operating
+   point of each of its AC runs; without the thermal nodes that seed's fit ran clean. In ``signoff sim`` of the model bench at the three
    corners all 48 seeds then gave a figure with no singular matrix and no failed stepping in any
    log, and the 13 slow_cold seeds that gave one before read the same f0 within 1 Hz.
 
