@@ -160,13 +160,16 @@ The whole CI run on a clean clone of 00b75e4, alone on 8 cores (AMD EPYC), took 
 (10817 s user, 126 s system), 182.4 CPU-minutes, and 28 minutes 26 seconds of wall time, measured
 with `/usr/bin/time -v` around `.ci/run` with an empty HOME; the spec group of
 signoff/aarlogtune.toml took 1423 s of that wall time and its planted faults 221 s. That is 2.4
-CPU-minutes over the 180 CPU-minute limit, which stands open in signoff/pending. By the runs' own
-timers the model bench took 88.6 CPU-minutes of it (51 runs, about 104 s a run), 62.8 of them in its
-tone runs and 6.5 in the operating point without mismatch that each run takes first. The same
+CPU-minutes over the 180 CPU-minute limit, which stands open in signoff/pending. The CI of ecfcca4,
+with the same circuit and benches, took 171.0 CPU-minutes (10139 s user, 119 s system) and 26 minutes
+31 seconds on the same machine, so two runs of the same work differ by 11.4 CPU-minutes. In the CI
+of 00b75e4, by the runs' own timers, the model bench took 88.6 CPU-minutes (51 runs, about 104 s a
+run), 62.8 of them in its tone runs and 6.5 in the operating point without mismatch that each run
+takes first. The same
 benches, before the substrate ties and that operating point, took 130.2 CPU-minutes and 19 minutes
 55 seconds in the CI of 9abd040 on an Intel Xeon at 2.60 GHz, so the figure moves with the machine by
 more than the limit's margin. A 2-core machine as fast as this one would need at least 91 minutes
-(the CPU time over two cores), inside CI's two hours.
+(the larger CPU time over two cores), inside CI's two hours.
 
 ## Using it
 
