@@ -2,6 +2,7 @@
 core's substrate ties."""
 
 import importlib.util
+import math
 
 import pytest
 
@@ -72,17 +73,17 @@ def test_pairs_share_a_centroid(layout, devices):
 LU_B_REACH_UM = 20.0
 
 
-def far_from_substrate_ties(db, cell, reach_um=LU_B_REACH_UM):
+def far_from_substrate_ties(script, cell, reach_um=LU_B_REACH_UM):
     """The parts of N+ active outside NWell that lie farther than reach_um from every p+ tie, as a
-    Region. The reach is a 64-sided polygon inside the circle, so it errs on the short side."""
-    import math
-
+    Region, with the layers that the layout script draws. The reach is a 64-sided polygon inside the
+    circle, so it errs on the short side."""
+    db = script.db
     layout = cell.layout()
 
     def region(layer):
         return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
-    activ, psd, nwell = region((1, 0)), region((14, 0)), region((31, 0))
+    activ, psd, nwell = region(script.ACTIV), region(script.PSD), region(script.NWELL)
     pwell = db.Region(cell.bbox().enlarged(1000, 1000)) - nwell
     n_active = (activ - psd) & pwell
     ties = activ & psd & pwell
@@ -100,23 +101,23 @@ def test_substrate_tie_reach_on_a_drawn_case(layout):
     layout.rect(cell, layout.ACTIV, 0.0, 0.0, 36.0, 0.5)
     layout.rect(cell, layout.ACTIV, -2.0, 0.0, -1.0, 0.5)
     layout.rect(cell, layout.PSD, -2.2, -0.2, -0.8, 0.7)
-    far = far_from_substrate_ties(layout.db, cell)
+    far = far_from_substrate_ties(layout, cell)
     assert far.count() == 1
     assert far.bbox().left == pytest.approx(19.0 * layout.UM, abs=0.05 * layout.UM)
     assert far.bbox().right == 36 * layout.UM
     layout.rect(cell, layout.ACTIV, 37.0, 0.0, 38.0, 0.5)
     layout.rect(cell, layout.PSD, 36.8, -0.2, 38.2, 0.7)
-    assert far_from_substrate_ties(layout.db, cell).is_empty()
+    assert far_from_substrate_ties(layout, cell).is_empty()
     # inside an nwell the strip is a well tie's business, not a substrate tie's
     layout.rect(cell, layout.ACTIV, 0.0, 10.0, 60.0, 10.5)
     layout.rect(cell, layout.NWELL, -1.0, 9.0, 61.0, 11.5)
-    assert far_from_substrate_ties(layout.db, cell).is_empty()
+    assert far_from_substrate_ties(layout, cell).is_empty()
 
 
 def test_substrate_ties_reach_every_part_of_the_core(layout, root, tmp_path):
     layout.main(str(tmp_path), str(root / "cells" / "filter_core.spice"))
     board = layout.db.Layout()
     board.read(str(tmp_path / "filter_core.gds"))
-    far = far_from_substrate_ties(layout.db, board.top_cell())
+    far = far_from_substrate_ties(layout, board.top_cell())
     places = [f"({box.left * board.dbu:.2f}, {box.bottom * board.dbu:.2f})" for box in (p.bbox() for p in far.each())]
     assert far.is_empty(), f"N+ active farther than {LU_B_REACH_UM} um from a substrate tie at {', '.join(places)}"
